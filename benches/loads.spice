@@ -8,8 +8,10 @@ xgate 0 out 0 0 sky130_fd_pr__nfet_01v8 L=13 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps
 .ends radio_load
 
 * LOADS
-* The loads have their own source, so the IP's supply current leaves out the outputs.
-vload vl 0 {vdd}
+* The radio stages share the supply, so their own source copies the bench's supply source vsrc
+* (ramp, sweep and ripple alike). It stays a separate source, so the IP's supply current leaves
+* out the outputs.
+eload vl 0 vsrc 0 1
 xload1 vl n1 radio_load
 xload2 vl n2 radio_load
 xload3 vl n3 radio_load
