@@ -1,4 +1,4 @@
-vieref compliance bench: each sink swept from 0.4 to 1.4 V
+vieref compliance bench: each sink swept from 0.4 to 1.7 V
 .include spice/vieref.spice
 .include benches/loads.spice
 
@@ -26,25 +26,25 @@ set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch
 
 alter rf1 = 1
-dc vf1 0.4 1.4 0.05
+dc vf1 0.4 1.7 0.05
 let isink = i(vs1)
 write compliance1.raw isink
 alter rf1 = 1e10
 
 alter rf2 = 1
-dc vf2 0.4 1.4 0.05
+dc vf2 0.4 1.7 0.05
 let isink = i(vs2)
 write compliance2.raw isink
 alter rf2 = 1e10
 
 alter rf3 = 1
-dc vf3 0.4 1.4 0.05
+dc vf3 0.4 1.7 0.05
 let isink = i(vs3)
 write compliance3.raw isink
 alter rf3 = 1e10
 
 alter rf4 = 1
-dc vf4 0.4 1.4 0.05
+dc vf4 0.4 1.7 0.05
 let isink = i(vs4)
 write compliance4.raw isink
 .endc

@@ -135,6 +135,20 @@ def test_deviation_takes_worst_sink(order):
     assert worst.output == order.index(1) + 1
 
 
+@pytest.mark.parametrize("descending", [False, True])
+def test_deviation_over_the_wide_range(descending):
+    # vertex at 0.9 V: 0.5 V to the narrow range's ends, 0.8 V to the wide range's top
+    voltage = np.linspace(0.4, 1.7, 27)
+    current = parabola(voltage, 0.9, 0.02)
+    if descending:
+        voltage, current = voltage[::-1], current[::-1]
+    sweeps = [(voltage, current)] * 4
+    assert measure.deviation_pct(sweeps).value == pytest.approx(0.02 * 0.25 * 100, rel=1e-9)
+    assert measure.deviation_pct(sweeps, measure.SINK_RANGE_WIDE).value == pytest.approx(0.02 * 0.64 * 100, rel=1e-9)
+    with pytest.raises(NoFigure, match="short"):
+        measure.deviation_pct([(SINK, parabola(SINK, 0.9, 0.02))] * 4, measure.SINK_RANGE_WIDE)
+
+
 def test_deviation_guard_and_span():
     good = (SINK, np.full(SINK.size, 10e-6))
     with pytest.raises(NoFigure, match="sink 3"):

@@ -22,17 +22,18 @@ def copy(benches, tmp_path):
 
 # KNOWN FIGURES FROM NGSPICE
 
-@pytest.mark.parametrize("bench, name, expected", [
-    ("drift", "drift_ppm", 150),
-    ("line", "line_pct_per_v", 0.8),
-    ("compliance", "deviation_pct", 0.12 * 0.5 ** 2 * 100),
+@pytest.mark.parametrize("bench, expected", [
+    ("drift", {"drift_ppm": 150}),
+    ("line", {"line_pct_per_v": 0.8}),
+    # sink 3 is the most curved: 0.5 V from its vertex at 1.4 V, 0.8 V at 1.7 V
+    ("compliance", {"deviation_pct": 0.12 * 0.5 ** 2 * 100, "deviation_wide_pct": 0.12 * 0.8 ** 2 * 100}),
     # output 2 sees 1e-7 A/V of ripple plus 4e-8 A/V from its supply slope
-    ("psrr", "psrr_100k_db", -20 * np.log10(1.4e-7 / 10e-6)),
+    ("psrr", {"psrr_100k_db": -20 * np.log10(1.4e-7 / 10e-6)}),
 ])
-def test_known_figure(benches, bench, name, expected):
+def test_known_figure(benches, bench, expected):
     result = run_post(bench, benches)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {name: pytest.approx(expected, rel=1e-5)}
+    assert figures(result.stdout) == {name: pytest.approx(value, rel=1e-5) for name, value in expected.items()}
 
 
 # FAILURES
@@ -44,6 +45,15 @@ def test_compliance_sink_off_its_operating_point(copy):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "sink 2" in result.stderr
+
+
+def test_compliance_sweep_short_of_the_wide_range(copy):
+    write_raw(copy / "compliance3.raw", [("v(v-sweep)", np.linspace(0.4, 1.4, 11)),
+                                         ("i(isink)", np.full(11, 10e-6))], plotname="DC transfer characteristic")
+    result = run_post("compliance", copy)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "short of 0.4 to 1.7" in result.stderr
 
 
 def test_compliance_missing_sweep(copy):

@@ -25,6 +25,7 @@ TEMP_NOMINAL = 27.0
 SUPPLY_RANGE = (1.62, 1.98)
 SUPPLY_NOMINAL = 1.8
 SINK_RANGE = (0.4, 1.4)
+SINK_RANGE_WIDE = (0.4, 1.7)  # V, reached at a 1.98 V supply
 SINK_NOMINAL = 0.9
 PSRR_FREQUENCY = 100e3
 
@@ -115,12 +116,14 @@ def settled_means(time, waveforms):
     return [window_mean(time, waveform) for waveform in _outputs(waveforms)]
 
 
-def startup_time(time, currents):
-    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
+def startup_time(time, currents, held=False):
+    """Seconds from the start of the run to the last 90% crossing of the slowest output.
 
     Each output's final value is its settled mean. No figure unless every final value
-    is at least STARTUP_MIN_FINAL, every output varies by less than STARTUP_MAX_RIPPLE
-    over the settled window, and every output crosses its level.
+    is at least STARTUP_MIN_FINAL and every output varies by less than STARTUP_MAX_RIPPLE
+    over the settled window, and every output crosses its level. With the supply held
+    from the first point (held), an output that is above its level from that point on
+    counts as started there.
     """
     time = _check_time(time, SETTLED[1])
     currents = _outputs(currents)
@@ -134,9 +137,12 @@ def startup_time(time, currents):
         ripple = window_ripple(time, current)
         if ripple >= STARTUP_MAX_RIPPLE:
             raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% over the settled window")
-        crossing = last_crossing(time, current, STARTUP_LEVEL * final)
+        level = STARTUP_LEVEL * final
+        crossing = last_crossing(time, current, level)
         if crossing is None:
-            raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
+            if not held or current[0] < level:
+                raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
+            crossing = time[0]
         crossings.append(crossing)
     return max(crossings) - RAMP_START
 
@@ -186,16 +192,16 @@ def line_pct_per_v(supply, currents):
     return _worst(lines)
 
 
-def deviation_pct(sweeps):
-    """Largest |I(V) / I(0.9 V) - 1| in percent over the sink output range, for the worst sink.
+def deviation_pct(sweeps, span=SINK_RANGE):
+    """Largest |I(V) / I(0.9 V) - 1| in percent over span, for the worst sink.
 
     sweeps holds one (output voltage, sink current) pair for each swept sink.
     """
     if not sweeps:
         raise NoFigure("no compliance sweeps")
     deviations = []
+    low, high = span
     for number, (voltage, current) in enumerate(sweeps, start=1):
-        low, high = SINK_RANGE
         voltage, current = _sweep(voltage, current, low, high, label=f"sink {number} output sweep")
         nominal = np.interp(SINK_NOMINAL, voltage, current[0])
         if not OPERATING_RANGE[0] <= nominal <= OPERATING_RANGE[1]:

@@ -45,16 +45,16 @@ let isink2 = i(vsink2)
 let isink3 = i(vsink3)
 let isink4 = i(vsink4)
 write line.raw isink1 isink2 isink3 isink4
-dc vout1 0.4 1.4 0.02
+dc vout1 0.4 1.7 0.02
 let isink = -i(vout1)
 write compliance1.raw isink
-dc vout2 1.4 0.4 -0.02
+dc vout2 1.7 0.4 -0.02
 let isink = -i(vout2)
 write compliance2.raw isink
-dc vout3 0.4 1.4 0.02
+dc vout3 0.4 1.7 0.02
 let isink = -i(vout3)
 write compliance3.raw isink
-dc vout4 0.4 1.4 0.05
+dc vout4 0.4 1.7 0.05
 let isink = -i(vout4)
 write compliance4.raw isink
 op
