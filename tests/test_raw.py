@@ -111,7 +111,7 @@ def test_missing_vector(tmp_path):
 
 # THROUGH THE POST SCRIPT
 
-@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr"])
+@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "held", "deadzone"])
 def test_post_fails_without_raw(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
@@ -119,11 +119,12 @@ def test_post_fails_without_raw(tmp_path, bench):
     assert "cannot read" in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr"])
+@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "held", "deadzone"])
 def test_post_fails_on_garbled_raw(tmp_path, bench):
     names = {"transient": ["transient"], "drift": ["drift"], "line": ["line"],
              "compliance": [f"compliance{n}" for n in range(1, 5)],
-             "loop": ["loop_op", "loop_v", "loop_i"], "psrr": ["psrr", "psrr_op"]}[bench]
+             "loop": ["loop_op", "loop_v", "loop_i"], "psrr": ["psrr", "psrr_op"],
+             "held": ["held"], "deadzone": ["deadzone"]}[bench]
     for name in names:
         data = good_binary(tmp_path / f"{name}.raw")
         (tmp_path / f"{name}.raw").write_bytes(data[:-20])

@@ -153,3 +153,47 @@ def test_transient_from_ngspice(tmp_path):
         assert values[name] == pytest.approx(value, rel=1e-5), name
     # output 2 is the slowest, 8 us of delay
     assert values["startup_us"] == pytest.approx(8 + 2 * np.log(10), abs=0.005)
+
+
+# HELD SUPPLY AND DEAD ZONE
+
+def test_held_start_on_the_operating_point():
+    assert measure.startup_time(TIME, [np.full_like(TIME, 10e-6)] * 4, held=True) == 0.0
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_held_start_from_a_starved_state(order):
+    # three outputs start on their operating point, one rests at 4.4 uA and leaves at 30 us
+    starved = np.where(TIME < 30e-6, 4.4e-6, 10e-6 - 5.6e-6 * np.exp(-(TIME - 30e-6) / 1e-6))
+    currents = [np.full_like(TIME, 10e-6)] * 3 + [starved]
+    currents = [currents[index] for index in order]
+    expected = 30e-6 + 1e-6 * np.log(5.6 / 1.0)
+    assert measure.startup_time(TIME, currents, held=True) == pytest.approx(expected, abs=5e-9)
+
+
+def test_held_in_a_false_state_gives_no_figure():
+    with pytest.raises(NoFigure, match="below 5 uA"):
+        measure.startup_time(TIME, [np.full_like(TIME, 4.43e-6)] * 4, held=True)
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_figures(tmp_path, bench):
+    starved = np.where(TIME < 12e-6, 4.4e-6, 10e-6 - 5.6e-6 * np.exp(-(TIME - 12e-6) / 2e-6))
+    currents = [np.full_like(TIME, 10e-6), starved, np.full_like(TIME, 9.6e-6), np.full_like(TIME, 10.1e-6)]
+    write_raw(tmp_path / f"{bench}.raw",
+              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
+    result = run_post(bench, tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["startup_us"] == pytest.approx(12 + 2 * np.log(5.6), abs=0.005)
+    assert values["iout_min_ua"] == pytest.approx(9.6, rel=1e-5)
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_stuck_gives_no_figure(tmp_path, bench):
+    write_raw(tmp_path / f"{bench}.raw",
+              [("time", TIME)] + [(f"i(isink{number})", np.full_like(TIME, 4.43e-6)) for number in range(1, 5)])
+    result = run_post(bench, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "below 5 uA" in result.stderr

@@ -55,6 +55,16 @@ def transient(folder):
     return figures, failures, ""
 
 
+def restart(folder, name):
+    """Start-up from a held supply, or from a starved state, with the transient's guards."""
+    plot = read_raw(folder / f"{name}.raw")
+    time = np.real(plot.scale)
+    currents = _currents(plot)
+    figures = {"startup_us": measure.startup_time(time, currents, held=True) * 1e6}
+    figures["iout_min_ua"] = min(measure.settled_means(time, currents)) * 1e6
+    return figures, [], ""
+
+
 def drift(folder):
     plot = read_raw(folder / "drift.raw")
     worst = measure.drift_ppm(plot.scale, _currents(plot))
@@ -73,7 +83,9 @@ def compliance(folder):
         plot = read_raw(folder / f"compliance{number}.raw")
         sweeps.append((plot.scale, plot["isink"]))
     worst = measure.deviation_pct(sweeps)
-    return {"deviation_pct": worst.value}, [], f"worst sink {worst.output}"
+    wide = measure.deviation_pct(sweeps, measure.SINK_RANGE_WIDE)
+    return ({"deviation_pct": worst.value, "deviation_wide_pct": wide.value}, [],
+            f"worst sink {worst.output}, {wide.output} over the wide range")
 
 
 def psrr(folder):
@@ -99,7 +111,9 @@ def loop_bench(folder):
 
 
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
-           "loop": loop_bench, "psrr": psrr}
+           "loop": loop_bench, "psrr": psrr,
+           "held": lambda folder: restart(folder, "held"),
+           "deadzone": lambda folder: restart(folder, "deadzone")}
 
 
 def main(arguments=None):

@@ -1,0 +1,65 @@
+vieref dead-zone start-up bench: pg starts where Q1 is starved, supply held
+.include spice/vieref.spice
+.include benches/loads.spice
+
+xdut vip 0 iout1 iout2 iout3 iout4 vieref
+
+* SUPPLY
+vsup vsrc 0 {vdd}
+rsup vsrc vip 10
+
+* DEAD-ZONE LEVEL
+* A unit pnp at 5 nA gives the VBE at which Q1 is starved at this corner and temperature. The
+* gate line starts where it holds va at that level, and every other node starts from the DC
+* solution with pg held there.
+idead 0 dead 5n
+xqdead 0 0 dead sky130_fd_pr__pnp_05v5_W3p40L3p40
+.param pgdead=0
+.ic v(xdut.pg)={pgdead}
+
+.control
+set num_threads=1
+save dead xdut.pg vsrc
+op
+* Each transient opens a new plot, so the search is carried in variables.
+set level = $&v(dead)
+set low = $&v(xdut.pg)
+set high = $&v(vsrc)
+echo "va_dead_v = $level"
+
+* BISECTION ON PG
+* ngspice honours .ic only in a transient, so each step is a two-point transient.
+save xdut.va
+let step = 0
+set step = 0
+while $step < 14
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alterparam pgdead = $middle
+  reset
+  tran 1n 2n
+  let vastart = v(xdut.va)[0]
+  if vastart > $level
+    set low = $middle
+  else
+    set high = $middle
+  end
+  let step = $step + 1
+  set step = $&step
+end
+let pgstart = ($low + $high) / 2
+set pgstart = $&pgstart
+echo "pg_dead_v = $pgstart"
+
+* START-UP
+alterparam pgdead = $pgstart
+reset
+save vs1#branch vs2#branch vs3#branch vs4#branch
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write deadzone.raw isink1 isink2 isink3 isink4
+.endc
+.end
