@@ -2,9 +2,10 @@ CELLS := vieref_core vieref_ota vieref_startup vieref_dist
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all deps netlist tt test pytest signoff clean
+.PHONY: all deps netlist tt test pytest signoff clean layout
 
 all: netlist
 
@@ -32,6 +33,14 @@ signoff: deps netlist
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and looked for after.
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/vieref_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vieref_core.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/vieref_core.gds || { tail -5 build/layout/magic.log; exit 1; }
 
 clean:
 	rm -rf build
