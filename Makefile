@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all deps netlist tt test pytest signoff clean layout
+.PHONY: all deps netlist tt test pytest signoff clean layout extract
 
 all: netlist
 
@@ -41,6 +41,9 @@ layout:
 	rm -f build/layout/vieref_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vieref_core.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/vieref_core.gds || { tail -5 build/layout/magic.log; exit 1; }
+
+extract: netlist layout
+	signoff run signoff/vieref_core.toml --only drc,lvs,pex -j 2
 
 clean:
 	rm -rf build
