@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 
-.PHONY: all deps netlist tt test pytest signoff clean layout extract
+.PHONY: all deps netlist tt test pytest signoff clean layout extract png
 
 all: netlist
 
@@ -44,6 +44,9 @@ layout:
 
 extract: netlist layout
 	signoff run signoff/vieref_core.toml --only drc,lvs,pex -j 2
+
+png: layout
+	klayout -zz -r layout/vieref_core_png.py -rd gds=build/layout/vieref_core.gds -rd png=doc/vieref_core.png
 
 clean:
 	rm -rf build
