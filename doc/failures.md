@@ -37,3 +37,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with eight units in the OTA's nulling resistor, the loop bench at ff_cold read 1.19 MHz and 105 degrees, but the gain margin was 8.6 dB and |T| stayed within 0.7 dB of unity from 1.5 to 6 MHz.
 - Cause: in the whole reference nb follows pg, so the OTA's bias adds a second path round the loop that a harness with an ideal nb does not show.
 - Fix: three units (about 15 kohm) with 2 pF. The loop bench reads 0.87 MHz, 98.7 degrees and 12.9 dB at ff_cold.
+
+## Layout script rewrote the kit's pnp cell
+
+- Seen: the first run of layout/vieref_core.tcl printed "Writing 'sky130_fd_pr__rf_pnp_05v5_W3p40L3p40'", and the kit's file of that name under libs.ref/sky130_fd_pr/mag had a new modification time. Its content was unchanged.
+- Cause: the pnp generator draws no cell of its own but places the kit's fixed cell, and `writeall force` writes every cell in memory. The kit's folders are writable on these machines, so nothing stopped it.
+- Fix: the script names the cells it writes (the top and the two generated cells). The kit file's time stamp was set back to that of its neighbours.
