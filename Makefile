@@ -23,13 +23,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^.subckt $*' $@
 
-tt: deps netlist
+tt: deps netlist layout
 	signoff sim signoff/vieref.toml transient --corner tt --samples 0
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps netlist
+signoff: deps netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -7,7 +7,7 @@ xcore vip 0 pg va vb vieref_core
 xota vip 0 vb va pgo nb vieref_ota
 xstartup vip 0 pg va vieref_startup
 xdist vip 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
-xwires 0 pg va vb nb iout1 iout2 iout3 iout4 vieref_wires
+xwires 0 pg nb iout1 iout2 iout3 iout4 vieref_wires
 
 * PROBE
 vprobe pgo pg dc 0 ac 1
