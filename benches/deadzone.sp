@@ -10,12 +10,13 @@ rsup vsrc vip 10
 
 * DEAD-ZONE LEVEL
 * A unit pnp at 5 nA gives the VBE at which Q1 is starved at this corner and temperature. The
-* gate line starts where it holds va at that level, and every other node starts from the DC
-* solution with pg held there.
+* gate line starts where it holds va at that level. The OTA's output stage starts off, as in the
+* false state that mismatch once held (the OTA pulling pg up against the start-up). Every other
+* node starts from the DC solution with those two held.
 idead 0 dead 5n
 xqdead 0 0 dead sky130_fd_pr__pnp_05v5_W3p40L3p40
 .param pgdead=0
-.ic v(xdut.pg)={pgdead}
+.ic v(xdut.pg)={pgdead} v(xdut.xota.first)=0
 
 .control
 set num_threads=1
@@ -32,7 +33,7 @@ echo "va_dead_v = $level"
 save xdut.va
 let step = 0
 set step = 0
-while $step < 14
+while $step < 10
   let middle = ($low + $high) / 2
   set middle = $&middle
   alterparam pgdead = $middle

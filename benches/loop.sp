@@ -5,7 +5,7 @@ vieref loop bench: Tian's double injection in the pg line
 * The reference as in the top level, with the OTA output split from the pg loads by the probe
 xcore vip 0 pg va vb vieref_core
 xota vip 0 vb va pgo nb vieref_ota
-xstartup vip 0 pg va vieref_startup
+xstartup vip 0 pg va vb vieref_startup
 xdist vip 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
 xwires 0 pg nb iout1 iout2 iout3 iout4 vieref_wires
 

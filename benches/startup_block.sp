@@ -9,11 +9,12 @@ vsup vsrc 0 {vdd}
 rsup vsrc vip 10
 
 * THRESHOLD COPY
-* A second start-up with va driven and pg held at the operating pg. The sweep finds the
-* va at which its pull-down current falls through 100 nA.
-xprobe vip 0 pgprobe vaprobe vieref_startup
+* A second start-up with va driven, and pg and vb held at their operating values. The sweep finds
+* the va at which its pg pull-down current falls through 100 nA.
+xprobe vip 0 pgprobe vaprobe vbprobe vieref_startup
 vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
+vvbprobe vbprobe 0 0.5
 
 .control
 set num_threads=1
@@ -46,6 +47,7 @@ set pulldown = $&pulldown
 * A 10 mV sweep brackets the last crossing, then a 0.5 mV sweep inside the bracket
 * places it. Finer whole-range sweeps take minutes at the ff corners.
 alter vpgprobe dc = $&pgop
+alter vvbprobe dc = $&vaop
 dc vvaprobe $&vastart $&vastop 10m
 let ipd = -i(vpgprobe)
 let npoint = length(ipd)
