@@ -3,8 +3,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+SEED ?= 1
 
-.PHONY: all deps netlist tt test pytest signoff clean
+.PHONY: all deps netlist tt corners crossings mc test pytest signoff clean
 
 all: netlist
 
@@ -24,6 +25,18 @@ build/netlist/%.spice: xschem/%.sch
 
 tt: deps netlist
 	signoff sim signoff/vieref.toml transient --corner tt --samples 0
+
+# RECORDED SWEEPS
+# Outside CI. Each writes its document under doc/ and names its run there.
+
+corners: deps netlist
+	$(PYTHON) -m vieref.sweep corners
+
+crossings: deps netlist
+	$(PYTHON) -m vieref.sweep crossings
+
+mc: deps netlist
+	$(PYTHON) -m vieref.mismatch --seed $(SEED)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

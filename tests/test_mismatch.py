@@ -1,0 +1,150 @@
+import datetime
+
+import numpy as np
+import pytest
+
+from vieref import document, mismatch
+from vieref.mc import SampleError
+
+RUN = document.Run("make mc SEED=1", "abc1234", True, datetime.datetime(2000, 1, 1), 600.0, 3)
+
+
+def spread(count=40, seed=1, level=10.0):
+    generator = np.random.default_rng(seed)
+    return level * (1 + np.clip(generator.normal(0, 0.02, (count, 4)), -0.06, 0.06))
+
+
+def write(folder, temp, currents, first=10001, startup=True):
+    for number, row in enumerate(currents, start=first):
+        sample = folder / f"ss_cold_temp_{temp}_vdd_1.62_sample_{number}"
+        sample.mkdir(parents=True)
+        lines = [f"iout{output}_ua = {value:.6g}" for output, value in enumerate(row, start=1)]
+        if startup:
+            lines.append("startup_us = 12.5")
+        (sample / "post.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def folder(tmp_path):
+    write(tmp_path, "-40.0", spread(seed=2))
+    write(tmp_path, "125.0", spread(seed=3, level=12.0))
+    (tmp_path / "ss_cold_temp_-40.0_vdd_1.62").mkdir()  # the plain run beside the samples
+    return tmp_path
+
+
+def test_command():
+    assert mismatch.command(1, "build/mc") == [
+        "signoff", "sim", "signoff/vieref.toml", "transient", "--corner", "ss_cold", "--at", "temp=-40,125",
+        "--at", "vdd=1.62", "--samples", "40", "--seed", "1", "-j", "3", "--out", "build/mc"]
+
+
+# COLLECTING
+
+def test_collect(folder):
+    samples = mismatch.collect(folder)
+    assert list(samples) == [-40.0, 125.0]
+    assert [len(found) for found in samples.values()] == [40, 40]
+    assert samples[-40.0][0][0] == 10001 and samples[-40.0][-1][0] == 10040
+    assert samples[125.0][0][1] == pytest.approx(list(spread(seed=3, level=12.0)[0]), rel=1e-5)
+
+
+def test_missing_sample(folder):
+    for path in (folder / "ss_cold_temp_125.0_vdd_1.62_sample_10017").iterdir():
+        path.unlink()
+    (folder / "ss_cold_temp_125.0_vdd_1.62_sample_10017").rmdir()
+    with pytest.raises(SampleError, match="39 samples at 125 C"):
+        mismatch.collect(folder)
+
+
+def test_missing_temperature(tmp_path):
+    write(tmp_path, "-40.0", spread())
+    with pytest.raises(SampleError, match="0 samples at 125 C"):
+        mismatch.collect(tmp_path)
+
+
+def test_failed_sample(folder):
+    log = folder / "ss_cold_temp_-40.0_vdd_1.62_sample_10005" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "startup" not in line) + "\n"
+                   "transient: no figure: startup_us: output 2 still moves by 3% over the settled window\n")
+    with pytest.raises(SampleError, match="post failed"):
+        mismatch.collect(folder)
+
+
+@pytest.mark.parametrize("text", ["iout1_ua = 9\niout2_ua = 9\niout3_ua = 9\nstartup_us = 12\n",
+                                  "iout1_ua = 9\niout2_ua = 9\niout3_ua = 9\niout4_ua = 9\nstartup_us = 1x2\n",
+                                  ""],
+                         ids=["no output", "garbled start-up", "empty"])
+def test_garbled_sample(folder, text):
+    (folder / "ss_cold_temp_125.0_vdd_1.62_sample_10030" / "post.log").write_text(text)
+    with pytest.raises(SampleError):
+        mismatch.collect(folder)
+
+
+def test_sample_without_log(folder):
+    (folder / "ss_cold_temp_125.0_vdd_1.62_sample_10030" / "post.log").unlink()
+    with pytest.raises(SampleError, match="cannot read"):
+        mismatch.collect(folder)
+
+
+def test_sample_at_another_place(folder):
+    write(folder, "27.0", spread(1), first=20001)
+    with pytest.raises(SampleError, match="unexpected place"):
+        mismatch.collect(folder)
+
+
+def test_no_folder(tmp_path):
+    with pytest.raises(SampleError, match="no such folder"):
+        mismatch.collect(tmp_path / "absent")
+
+
+# COUNTING
+
+def test_deviations_known():
+    currents = np.full((4, 4), 10.0)
+    currents[1, 2] = 10.9
+    currents[3, 0] = 9.0
+    mean = currents.mean()
+    assert mismatch.deviations(currents) == pytest.approx(
+        [abs(10 / mean - 1) * 100, abs(10.9 / mean - 1) * 100, abs(10 / mean - 1) * 100, abs(9 / mean - 1) * 100])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_sample_in_both_orders(reverse):
+    currents = np.full((40, 4), 10.0)
+    currents[6, 1] = 9.0
+    currents[30, 3] = 10.6
+    seeds = list(range(1, 41))
+    if reverse:
+        currents, seeds = currents[::-1], seeds[::-1]
+    seed, deviation = mismatch.worst_sample(seeds, currents)
+    assert seed == 7
+    assert deviation == pytest.approx(abs(9.0 / currents.mean() - 1) * 100)
+
+
+def test_deviations_reject_bad_arrays():
+    with pytest.raises(ValueError):
+        mismatch.deviations(np.full(4, 10.0))
+    with pytest.raises(ValueError):
+        mismatch.deviations(np.array([[10.0, np.nan]]))
+
+
+# DOCUMENT
+
+def test_render_met(folder):
+    text, met = mismatch.render(mismatch.collect(folder), RUN, 1, "Schematic of vieref_core")
+    assert met
+    assert text.startswith("# Mismatch count at the slow corner\n\nGenerated by `make mc`")
+    assert "| -40 | 40 |" in text and "| 40 | 38 |" in text
+    assert "seeds 10001 to 10040" in text
+    assert text.count("| yes |") == 80 and "**no**" not in text
+
+
+def test_render_three_low_misses(tmp_path):
+    cold = np.full((40, 4), 10.0)
+    cold[[4, 17, 33]] = 9.1
+    write(tmp_path, "-40.0", cold)
+    write(tmp_path, "125.0", spread(seed=3))
+    text, met = mismatch.render(mismatch.collect(tmp_path), RUN, 1, "Schematic of vieref_core")
+    assert not met
+    assert "| 37 | 38 |" in text and "**missed**" in text
+    assert text.count("| **no** |") == 3

@@ -1,0 +1,221 @@
+import shutil
+
+import pytest
+
+from helpers import CASES
+from vieref import document, limits, sweep
+from vieref.limits import ConfigError
+from vieref.sweep import Outcome, Point, SweepError
+
+
+@pytest.fixture(scope="module")
+def config():
+    return limits.load("known_sweeps.toml", root=CASES)
+
+
+def cold(config):
+    return Point("ss_cold_-40C_1.62V", config.corners["ss_cold"])
+
+
+def outcome(config, name, figures, vdd=None, temp=None):
+    return Outcome(Point(name, config.corners[name].at(vdd=vdd, temp=temp)), dict(figures))
+
+
+# POINTS AND COMMANDS
+
+def test_corner_points(config, monkeypatch):
+    monkeypatch.setattr(sweep, "PROCESS_CORNERS", ("ss_cold", "tt"))
+    points = sweep.corner_points(config)
+    assert len(points) == 12
+    assert points[0].label == "ss_cold_-40C_1.62V"
+    assert (points[0].corner.process, points[0].corner.res, points[0].corner.vdd, points[0].corner.temp) == \
+        ("ss", "high", 1.62, -40)
+    assert {(point.corner.vdd, point.corner.temp) for point in points[6:]} == \
+        {(vdd, temp) for vdd in (1.62, 1.98) for temp in (-40, 27, 125)}
+
+
+def test_corner_points_need_their_corners(config):
+    with pytest.raises(ConfigError, match="ff_hot"):
+        sweep.corner_points(config)
+
+
+def test_crossing_points_are_the_configuration_own(config):
+    assert [point.label for point in sweep.crossing_points(config)] == ["sf_cold", "ss_hot"]
+
+
+def test_command(config):
+    assert sweep.command("c.toml", ["drift", "loop"], cold(config), "build/x") == [
+        "signoff", "sim", "c.toml", "drift", "loop", "--corner", "ss_cold", "--at", "temp=-40", "--at", "vdd=1.62",
+        "--samples", "0", "-j", "1", "--out", "build/x"]
+
+
+def test_upcoming_benches_are_left_out(config):
+    benches = {"drift": ("drift_ppm",), "held": ("startup_us",)}
+    assert sweep.present_benches(config, benches) == (["drift"], ["held"])
+
+
+def test_other_missing_bench_fails(config):
+    with pytest.raises(ConfigError, match="line"):
+        sweep.present_benches(config, {"line": ("line_pct_per_v",)})
+
+
+def test_figure_without_row_fails(config):
+    with pytest.raises(ConfigError, match="drift.slope"):
+        sweep.present_benches(config, {"drift": ("slope",)})
+
+
+# VALUES
+
+def test_parse_where():
+    assert sweep.parse_where("ss_cold temp=-40.0 vdd=1.62") == ("ss_cold", {"temp": -40.0, "vdd": 1.62})
+    assert sweep.parse_where("tt") == ("tt", {})
+
+
+@pytest.mark.parametrize("text", ["", "ss_cold temp=-40.0 sample 3", "ss_cold cload=1p", "ss_cold vdd=high",
+                                  "ss_cold vdd=1.62 vdd=1.98"])
+def test_parse_where_garbled(text):
+    with pytest.raises(SweepError):
+        sweep.parse_where(text)
+
+
+def test_known_values(config):
+    assert sweep.read_values(CASES / "values_known.csv", config, cold(config)) == {
+        "transient.iout_min_ua": 8.7812, "drift.drift_ppm": 64.3, "compliance.deviation_pct": 0.098,
+        "ota_block.gain_min_db": 72.9}
+
+
+def test_empty_values(config, tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    assert sweep.read_values(tmp_path / "values.csv", config, cold(config)) == {}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("output_min,ss_cold temp=-40.0 vdd=1.62,8.9,uA,schematic", "two values"),
+    ("output_min,ss_cold temp=125.0 vdd=1.62,8.7812,uA,schematic", "not at temp"),
+    ("output_min,tt temp=-40.0 vdd=1.62,8.7812,uA,schematic", "not at ss_cold"),
+    ("output_min,ss_cold temp=-40.0 vdd=1.62,8.7x,uA,schematic", "not a number"),
+    ("output_min,ss_cold temp=-40.0 vdd=1.62,nan,uA,schematic", "is nan"),
+    ("output_min,ss_cold temp=-40.0 vdd=1.62", "not a number"),
+    ("slope,ss_cold temp=-40.0 vdd=1.62,3,uA,schematic", "no \\[\\[spec\\]\\] row"),
+], ids=["conflict", "other temperature", "other corner", "garbled", "nan", "short line", "unknown row"])
+def test_garbled_values(config, tmp_path, line, message):
+    path = tmp_path / "values.csv"
+    shutil.copy(CASES / "values_known.csv", path)
+    path.write_text(path.read_text() + line + "\n")
+    with pytest.raises(SweepError, match=message):
+        sweep.read_values(path, config, cold(config))
+
+
+def test_missing_values(config, tmp_path):
+    with pytest.raises(SweepError, match="cannot read"):
+        sweep.read_values(tmp_path / "values.csv", config, cold(config))
+
+
+def test_values_without_columns(config, tmp_path):
+    (tmp_path / "values.csv").write_text("name,value\noutput_min,8.7\n")
+    with pytest.raises(SweepError, match="columns"):
+        sweep.read_values(tmp_path / "values.csv", config, cold(config))
+
+
+def test_netlist_line():
+    log = "loop tt: phase_margin_deg=102.44\nNot a sign-off. Schematic of vieref_core, vieref_ota; runs in b/spec\n"
+    assert sweep.netlist_line(log) == "Schematic of vieref_core, vieref_ota"
+    with pytest.raises(SweepError):
+        sweep.netlist_line("loop tt: phase_margin_deg=102.44\n")
+
+
+# MARKS
+
+def test_cell_marks(config):
+    output_min, typical = config.row("output_min"), config.row("output_typical_min")
+    drift_typical = config.row("drift_typical")
+    assert sweep.cell(None, []) == "no figure"
+    assert sweep.cell(0.59592, []) == "0.5959"
+    assert sweep.cell(10.013, [(output_min, True), (typical, True)]) == "10.01 met"
+    assert sweep.cell(9.1, [(output_min, True), (typical, False)]) == "**9.1 missed**"
+    assert sweep.cell(90.0, [(config.row("drift"), True), (drift_typical, False)]) == "90 missed (stretch)"
+
+
+def test_misses_name_row_and_source(config):
+    outcomes = [outcome(config, "tt", {"transient.iout_min_ua": 9.5, "ota_block.gain_min_db": 60.5}),
+                outcome(config, "sf_cold", {"transient.iout_min_ua": 9.5, "ota_block.gain_min_db": 75.0})]
+    benches = {"transient": ("iout_min_ua",), "ota_block": ("gain_min_db",)}
+    assert sweep.misses(config, outcomes, benches) == [
+        "tt (typical), 1.8 V, 27 C: transient.iout_min_ua = 9.5 uA, row output_typical_min wants at least 9.7 uA "
+        "(specification)",
+        "tt (typical), 1.8 V, 27 C: ota_block.gain_min_db = 60.5 dB, row ota_gain wants at least 70 dB (project row)",
+    ]
+
+
+def test_unplaced_rows(config):
+    outcomes = [outcome(config, "sf_cold", {}), outcome(config, "ss_hot", {})]
+    benches = {"transient": ("iout_min_ua",), "compliance": ("deviation_pct",)}
+    assert [row.name for row in sweep.unplaced(config, outcomes, benches)] == ["output_typical_min"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extremes_in_both_orders(config, reverse):
+    outcomes = [outcome(config, "ss_cold", {"drift.drift_ppm": 64.3}),
+                outcome(config, "tt", {"drift.drift_ppm": 62.2}),
+                outcome(config, "sf_cold", {}),
+                outcome(config, "ss_hot", {"drift.drift_ppm": 71.0})]
+    if reverse:
+        outcomes.reverse()
+    least, low, greatest, high = sweep.extremes(outcomes, "drift.drift_ppm")
+    assert (least, low.label, greatest, high.label) == (62.2, "tt", 71.0, "ss_hot")
+    assert sweep.extremes(outcomes, "loop.unity_mhz") is None
+
+
+def test_shared_names_are_headed_by_bench():
+    benches = {"transient": ("iout_min_ua", "startup_us"), "held": ("startup_us",)}
+    assert [header for _, _, header in sweep.columns(benches)] == \
+        ["iout_min_ua", "transient.startup_us", "held.startup_us"]
+
+
+def test_results_table(config):
+    outcomes = [outcome(config, "tt", {"transient.iout_min_ua": 10.013, "compliance.deviation_pct": 0.08}),
+                outcome(config, "ss_cold", {"transient.iout_min_ua": 4.2}, vdd=1.98)]
+    outcomes[1].failures.append("compliance.deviation_pct gave no value")
+    benches = {"transient": ("iout_min_ua",), "compliance": ("deviation_pct",)}
+    lead = (["Point"], lambda point: [point.label])
+    assert sweep.results_table(config, outcomes, benches, lead).splitlines() == [
+        "| Point | iout_min_ua | deviation_pct |",
+        "|---|---|---|",
+        "| tt | 10.01 met | 0.08 |",
+        "| ss_cold | **4.2 missed** | no figure |",
+    ]
+
+
+# DOCUMENT
+
+def test_replace_section_keeps_the_other():
+    text = document.skeleton("Runs", "Generated.", ["corners", "crossings"], "Not run yet.")
+    first = document.replace_section(text, "crossings", "## Crossings\n\nfigures")
+    second = document.replace_section(first, "corners", "## Corners\n\nmore")
+    assert "## Crossings\n\nfigures\n" in second
+    assert "## Corners\n\nmore\n" in second
+    assert second.count("Not run yet.") == 0
+    assert document.replace_section(second, "corners", "## Corners\n\nmore") == second
+
+
+@pytest.mark.parametrize("text", ["# Runs\n\nno markers\n",
+                                  "<!-- section corners: start -->\nhalf\n",
+                                  "<!-- section corners: start -->\na\n<!-- section corners: end -->\n"
+                                  "<!-- section corners: start -->\nb\n<!-- section corners: end -->\n"],
+                         ids=["none", "unclosed", "twice"])
+def test_replace_section_fails_on_bad_markers(text):
+    with pytest.raises(document.DocumentError):
+        document.replace_section(text, "corners", "body")
+
+
+def test_update_creates_the_document(tmp_path):
+    path = tmp_path / "doc" / "runs.md"
+    document.update(path, "crossings", "## Crossings", "Runs", "Generated.", ["corners", "crossings"], "Not run.")
+    text = path.read_text()
+    assert text.startswith("# Runs\n\nGenerated.\n")
+    assert text.count("Not run.") == 1 and "## Crossings" in text
+
+
+def test_table_rejects_a_short_row():
+    with pytest.raises(document.DocumentError):
+        document.table(["a", "b"], [["1"]])

@@ -1,0 +1,515 @@
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import document, limits
+from .limits import ConfigError
+
+CONFIG = "sweeps/vieref_sweeps.toml"
+DOCUMENT = "doc/corners.md"
+JOBS = 3
+MINUTES = 60  # a point, all its benches
+
+# BENCHES
+# held and deadzone join both tables once signoff/vieref.toml defines them.
+
+CORNER_BENCHES = {
+    "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "isupply_ua"),
+    "drift": ("drift_ppm",),
+    "line": ("line_pct_per_v",),
+    "loop": ("phase_margin_deg", "unity_mhz"),
+    "compliance": ("deviation_pct",),
+    "held": ("startup_us",),
+    "deadzone": ("startup_us",),
+}
+
+CROSSING_BENCHES = {
+    "drift": ("drift_ppm",),
+    "ota_block": ("gain_min_db", "margin_min_mv"),
+    "loop": ("phase_margin_deg", "unity_mhz"),
+    "startup_block": ("margin_mv",),
+    "held": ("startup_us",),
+    "deadzone": ("startup_us",),
+    "compliance": ("deviation_pct",),
+}
+
+BLOCKS = {
+    "core": ("drift",),
+    "OTA": ("ota_block", "loop"),
+    "start-up": ("startup_block", "held", "deadzone"),
+    "distribution": ("compliance",),
+}
+
+UPCOMING = ("held", "deadzone")
+
+# CORNER POINTS
+# The locked corners give the pairing of process with resistors and capacitors. Supply and
+# temperature are set for each point.
+
+PROCESS_CORNERS = ("ss_cold", "tt", "ff_hot")
+TEMPERATURES = (-40, 27, 125)
+SUPPLIES = (1.62, 1.98)
+
+
+class SweepError(Exception):
+    """A run's values are missing or garbled."""
+
+
+@dataclass(frozen=True)
+class Point:
+    label: str
+    corner: limits.Corner  # at the point's own supply and temperature
+
+
+@dataclass
+class Outcome:
+    point: Point
+    figures: dict = field(default_factory=dict)  # BENCH.NAME to value
+    failures: list = field(default_factory=list)
+    netlists: str = ""
+
+
+# POINTS
+
+def corner_points(config):
+    points = []
+    for name in PROCESS_CORNERS:
+        if name not in config.corners:
+            raise ConfigError(f"{config.path}: no corner {name}")
+        for vdd in SUPPLIES:
+            for temp in TEMPERATURES:
+                corner = config.corners[name].at(vdd=vdd, temp=temp)
+                points.append(Point(f"{name}_{temp:g}C_{vdd:g}V", corner))
+    return points
+
+
+def crossing_points(config):
+    """The corners that the sweep configuration itself defines, in its order."""
+    own = [corner for corner in config.corners.values() if Path(corner.source) == Path(config.path)]
+    if not own:
+        raise ConfigError(f"{config.path}: defines no crossing corner")
+    return [Point(corner.name, corner) for corner in own]
+
+
+def present_benches(config, benches):
+    """(benches to run, upcoming benches not defined yet). Any other missing bench is an error."""
+    missing = [name for name in benches if name not in config.benches]
+    unknown = [name for name in missing if name not in UPCOMING]
+    if unknown:
+        raise ConfigError(f"{config.path}: no [[bench]] {', '.join(unknown)}")
+    for name in benches:
+        for figure in benches[name]:
+            if name not in missing and not config.rows_of(f"{name}.{figure}"):
+                raise ConfigError(f"{config.path}: no row names {name}.{figure}, so signoff keeps no value of it")
+    return [name for name in benches if name not in missing], missing
+
+
+def command(config_path, benches, point, out):
+    corner = point.corner
+    return ["signoff", "sim", str(config_path), *benches, "--corner", corner.name,
+            "--at", f"temp={corner.temp:g}", "--at", f"vdd={corner.vdd:g}",
+            "--samples", "0", "-j", "1", "--out", str(out)]
+
+
+# READING
+
+def parse_where(text):
+    """(corner, {condition: value}) from the place of a plain run in values.csv, as "ss_cold temp=-40.0 vdd=1.62"."""
+    words = text.split()
+    if not words:
+        raise SweepError("empty place")
+    changes = {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or name not in limits.CONDITIONS or name in changes:
+            raise SweepError(f"unexpected place {text!r}")
+        try:
+            changes[name] = float(value)
+        except ValueError:
+            raise SweepError(f"unexpected place {text!r}") from None
+    return words[0], changes
+
+
+def read_values(path, config, point):
+    """Every figure of one point from signoff's values.csv, as {BENCH.NAME: value}."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            entries = list(csv.DictReader(stream))
+            columns = entries[0].keys() if entries else None
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read ({error.strerror})") from None
+    except csv.Error as error:
+        raise SweepError(f"{path}: {error}") from None
+    if columns is not None and not {"row", "where", "value"} <= set(columns):
+        raise SweepError(f"{path}: lacks the columns row, where and value")
+
+    figures = {}
+    for number, entry in enumerate(entries, start=2):
+        try:
+            row = config.row(entry["row"])
+        except ConfigError as error:
+            raise SweepError(f"{path}:{number}: {error}") from None
+        name, changes = parse_where(entry["where"] or "")
+        corner = config.corners.get(name)
+        if corner is None or name != point.corner.name:
+            raise SweepError(f"{path}:{number}: a value at {entry['where']!r}, not at {point.corner.name}")
+        for condition in limits.CONDITIONS:
+            found = changes.get(condition, getattr(corner, condition))
+            if abs(found - getattr(point.corner, condition)) > limits.CLOSE:
+                raise SweepError(f"{path}:{number}: a value at {entry['where']!r}, not at "
+                                 f"{condition} {getattr(point.corner, condition):g}")
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise SweepError(f"{path}:{number}: {entry['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{path}:{number}: {row.name} is {entry['value']}")
+        if figures.get(row.figure, value) != value:
+            raise SweepError(f"{path}:{number}: {row.figure} has two values, {figures[row.figure]:g} and {value:g}")
+        figures[row.figure] = value
+    return figures
+
+
+def netlist_line(log_text):
+    """What signoff says that it simulated, from its closing line."""
+    for line in log_text.splitlines():
+        if line.startswith("Not a sign-off."):
+            return line.removeprefix("Not a sign-off.").split("; runs in")[0].strip()
+    raise SweepError("signoff sim printed no closing line")
+
+
+# RUNNING
+
+def run_point(config, benches, point, folder, minutes=MINUTES):
+    out = Path(folder) / point.label
+    log = Path(folder) / f"{point.label}.log"
+    outcome = Outcome(point)
+    wanted = [f"{bench}.{figure}" for bench in benches for figure in benches[bench]]
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(command(config.path, list(benches), point, out), stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            outcome.failures.append(f"signoff sim ran past {minutes} min; see {log}")
+            return outcome
+    if done.returncode not in (0, 1):
+        outcome.failures.append(f"signoff sim exited {done.returncode}; see {log}")
+        return outcome
+
+    try:
+        outcome.netlists = netlist_line(log.read_text())
+        figures = read_values(out / "spec" / "values.csv", config, point)
+    except SweepError as error:
+        outcome.failures.append(f"{error}; see {log}")
+        return outcome
+    outcome.figures = {figure: figures[figure] for figure in wanted if figure in figures}
+    outcome.failures += [f"{figure} gave no value; see {log}" for figure in wanted if figure not in figures]
+    return outcome
+
+
+def run_points(config, benches, points, folder, jobs=JOBS):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def one(point):
+        outcome = run_point(config, benches, point, folder)
+        state = f"{len(outcome.failures)} failed" if outcome.failures else "done"
+        print(f"{point.label}: {state}", flush=True)
+        return outcome
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return list(pool.map(one, points))
+
+
+# TABLES
+
+def columns(benches):
+    """(bench, figure, header) in table order. A name that two benches print is headed BENCH.NAME."""
+    pairs = [(bench, figure) for bench in benches for figure in benches[bench]]
+    names = [figure for _, figure in pairs]
+    return [(bench, figure, figure if names.count(figure) == 1 else f"{bench}.{figure}") for bench, figure in pairs]
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def cell(value, marks):
+    """A figure with its mark against every row that holds at its point."""
+    if value is None:
+        return "no figure"
+    text = number(value)
+    if not marks:
+        return text
+    if any(not met and not row.stretch for row, met in marks):
+        return f"**{text} missed**"
+    if any(not met for row, met in marks):
+        return f"{text} missed (stretch)"
+    return f"{text} met"
+
+
+def marks_of(config, outcome, figure):
+    value = outcome.figures.get(figure)
+    if value is None:
+        return None, []
+    return value, limits.judge(value, config.rows_of(figure), outcome.point.corner, config.corners)
+
+
+def misses(config, outcomes, benches):
+    """One line for each figure that misses a row, stretch rows included and said so."""
+    lines = []
+    for outcome in outcomes:
+        for bench, figure, _ in columns(benches):
+            value, marks = marks_of(config, outcome, f"{bench}.{figure}")
+            for row, met in marks:
+                if not met:
+                    kind = "stretch row" if row.stretch else "row"
+                    lines.append(f"{place(outcome.point)}: {bench}.{figure} = {number(value)} {row.unit}".rstrip()
+                                 + f", {kind} {row.name} wants {row.limit_text()} ({source(row)})")
+    return lines
+
+
+def source(row):
+    return "specification" if row.from_specification else "project row"
+
+
+def place(point):
+    corner = point.corner
+    return f"{corner.process} ({corner.passives}), {corner.vdd:g} V, {corner.temp:g} C"
+
+
+def extremes(outcomes, figure):
+    """(least, its point, greatest, its point) over the outcomes that have the figure. Ties go to the first."""
+    found = [(outcome.figures[figure], outcome.point) for outcome in outcomes if figure in outcome.figures]
+    if not found:
+        return None
+    least = min(found, key=lambda pair: pair[0])
+    greatest = max(found, key=lambda pair: pair[0])
+    return least[0], least[1], greatest[0], greatest[1]
+
+
+def unit_of(config, figure):
+    units = {row.unit for row in config.rows_of(figure) if row.unit}
+    return units.pop() if len(units) == 1 else ""
+
+
+def results_table(config, outcomes, benches, lead):
+    """lead gives the first cells of a point's line: (headers, function of the point)."""
+    headers, first = lead
+    header = list(headers) + [name for _, _, name in columns(benches)]
+    lines = []
+    for outcome in outcomes:
+        cells = list(first(outcome.point))
+        for bench, figure, _ in columns(benches):
+            cells.append(cell(*marks_of(config, outcome, f"{bench}.{figure}")))
+        lines.append(cells)
+    return document.table(header, lines)
+
+
+def limits_table(config, outcomes, benches):
+    used = {}
+    for outcome in outcomes:
+        for bench, figure, _ in columns(benches):
+            _, marks = marks_of(config, outcome, f"{bench}.{figure}")
+            for row, _ in marks:
+                used.setdefault(row.name, row)
+    lines = [[f"{row.figure}", row.name + " (stretch)" * row.stretch, row.limit_text(), source(row)]
+             for row in sorted(used.values(), key=lambda row: (row.figure, row.name))]
+    return document.table(["Figure", "Row", "Limit", "From"], lines)
+
+
+def extremes_table(config, outcomes, benches):
+    lines = []
+    for bench, figure, header in columns(benches):
+        found = extremes(outcomes, f"{bench}.{figure}")
+        if found is None:
+            continue
+        least, low, greatest, high = found
+        unit = unit_of(config, f"{bench}.{figure}")
+        lines.append([header, unit, number(least), place(low), number(greatest), place(high)])
+    return document.table(["Figure", "Unit", "Least", "At", "Greatest", "At"], lines)
+
+
+# DOCUMENT
+
+TITLE = "Corner and crossing runs"
+PREFACE = """\
+Generated by `make corners` and `make crossings` (vieref/sweep.py) from `signoff sim` runs. Do not edit
+by hand. Each section names the run that made every figure in it."""
+PLACEHOLDER = "Not run yet."
+
+
+def failures_text(outcomes):
+    lines = [f"- {outcome.point.label}: {failure}" for outcome in outcomes for failure in outcome.failures]
+    if not lines:
+        return ""
+    return "\n".join(["These runs gave no figure, and the make target failed because of them:", "", *lines, ""])
+
+
+def netlists_text(outcomes):
+    found = sorted({outcome.netlists for outcome in outcomes if outcome.netlists})
+    if not found:
+        return "signoff named no netlists, since no run finished."
+    return "signoff reported for every point: " + "; ".join(f"\"{line}\"" for line in found) + "."
+
+
+def unplaced(config, outcomes, benches):
+    """Rows with a limit on a tabulated figure that hold at none of the points."""
+    found = []
+    for bench, figure, _ in columns(benches):
+        for row in config.rows_of(f"{bench}.{figure}"):
+            if row.samples or not row.limited:
+                continue
+            if not any(limits.applies(row, outcome.point.corner, config.corners) for outcome in outcomes):
+                found.append(row)
+    return found
+
+
+def unplaced_text(config, outcomes, benches):
+    rows = unplaced(config, outcomes, benches)
+    if not rows:
+        return "- Every row with a limit on a tabulated figure holds at one point or more."
+    names = ", ".join(f"{row.name} ({row.limit_text()})" for row in rows)
+    return f"- These rows hold at none of the points, because their corners or conditions are not among them: {names}."
+
+
+def upcoming_text(skipped):
+    if not skipped:
+        return ""
+    names = " and ".join(skipped)
+    return (f"The start-up benches {names} are not defined in signoff/vieref.toml at this commit, so their "
+            "columns are left out. They join the table once they are defined there.")
+
+
+def corners_section(config, outcomes, benches, skipped, run):
+    lead = (["Process", "Res, cap", "Supply (V)", "Temp (C)"],
+            lambda point: [point.corner.process, point.corner.passives, f"{point.corner.vdd:g}", f"{point.corner.temp:g}"])
+    missed = misses(config, outcomes, benches)
+    parts = [
+        "## Whole reference over process, supply and temperature",
+        "",
+        "We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and "
+        "125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop and compliance benches. "
+        "Every figure is marked against each row that holds at its point.",
+        "",
+        f"Run: {run.text()}. {netlists_text(outcomes)}",
+        "",
+        results_table(config, outcomes, benches, lead),
+        "",
+        "Notes on reading the table:",
+        "",
+        "- The drift bench sweeps the temperature itself, so its figure does not depend on the temperature "
+        "of the point and repeats down the three rows of one supply.",
+        "- The line bench sweeps the IP's supply from 1.62 to 1.98 V itself. Only the radio-stage loads stay at "
+        "the supply of the point, so the two supplies differ slightly through the sink output voltages.",
+        "- A row that lists supplies or temperatures holds over the span between them, and a figure without "
+        "a mark has no row that holds at its point.",
+        unplaced_text(config, outcomes, benches),
+        "",
+    ]
+    if upcoming := upcoming_text(skipped):
+        parts += [upcoming, ""]
+    parts += ["### Limits", "", limits_table(config, outcomes, benches), "",
+              "### Extremes", "", extremes_table(config, outcomes, benches), "",
+              "### Misses", ""]
+    parts += [f"- {line}" for line in missed] or ["No figure misses its row."]
+    parts.append("")
+    if failed := failures_text(outcomes):
+        parts += [failed]
+    return "\n".join(parts)
+
+
+def crossings_section(config, outcomes, benches, skipped, run):
+    lead = (["Crossing", "Process", "Res, cap", "Supply (V)", "Temp (C)"],
+            lambda point: [point.label, point.corner.process, point.corner.passives, f"{point.corner.vdd:g}",
+                           f"{point.corner.temp:g}"])
+    blocks = [[block, ", ".join(name for name in names if name in benches)] for block, names in BLOCKS.items()]
+    missed = misses(config, outcomes, benches)
+    parts = [
+        "## Crossings",
+        "",
+        "Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and "
+        "hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, "
+        f"and the skewed processes sf and fs. The crossing corners are defined in {CONFIG}, outside the "
+        "sign-off configuration, so CI does not run them.",
+        "",
+        f"Run: {run.text()}. {netlists_text(outcomes)}",
+        "",
+        document.table(["Block", "Benches"], blocks),
+        "",
+        results_table(config, outcomes, benches, lead),
+        "",
+        "- The project rows (OTA gain and saturation margin, start-up turn-off margin) are marked as well as "
+        "the specification's.",
+        "- A row that lists supplies or temperatures holds over the span between them, and a figure without "
+        "a mark has no row that holds at its point.",
+        unplaced_text(config, outcomes, benches),
+        "",
+    ]
+    if upcoming := upcoming_text(skipped):
+        parts += [upcoming, ""]
+    parts += ["### Limits", "", limits_table(config, outcomes, benches), "", "### Misses", ""]
+    parts += [f"- {line}" for line in missed] or ["No figure misses its row."]
+    parts.append("")
+    if failed := failures_text(outcomes):
+        parts += [failed]
+    return "\n".join(parts)
+
+
+TARGETS = {
+    "corners": (CORNER_BENCHES, corner_points, corners_section),
+    "crossings": (CROSSING_BENCHES, crossing_points, crossings_section),
+}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vieref.sweep")
+    parser.add_argument("target", choices=sorted(TARGETS))
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--out", help="run folder (default build/TARGET)")
+    parser.add_argument("--document", default=DOCUMENT)
+    parser.add_argument("--jobs", type=int, default=JOBS)
+    options = parser.parse_args(arguments)
+
+    bench_list, make_points, section = TARGETS[options.target]
+    try:
+        config = limits.load(options.config)
+        names, skipped = present_benches(config, bench_list)
+        points = make_points(config)
+        head, clean = document.commit()
+    except (ConfigError, document.DocumentError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+    for name in skipped:
+        print(f"sweep: bench {name} is not defined yet, so its column is left out", file=sys.stderr)
+    benches = {name: bench_list[name] for name in names}
+
+    started, clock = document.now(), time.monotonic()
+    outcomes = run_points(config, benches, points, options.out or f"build/{options.target}", options.jobs)
+    run = document.Run(f"make {options.target}", head, clean, started, time.monotonic() - clock, options.jobs)
+
+    try:
+        body = section(config, outcomes, benches, skipped, run)
+        document.update(options.document, options.target, body, TITLE, PREFACE, list(TARGETS), PLACEHOLDER)
+    except (ConfigError, document.DocumentError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 2
+
+    for line in misses(config, outcomes, benches):
+        print(f"missed: {line}")
+    failures = [failure for outcome in outcomes for failure in outcome.failures]
+    for failure in failures:
+        print(f"sweep: {failure}", file=sys.stderr)
+    print(f"{options.target}: {len(points)} points in {run.seconds / 60:.1f} min, written to {options.document}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
