@@ -24,16 +24,16 @@ C {devices/lab_pin.sym} 520 -640 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 520 -610 0 1 {name=l12 lab=tail}
 T {tail, two units: 1.25 uA, Vdsat 55 mV at ss_cold} 550 -690 0 0 0.2 0.2 {}
 T {input pair and mirror} 300 -580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=MINN1 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -440 0 0 {name=MINN1 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -410 0 1 {name=lnn1_0 lab=mirror}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=lnn1_1 lab=inn}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=lnn1_2 lab=tail}
-C {devices/lab_pin.sym} 320 -440 0 1 {name=lnn1_3 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -440 0 0 {name=MINP1 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -440 0 1 {name=lnn1_3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -440 0 0 {name=MINP1 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -410 0 1 {name=lnp1_0 lab=first}
 C {devices/lab_pin.sym} 780 -440 0 0 {name=lnp1_1 lab=inp}
 C {devices/lab_pin.sym} 820 -470 0 1 {name=lnp1_2 lab=tail}
-C {devices/lab_pin.sym} 820 -440 0 1 {name=lnp1_3 lab=tail}
+C {devices/lab_pin.sym} 820 -440 0 1 {name=lnp1_3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -280 0 0 {name=MN1A L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=ln11_0 lab=mirror}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=ln11_1 lab=mirror}
@@ -44,16 +44,16 @@ C {devices/lab_pin.sym} 820 -310 0 1 {name=ln21_0 lab=first}
 C {devices/lab_pin.sym} 780 -280 0 0 {name=ln21_1 lab=mirror}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=ln21_2 lab=vss}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=ln21_3 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=MINN2 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -440 0 0 {name=MINN2 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -410 0 1 {name=lnn2_0 lab=mirror}
 C {devices/lab_pin.sym} 380 -440 0 0 {name=lnn2_1 lab=inn}
 C {devices/lab_pin.sym} 420 -470 0 1 {name=lnn2_2 lab=tail}
-C {devices/lab_pin.sym} 420 -440 0 1 {name=lnn2_3 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -440 0 0 {name=MINP2 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -440 0 1 {name=lnn2_3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -440 0 0 {name=MINP2 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -410 0 1 {name=lnp2_0 lab=first}
 C {devices/lab_pin.sym} 880 -440 0 0 {name=lnp2_1 lab=inp}
 C {devices/lab_pin.sym} 920 -470 0 1 {name=lnp2_2 lab=tail}
-C {devices/lab_pin.sym} 920 -440 0 1 {name=lnp2_3 lab=tail}
+C {devices/lab_pin.sym} 920 -440 0 1 {name=lnp2_3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -280 0 0 {name=MN1B L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -310 0 1 {name=ln12_0 lab=mirror}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=ln12_1 lab=mirror}
@@ -64,16 +64,16 @@ C {devices/lab_pin.sym} 920 -310 0 1 {name=ln22_0 lab=first}
 C {devices/lab_pin.sym} 880 -280 0 0 {name=ln22_1 lab=mirror}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=ln22_2 lab=vss}
 C {devices/lab_pin.sym} 920 -280 0 1 {name=ln22_3 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -440 0 0 {name=MINN3 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -440 0 0 {name=MINN3 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -410 0 1 {name=lnn3_0 lab=mirror}
 C {devices/lab_pin.sym} 480 -440 0 0 {name=lnn3_1 lab=inn}
 C {devices/lab_pin.sym} 520 -470 0 1 {name=lnn3_2 lab=tail}
-C {devices/lab_pin.sym} 520 -440 0 1 {name=lnn3_3 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINP3 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -440 0 1 {name=lnn3_3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -440 0 0 {name=MINP3 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -410 0 1 {name=lnp3_0 lab=first}
 C {devices/lab_pin.sym} 980 -440 0 0 {name=lnp3_1 lab=inp}
 C {devices/lab_pin.sym} 1020 -470 0 1 {name=lnp3_2 lab=tail}
-C {devices/lab_pin.sym} 1020 -440 0 1 {name=lnp3_3 lab=tail}
+C {devices/lab_pin.sym} 1020 -440 0 1 {name=lnp3_3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -280 0 0 {name=MN1C L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -310 0 1 {name=ln13_0 lab=mirror}
 C {devices/lab_pin.sym} 480 -280 0 0 {name=ln13_1 lab=mirror}
@@ -84,16 +84,16 @@ C {devices/lab_pin.sym} 1020 -310 0 1 {name=ln23_0 lab=first}
 C {devices/lab_pin.sym} 980 -280 0 0 {name=ln23_1 lab=mirror}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=ln23_2 lab=vss}
 C {devices/lab_pin.sym} 1020 -280 0 1 {name=ln23_3 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=MINN4 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -440 0 0 {name=MINN4 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -410 0 1 {name=lnn4_0 lab=mirror}
 C {devices/lab_pin.sym} 580 -440 0 0 {name=lnn4_1 lab=inn}
 C {devices/lab_pin.sym} 620 -470 0 1 {name=lnn4_2 lab=tail}
-C {devices/lab_pin.sym} 620 -440 0 1 {name=lnn4_3 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -440 0 0 {name=MINP4 L=3 W=25 nf=1 mult=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -440 0 1 {name=lnn4_3 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -440 0 0 {name=MINP4 L=2 W=50 nf=2 mult=1 ad=7.25 as=14.5 pd=50.58 ps=101.16 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=lnp4_0 lab=first}
 C {devices/lab_pin.sym} 1080 -440 0 0 {name=lnp4_1 lab=inp}
 C {devices/lab_pin.sym} 1120 -470 0 1 {name=lnp4_2 lab=tail}
-C {devices/lab_pin.sym} 1120 -440 0 1 {name=lnp4_3 lab=tail}
+C {devices/lab_pin.sym} 1120 -440 0 1 {name=lnp4_3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=MN1D L=2 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=ln14_0 lab=mirror}
 C {devices/lab_pin.sym} 580 -280 0 0 {name=ln14_1 lab=mirror}
@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 1120 -310 0 1 {name=ln24_0 lab=first}
 C {devices/lab_pin.sym} 1080 -280 0 0 {name=ln24_1 lab=mirror}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=ln24_2 lab=vss}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=ln24_3 lab=vss}
-T {MINN1-4: lvt W/L 25/3 each, 300 um2 a side: 0.9 mV offset sigma} 300 -510 0 0 0.2 0.2 {}
-T {each side in its own n-well on the tail} 300 -490 0 0 0.2 0.2 {}
+T {MINN1-4: lvt W/L 50/2 each, 400 um2 a side: VSG low enough for the tail at sf, 0.90 V, -40 C} 300 -510 0 0 0.2 0.2 {}
+T {n-well on vdd: body effect lifts the tail at 0.40 V in, keeps the pair saturated at fs, 125 C} 300 -490 0 0 0.2 0.2 {}
 T {MINP1-4: same as MINN, on the output side of the mirror} 800 -510 0 0 0.2 0.2 {}
 T {MN1A-D: W/L 20/2 each, 80/2 in all: VGS 0.32 V at ff_hot} 300 -340 0 0 0.2 0.2 {}
 T {MN2A-D: same as MN1A-D} 800 -340 0 0 0.2 0.2 {}

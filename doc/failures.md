@@ -37,3 +37,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with eight units in the OTA's nulling resistor, the loop bench at ff_cold read 1.19 MHz and 105 degrees, but the gain margin was 8.6 dB and |T| stayed within 0.7 dB of unity from 1.5 to 6 MHz.
 - Cause: in the whole reference nb follows pg, so the OTA's bias adds a second path round the loop that a harness with an ideal nb does not show.
 - Fix: three units (about 15 kohm) with 2 pF. The loop bench reads 0.87 MHz, 98.7 degrees and 12.9 dB at ff_cold.
+
+## OTA lost its saturation margin and gain at the skewed corners
+
+- Seen: at the crossings, the OTA block bench read 15 mV of saturation margin at sf, 1.62 V, -40 C (row 25 mV) and 60.5 dB of gain at fs, 1.62 V, 125 C (row 70 dB). Every locked corner met both rows.
+- Cause: in this kit the skewed corners move the pfet_01v8_lvt threshold by about 0.15 V, more than ss and ff do (0.09 V), and opposite to the NMOS. At sf (slow lvt PMOS), -40 C and 0.90 V in, the pair needed a VSG of 0.65 V and left the tail 68 mV against its 53 mV Vdsat. At fs (fast lvt PMOS), 125 C and 0.40 V in, the pair's VSG fell to 56 mV, so its source sat at 0.46 V against drains held at the mirror's 0.36 V, and the pair went to the edge of triode (VSD 97 mV).
+- Fix: the pair's n-well moved from the tail to vdd, and each pair device became W/L 50/2 (400 um2 a side, from 300). The body effect raises the pair's threshold where the input is low and the source sits far below vdd, and hardly at all near 0.90 V, while the wider, shorter pair lowers VSG where the tail needs room. The OTA block bench now reads at least 74.8 dB and 34.6 mV over the four locked corners at both supplies and the ten crossings. `signoff run signoff/vieref.toml` stayed SIGNOFF OPEN with only the model's row open. Phase margin fell from 98.7 to 93.4 degrees at ff_cold, line sensitivity rose from 0.20 to 0.23 %/V and worst drift from 64.3 to 65.4 ppm/C.
