@@ -8,28 +8,28 @@ by hand. Each section names the run that made every figure in it.
 
 We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop and compliance benches. Every figure is marked against each row that holds at its point.
 
-Run: `make corners` on commit e07564e, started 2026-12-25 12:27 UTC, took 8.8 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make corners` on commit 8475253, started 2026-12-25 13:05 UTC, took 7.5 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
 
 | Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | startup_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | high | 1.62 | -40 | 8.784 met | 8.784 met | 11.57 met | 30.03 | 64.26 met | 0.109 met | 104.6 met | 0.6563 | 0.09172 met |
-| ss | high | 1.62 | 27 | 8.869 met | 8.869 met | 9.452 met | 30.38 | 64.26 met | 0.1146 met | 104.7 met | 0.5238 | 0.0817 met |
-| ss | high | 1.62 | 125 | 8.776 met | 8.776 met | 7.535 met | 30.13 | 64.26 met | 0.1456 met | 106.9 met | 0.4056 | 0.08771 met |
-| ss | high | 1.98 | -40 | 8.792 met | 8.792 met | 8.523 met | 30.6 | 63.95 met | 0.106 met | 104.2 met | 0.6825 | 0.09155 |
-| ss | high | 1.98 | 27 | 8.876 met | 8.876 met | 7.838 met | 30.85 | 63.95 met | 0.1145 met | 104.5 met | 0.5386 | 0.08153 |
-| ss | high | 1.98 | 125 | 8.784 met | 8.784 met | 6.275 met | 30.51 | 63.95 met | 0.1455 met | 106.7 met | 0.4143 | 0.08748 |
-| tt | typical | 1.62 | -40 | 9.912 met | 9.912 met | 10.7 met | 34.03 | 62.56 met | 0.1498 met | 101.9 met | 0.7378 | 0.09422 met |
-| tt | typical | 1.62 | 27 | 10.01 met | 10.01 met | 9.183 met | 34.39 | 62.56 met | 0.1105 met | 102.5 met | 0.5876 | 0.08435 met |
-| tt | typical | 1.62 | 125 | 9.908 met | 9.908 met | 7.172 met | 34.09 | 62.56 met | 0.1496 met | 104.7 met | 0.4569 | 0.09259 met |
-| tt | typical | 1.98 | -40 | 9.92 met | 9.92 met | 8.382 met | 34.7 | 62.08 met | 0.0925 met | 101.5 met | 0.7649 | 0.09402 |
-| tt | typical | 1.98 | 27 | 10.02 met | 10.02 met | 7.64 met | 34.94 | 62.08 met | 0.1104 met | 102.3 met | 0.6033 | 0.08414 |
-| tt | typical | 1.98 | 125 | 9.917 met | 9.917 met | 5.974 met | 34.53 | 62.08 met | 0.1494 met | 104.6 met | 0.4665 | 0.09231 |
-| ff | low | 1.62 | -40 | 11.52 met | 11.52 met | 9.968 met | 39.67 | 62.25 met | 0.08018 met | 99.03 met | 0.8403 | 0.0947 met |
-| ff | low | 1.62 | 27 | 11.64 met | 11.64 met | 9.051 met | 40.07 | 62.25 met | 0.1065 met | 100.3 met | 0.6689 | 0.08554 met |
-| ff | low | 1.62 | 125 | 11.52 met | 11.52 met | 6.867 met | 39.71 | 62.25 met | 0.2032 met | 102.5 met | 0.523 | 0.09789 met |
-| ff | low | 1.98 | -40 | 11.53 met | 11.53 met | 8.275 met | 40.47 | 62.23 met | 0.08006 met | 98.66 met | 0.869 | 0.09447 |
-| ff | low | 1.98 | 27 | 11.64 met | 11.64 met | 7.496 met | 40.71 | 62.23 met | 0.1063 met | 100 met | 0.686 | 0.08529 |
-| ff | low | 1.98 | 125 | 11.53 met | 11.53 met | 5.72 met | 40.22 | 62.23 met | 0.2031 met | 102.3 met | 0.5335 | 0.09752 |
+| ss | high | 1.62 | -40 | 8.786 met | 8.786 met | 10.97 met | 30.04 | 64.5 met | 0.1153 met | 98.47 met | 0.6607 | 0.0917 met |
+| ss | high | 1.62 | 27 | 8.87 met | 8.87 met | 8.984 met | 30.38 | 64.5 met | 0.1177 met | 98.93 met | 0.5562 | 0.08169 met |
+| ss | high | 1.62 | 125 | 8.777 met | 8.777 met | 7.118 met | 30.13 | 64.5 met | 0.1429 met | 102 met | 0.437 | 0.08771 met |
+| ss | high | 1.98 | -40 | 8.794 met | 8.794 met | 8.24 met | 30.61 | 64.31 met | 0.1152 met | 98.25 met | 0.7002 | 0.09152 |
+| ss | high | 1.98 | 27 | 8.877 met | 8.877 met | 7.38 met | 30.85 | 64.31 met | 0.1175 met | 98.74 met | 0.5837 | 0.08152 |
+| ss | high | 1.98 | 125 | 8.785 met | 8.785 met | 5.912 met | 30.51 | 64.31 met | 0.1428 met | 101.7 met | 0.4555 | 0.08747 |
+| tt | typical | 1.62 | -40 | 9.916 met | 9.916 met | 9.923 met | 34.04 | 63.1 met | 0.1114 met | 96.13 met | 0.7396 | 0.0942 met |
+| tt | typical | 1.62 | 27 | 10.01 met | 10.01 met | 8.775 met | 34.4 | 63.1 met | 0.1161 met | 96.81 met | 0.6259 | 0.08433 met |
+| tt | typical | 1.62 | 125 | 9.909 met | 9.909 met | 6.771 met | 34.09 | 63.1 met | 0.1438 met | 99.76 met | 0.4955 | 0.09259 met |
+| tt | typical | 1.98 | -40 | 9.925 met | 9.925 met | 8.161 met | 34.72 | 62.86 met | 0.1116 met | 95.9 met | 0.7808 | 0.09399 |
+| tt | typical | 1.98 | 27 | 10.02 met | 10.02 met | 7.205 met | 34.95 | 62.86 met | 0.116 met | 96.6 met | 0.6549 | 0.08413 |
+| tt | typical | 1.98 | 125 | 9.918 met | 9.918 met | 5.637 met | 34.53 | 62.86 met | 0.1436 met | 99.48 met | 0.5154 | 0.0923 |
+| ff | low | 1.62 | -40 | 11.52 met | 11.52 met | 9.83 met | 39.69 | 60.95 met | 0.09896 met | 93.7 met | 0.8422 | 0.09467 met |
+| ff | low | 1.62 | 27 | 11.64 met | 11.64 met | 8.614 met | 40.08 | 60.95 met | 0.2126 met | 94.65 met | 0.7152 | 0.08552 met |
+| ff | low | 1.62 | 125 | 11.52 met | 11.52 met | 6.437 met | 39.71 | 60.95 met | 0.1458 met | 97.43 met | 0.5715 | 0.09789 met |
+| ff | low | 1.98 | -40 | 11.53 met | 11.53 met | 8.081 met | 40.48 | 60.63 met | 0.2309 met | 93.44 met | 0.8862 | 0.09443 |
+| ff | low | 1.98 | 27 | 11.65 met | 11.65 met | 7.094 met | 40.71 | 60.63 met | 0.2125 met | 94.42 met | 0.7461 | 0.08528 |
+| ff | low | 1.98 | 125 | 11.53 met | 11.53 met | 5.375 met | 40.22 | 60.63 met | 0.1456 met | 97.15 met | 0.5932 | 0.09752 |
 
 Notes on reading the table:
 
@@ -56,15 +56,15 @@ The start-up benches held and deadzone are not defined in signoff/vieref.toml at
 
 | Figure | Unit | Least | At | Greatest | At |
 |---|---|---|---|---|---|
-| iout_min_ua | uA | 8.776 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
-| iout_max_ua | uA | 8.776 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
-| startup_us | us | 5.72 | ff (low), 1.98 V, 125 C | 11.57 | ss (high), 1.62 V, -40 C |
-| isupply_ua | uA | 30.03 | ss (high), 1.62 V, -40 C | 40.71 | ff (low), 1.98 V, 27 C |
-| drift_ppm | ppm/C | 62.08 | tt (typical), 1.98 V, -40 C | 64.26 | ss (high), 1.62 V, -40 C |
-| line_pct_per_v | %/V | 0.08006 | ff (low), 1.98 V, -40 C | 0.2032 | ff (low), 1.62 V, 125 C |
-| phase_margin_deg | deg | 98.66 | ff (low), 1.98 V, -40 C | 106.9 | ss (high), 1.62 V, 125 C |
-| unity_mhz | MHz | 0.4056 | ss (high), 1.62 V, 125 C | 0.869 | ff (low), 1.98 V, -40 C |
-| deviation_pct | % | 0.08153 | ss (high), 1.98 V, 27 C | 0.09789 | ff (low), 1.62 V, 125 C |
+| iout_min_ua | uA | 8.777 | ss (high), 1.62 V, 125 C | 11.65 | ff (low), 1.98 V, 27 C |
+| iout_max_ua | uA | 8.777 | ss (high), 1.62 V, 125 C | 11.65 | ff (low), 1.98 V, 27 C |
+| startup_us | us | 5.375 | ff (low), 1.98 V, 125 C | 10.97 | ss (high), 1.62 V, -40 C |
+| isupply_ua | uA | 30.04 | ss (high), 1.62 V, -40 C | 40.71 | ff (low), 1.98 V, 27 C |
+| drift_ppm | ppm/C | 60.63 | ff (low), 1.98 V, -40 C | 64.5 | ss (high), 1.62 V, -40 C |
+| line_pct_per_v | %/V | 0.09896 | ff (low), 1.62 V, -40 C | 0.2309 | ff (low), 1.98 V, -40 C |
+| phase_margin_deg | deg | 93.44 | ff (low), 1.98 V, -40 C | 102 | ss (high), 1.62 V, 125 C |
+| unity_mhz | MHz | 0.437 | ss (high), 1.62 V, 125 C | 0.8862 | ff (low), 1.98 V, -40 C |
+| deviation_pct | % | 0.08152 | ss (high), 1.98 V, 27 C | 0.09789 | ff (low), 1.62 V, 125 C |
 
 ### Misses
 
@@ -76,7 +76,7 @@ No figure misses its row.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit e07564e, started 2026-12-25 12:39 UTC, took 4.6 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit 8475253, started 2026-12-25 13:00 UTC, took 5.0 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
 
 | Block | Benches |
 |---|---|
@@ -87,16 +87,16 @@ Run: `make crossings` on commit e07564e, started 2026-12-25 12:39 UTC, took 4.6 
 
 | Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | margin_mv | deviation_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | high | 1.62 | 125 | 64.26 met | 76.79 met | 267.4 met | 106.9 met | 0.4056 | 203.2 met | 0.08771 met |
-| ff_hot_low_supply | ff | low | 1.62 | 125 | 62.25 met | 72.89 met | 129.4 met | 102.5 met | 0.523 | 175.2 met | 0.09789 met |
-| tt_cold | tt | typical | 1.8 | -40 | 62.23 met | 77.88 met | 326.3 met | 101.7 met | 0.7524 | 87.75 met | 0.09412 |
-| ff_res_high_cold | ff | high | 1.98 | -40 | 61.64 met | 78.01 met | 302.2 met | 102.3 met | 0.6043 | 84.21 met | 0.1192 |
-| ff_res_high_hot | ff | high | 1.98 | 125 | 61.64 met | 73.5 met | 129.2 met | 105.3 met | 0.3749 | 158.2 met | 0.1081 |
-| ss_res_low_cold | ss | low | 1.62 | -40 | 62.1 met | 77.49 met | 66.46 met | 100.6 met | 0.9419 | 86.55 met | 0.07428 met |
-| sf_cold | sf | typical | 1.62 | -40 | 62.13 met | 77.25 met | **14.98 missed** | 104 met | 0.8102 | 76.82 met | 0.0999 met |
-| sf_hot | sf | typical | 1.62 | 125 | 62.13 met | 76.9 met | 242.5 met | 106.3 met | 0.498 | 211.7 met | 0.09632 met |
-| fs_cold | fs | typical | 1.62 | -40 | 60.77 met | 76.67 met | 200.2 met | 99.8 met | 0.6511 | 92.41 met | 0.0891 met |
-| fs_hot | fs | typical | 1.62 | 125 | 60.77 met | **60.52 missed** | 30.38 met | 103.3 met | 0.412 | 98.36 met | 0.08924 met |
+| ss_hot | ss | high | 1.62 | 125 | 64.5 met | 76.55 met | 284.4 met | 102 met | 0.437 | 203.2 met | 0.08771 met |
+| ff_hot_low_supply | ff | low | 1.62 | 125 | 60.95 met | 75.66 met | 253.4 met | 97.43 met | 0.5715 | 175.2 met | 0.09789 met |
+| tt_cold | tt | typical | 1.8 | -40 | 62.89 met | 76.45 met | 289.6 met | 96.01 met | 0.7612 | 87.77 met | 0.09409 |
+| ff_res_high_cold | ff | high | 1.98 | -40 | 63.81 met | 76.64 met | 455.4 met | 97.29 met | 0.6256 | 84.23 met | 0.1192 |
+| ff_res_high_hot | ff | high | 1.98 | 125 | 63.81 met | 76.5 met | 251.9 met | 100.7 met | 0.4189 | 158.2 met | 0.1081 |
+| ss_res_low_cold | ss | low | 1.62 | -40 | 61.21 met | 76.09 met | 77.53 met | 94.5 met | 0.9271 | 86.57 met | 0.07426 met |
+| sf_cold | sf | typical | 1.62 | -40 | 62.27 met | 75.98 met | 34.6 met | 97.43 met | 0.8029 | 76.83 met | 0.09988 met |
+| sf_hot | sf | typical | 1.62 | 125 | 62.27 met | 76.35 met | 242.6 met | 101 met | 0.5308 | 211.7 met | 0.09631 met |
+| fs_cold | fs | typical | 1.62 | -40 | 62.93 met | 75.76 met | 259.6 met | 94.95 met | 0.6606 | 92.44 met | 0.08907 met |
+| fs_hot | fs | typical | 1.62 | 125 | 62.93 met | 74.8 met | 194.2 met | 98.56 met | 0.4545 | 98.34 met | 0.08925 met |
 
 - The project rows (OTA gain and saturation margin, start-up turn-off margin) are marked as well as the specification's.
 - A row that lists supplies or temperatures holds over the span between them, and a figure without a mark has no row that holds at its point.
@@ -117,6 +117,5 @@ The start-up benches held and deadzone are not defined in signoff/vieref.toml at
 
 ### Misses
 
-- sf (typical), 1.62 V, -40 C: ota_block.margin_min_mv = 14.98 mV, row ota_saturation wants at least 25 mV (project row)
-- fs (typical), 1.62 V, 125 C: ota_block.gain_min_db = 60.52 dB, row ota_gain wants at least 70 dB (project row)
+No figure misses its row.
 <!-- section crossings: end -->
