@@ -1,3 +1,4 @@
+import datetime
 import shutil
 
 import pytest
@@ -219,3 +220,73 @@ def test_update_creates_the_document(tmp_path):
 def test_table_rejects_a_short_row():
     with pytest.raises(document.DocumentError):
         document.table(["a", "b"], [["1"]])
+
+
+# ONE POINT
+
+CLOSING = "Not a sign-off. Schematic of vieref_core, vieref_ota; runs in build/x/spec\n"
+KNOWN = {"transient": ("iout_min_ua",), "drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
+
+
+@pytest.fixture
+def point_run(tmp_path):
+    (tmp_path / "out" / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values_known.csv", tmp_path / "out" / "spec" / "values.csv")
+    (tmp_path / "point.log").write_text("drift ss_cold: drift_ppm=64.3\n" + CLOSING)
+    return tmp_path / "out", tmp_path / "point.log"
+
+
+def test_read_point(config, point_run):
+    out, log = point_run
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, 1)
+    assert result.failures == []
+    assert result.figures == {"transient.iout_min_ua": 8.7812, "drift.drift_ppm": 64.3, "ota_block.gain_min_db": 72.9}
+    assert result.netlists == "Schematic of vieref_core, vieref_ota"
+
+
+def test_read_point_lists_a_missing_figure(config, point_run):
+    out, log = point_run
+    benches = dict(KNOWN, compliance=("deviation_pct",), loop=("unity_mhz",))
+    result = sweep.read_point(config, benches, cold(config), out, log, 1)
+    assert [failure.split(";")[0] for failure in result.failures] == ["loop.unity_mhz gave no value"]
+    assert "compliance.deviation_pct" in result.figures
+
+
+@pytest.mark.parametrize("damage", ["exit", "closing", "values"])
+def test_read_point_fails(config, point_run, damage):
+    out, log = point_run
+    code = 2 if damage == "exit" else 0
+    if damage == "closing":
+        log.write_text("drift ss_cold: drift_ppm=64.3\n")
+    if damage == "values":
+        (out / "spec" / "values.csv").unlink()
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, code)
+    assert result.figures == {}
+    assert len(result.failures) == 1 and str(log) in result.failures[0]
+
+
+# SECTIONS
+
+RUN = document.Run("make crossings", "abc1234", True, datetime.datetime(2000, 1, 2, 3, 4), 300.0, 3)
+
+
+def test_crossings_section(config):
+    outcomes = [outcome(config, "sf_cold", {"ota_block.gain_min_db": 77.25}),
+                outcome(config, "ss_hot", {"ota_block.gain_min_db": 60.52})]
+    outcomes[0].netlists = outcomes[1].netlists = "Schematic of vieref_ota"
+    outcomes[0].failures.append("drift.drift_ppm gave no value; see build/sf_cold.log")
+    benches = {"drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
+    text = sweep.crossings_section(config, outcomes, benches, ["held"], RUN)
+    assert text.startswith("## Crossings\n")
+    assert ("Run: `make crossings` on commit abc1234, started 2000-01-02 03:04 UTC, took 5.0 min on 3 cores. "
+            "signoff reported for every point: \"Schematic of vieref_ota\".") in text
+    assert "| sf_cold | sf | typical | 1.62 | -40 | no figure | 77.25 met |" in text
+    assert "| ss_hot | ss | high | 1.62 | 125 | no figure | **60.52 missed** |" in text
+    assert "- ss (high), 1.62 V, 125 C: ota_block.gain_min_db = 60.52 dB, row ota_gain wants at least 70 dB" in text
+    assert "- sf_cold: drift.drift_ppm gave no value; see build/sf_cold.log" in text
+    assert "The start-up bench held is not defined" in text
+
+
+def test_run_text_says_when_the_tree_was_changed():
+    changed = document.Run("make corners", "abc1234", False, datetime.datetime(2000, 1, 2), 90.0, 3)
+    assert changed.text().startswith("`make corners` on commit abc1234 with uncommitted changes, started")

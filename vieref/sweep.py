@@ -187,31 +187,34 @@ def netlist_line(log_text):
 
 # RUNNING
 
-def run_point(config, benches, point, folder, minutes=MINUTES):
-    out = Path(folder) / point.label
-    log = Path(folder) / f"{point.label}.log"
+def read_point(config, benches, point, out, log, returncode):
+    """The outcome of one point from signoff's exit code, its closing line and its values.csv."""
     outcome = Outcome(point)
-    wanted = [f"{bench}.{figure}" for bench in benches for figure in benches[bench]]
-    with open(log, "w") as stream:
-        try:
-            done = subprocess.run(command(config.path, list(benches), point, out), stdout=stream,
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            outcome.failures.append(f"signoff sim ran past {minutes} min; see {log}")
-            return outcome
-    if done.returncode not in (0, 1):
-        outcome.failures.append(f"signoff sim exited {done.returncode}; see {log}")
+    if returncode not in (0, 1):
+        outcome.failures.append(f"signoff sim exited {returncode}; see {log}")
         return outcome
-
+    wanted = [f"{bench}.{figure}" for bench in benches for figure in benches[bench]]
     try:
-        outcome.netlists = netlist_line(log.read_text())
-        figures = read_values(out / "spec" / "values.csv", config, point)
-    except SweepError as error:
+        outcome.netlists = netlist_line(Path(log).read_text())
+        figures = read_values(Path(out) / "spec" / "values.csv", config, point)
+    except (OSError, SweepError) as error:
         outcome.failures.append(f"{error}; see {log}")
         return outcome
     outcome.figures = {figure: figures[figure] for figure in wanted if figure in figures}
     outcome.failures += [f"{figure} gave no value; see {log}" for figure in wanted if figure not in figures]
     return outcome
+
+
+def run_point(config, benches, point, folder, minutes=MINUTES):
+    out = Path(folder) / point.label
+    log = Path(folder) / f"{point.label}.log"
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(command(config.path, list(benches), point, out), stdout=stream,
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            return Outcome(point, failures=[f"signoff sim ran past {minutes} min; see {log}"])
+    return read_point(config, benches, point, out, log, done.returncode)
 
 
 def run_points(config, benches, points, folder, jobs=JOBS):
@@ -383,6 +386,9 @@ def unplaced_text(config, outcomes, benches):
 def upcoming_text(skipped):
     if not skipped:
         return ""
+    if len(skipped) == 1:
+        return (f"The start-up bench {skipped[0]} is not defined in signoff/vieref.toml at this commit, so its "
+                "column is left out. It joins the table once it is defined there.")
     names = " and ".join(skipped)
     return (f"The start-up benches {names} are not defined in signoff/vieref.toml at this commit, so their "
             "columns are left out. They join the table once they are defined there.")
