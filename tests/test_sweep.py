@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from helpers import CASES
+from helpers import CASES, ROOT
 from vieref import document, limits, sweep
 from vieref.limits import ConfigError
 from vieref.sweep import Outcome, Point, SweepError
@@ -290,3 +290,19 @@ def test_crossings_section(config):
 def test_run_text_says_when_the_tree_was_changed():
     changed = document.Run("make corners", "abc1234", False, datetime.datetime(2000, 1, 2), 90.0, 3)
     assert changed.text().startswith("`make corners` on commit abc1234 with uncommitted changes, started")
+
+
+# PROJECT CONFIGURATION
+
+def test_project_sweeps_can_run():
+    project = limits.load(sweep.CONFIG, root=ROOT)
+    for names, _, _ in sweep.TARGETS.values():
+        ready, skipped = sweep.present_benches(project, {name: sweep.FIGURES[name] for name in names})
+        assert ready and set(skipped) <= set(sweep.UPCOMING)
+    assert len(sweep.corner_points(project)) == 18
+    crossings = {(point.corner.process, point.corner.passives, point.corner.vdd, point.corner.temp)
+                 for point in sweep.crossing_points(project)}
+    assert crossings == {("ss", "high", 1.62, 125), ("ff", "low", 1.62, 125), ("tt", "typical", 1.8, -40),
+                         ("ff", "high", 1.98, -40), ("ff", "high", 1.98, 125), ("ss", "low", 1.62, -40),
+                         ("sf", "typical", 1.62, -40), ("sf", "typical", 1.62, 125),
+                         ("fs", "typical", 1.62, -40), ("fs", "typical", 1.62, 125)}

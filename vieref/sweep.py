@@ -19,27 +19,21 @@ MINUTES = 60  # a point, all its benches
 # BENCHES
 # held and deadzone join both tables once signoff/vieref.toml defines them.
 
-CORNER_BENCHES = {
+FIGURES = {
     "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "isupply_ua"),
     "drift": ("drift_ppm",),
     "line": ("line_pct_per_v",),
     "loop": ("phase_margin_deg", "unity_mhz"),
     "compliance": ("deviation_pct",),
-    "held": ("startup_us",),
-    "deadzone": ("startup_us",),
-}
-
-CROSSING_BENCHES = {
-    "drift": ("drift_ppm",),
     "ota_block": ("gain_min_db", "margin_min_mv"),
-    "loop": ("phase_margin_deg", "unity_mhz"),
     "startup_block": ("margin_mv",),
     "held": ("startup_us",),
     "deadzone": ("startup_us",),
-    "compliance": ("deviation_pct",),
 }
 
-BLOCKS = {
+CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "held", "deadzone")
+
+BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
     "OTA": ("ota_block", "loop"),
     "start-up": ("startup_block", "held", "deadzone"),
@@ -471,7 +465,7 @@ def crossings_section(config, outcomes, benches, skipped, run):
 
 TARGETS = {
     "corners": (CORNER_BENCHES, corner_points, corners_section),
-    "crossings": (CROSSING_BENCHES, crossing_points, crossings_section),
+    "crossings": (tuple(name for names in BLOCKS.values() for name in names), crossing_points, crossings_section),
 }
 
 
@@ -484,7 +478,8 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     options = parser.parse_args(arguments)
 
-    bench_list, make_points, section = TARGETS[options.target]
+    bench_names, make_points, section = TARGETS[options.target]
+    bench_list = {name: FIGURES[name] for name in bench_names}
     try:
         config = limits.load(options.config)
         names, skipped = present_benches(config, bench_list)
