@@ -306,3 +306,14 @@ def test_project_sweeps_can_run():
                          ("ff", "high", 1.98, -40), ("ff", "high", 1.98, 125), ("ss", "low", 1.62, -40),
                          ("sf", "typical", 1.62, -40), ("sf", "typical", 1.62, 125),
                          ("fs", "typical", 1.62, -40), ("fs", "typical", 1.62, 125)}
+
+
+def test_listing():
+    assert sweep.listing((-40, 27, 125), "C") == "-40, 27 and 125 C"
+    assert sweep.listing((1.62,), "V") == "1.62 V"
+    assert sweep.listing(["transient", "drift"], "") == "transient and drift"
+
+
+def test_processes_text(config, monkeypatch):
+    monkeypatch.setattr(sweep, "PROCESS_CORNERS", ("ss_cold", "tt"))
+    assert sweep.processes_text(config) == "ss (res and cap high) and tt"

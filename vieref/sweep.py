@@ -388,6 +388,25 @@ def upcoming_text(skipped):
             "columns are left out. They join the table once they are defined there.")
 
 
+def listing(items, unit):
+    words = [f"{item:g}" if isinstance(item, (int, float)) else str(item) for item in items]
+    text = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+    return f"{text} {unit}".rstrip()
+
+
+def processes_text(config):
+    parts = []
+    for name in PROCESS_CORNERS:
+        corner = config.corners[name]
+        if corner.passives == "typical":
+            parts.append(corner.process)
+        elif corner.res == corner.cap:
+            parts.append(f"{corner.process} (res and cap {corner.res})")
+        else:
+            parts.append(f"{corner.process} ({corner.passives})")
+    return listing(parts, "")
+
+
 def corners_section(config, outcomes, benches, skipped, run):
     lead = (["Process", "Res, cap", "Supply (V)", "Temp (C)"],
             lambda point: [point.corner.process, point.corner.passives, f"{point.corner.vdd:g}", f"{point.corner.temp:g}"])
@@ -395,8 +414,8 @@ def corners_section(config, outcomes, benches, skipped, run):
     parts = [
         "## Whole reference over process, supply and temperature",
         "",
-        "We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and "
-        "125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop and compliance benches. "
+        f"We run the whole reference at {processes_text(config)}, each at {listing(TEMPERATURES, 'C')} and at "
+        f"{listing(SUPPLIES, 'V')}, with the {listing(list(benches), '')} benches. "
         "Every figure is marked against each row that holds at its point.",
         "",
         f"Run: {run.text()}. {netlists_text(outcomes)}",
