@@ -8,7 +8,7 @@ by hand. Each section names the run that made every figure in it.
 
 We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop and compliance benches. Every figure is marked against each row that holds at its point.
 
-Run: `make corners` on commit 8475253, started 2026-12-25 13:05 UTC, took 7.5 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make corners` on commit dfb44f8, started 2026-12-25 13:17 UTC, took 5.7 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
 
 | Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | startup_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ No figure misses its row.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit 8475253, started 2026-12-25 13:00 UTC, took 5.0 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit dfb44f8, started 2026-12-25 13:22 UTC, took 3.8 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
 
 | Block | Benches |
 |---|---|
