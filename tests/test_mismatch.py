@@ -148,3 +148,10 @@ def test_render_three_low_misses(tmp_path):
     assert not met
     assert "| 37 | 38 |" in text and "**missed**" in text
     assert text.count("| **no** |") == 3
+
+
+def test_missing_signoff_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    document_path = tmp_path / "mismatch.md"
+    assert mismatch.main(["--seed", "1", "--document", str(document_path), "--out", str(tmp_path / "mc")]) == 2
+    assert not document_path.exists()

@@ -317,3 +317,11 @@ def test_listing():
 def test_processes_text(config, monkeypatch):
     monkeypatch.setattr(sweep, "PROCESS_CORNERS", ("ss_cold", "tt"))
     assert sweep.processes_text(config) == "ss (res and cap high) and tt"
+
+
+def test_missing_signoff_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    document_path = tmp_path / "corners.md"
+    assert sweep.main(["crossings", "--document", str(document_path), "--out", str(tmp_path / "run")]) == 2
+    assert not document_path.exists() and not (tmp_path / "run").exists()

@@ -1,6 +1,7 @@
 import argparse
 import math
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -167,6 +168,9 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=JOBS)
     options = parser.parse_args(arguments)
 
+    if shutil.which("signoff") is None:
+        print("mc: signoff is not on PATH, so nothing was run", file=sys.stderr)
+        return 2
     try:
         head, clean = document.commit()
     except document.DocumentError as error:

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import shutil
 import subprocess
 import sys
 import time
@@ -208,6 +209,8 @@ def run_point(config, benches, point, folder, minutes=MINUTES):
                                   stderr=subprocess.STDOUT, timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             return Outcome(point, failures=[f"signoff sim ran past {minutes} min; see {log}"])
+        except OSError as error:
+            return Outcome(point, failures=[f"signoff sim did not start ({error.strerror})"])
     return read_point(config, benches, point, out, log, done.returncode)
 
 
@@ -496,6 +499,10 @@ def main(arguments=None):
     parser.add_argument("--document", default=DOCUMENT)
     parser.add_argument("--jobs", type=int, default=JOBS)
     options = parser.parse_args(arguments)
+
+    if shutil.which("signoff") is None:
+        print("sweep: signoff is not on PATH, so nothing was run", file=sys.stderr)
+        return 2
 
     bench_names, make_points, section = TARGETS[options.target]
     bench_list = {name: FIGURES[name] for name in bench_names}
