@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
+SEED ?= 1
 
-.PHONY: all deps netlist tt test pytest signoff clean layout extract png
+.PHONY: all deps netlist tt corners crossings mc test pytest signoff clean layout extract png
 
 all: netlist
 
@@ -25,6 +26,18 @@ build/netlist/%.spice: xschem/%.sch
 
 tt: deps netlist layout
 	signoff sim signoff/vieref.toml transient --corner tt --samples 0
+
+# RECORDED SWEEPS
+# Outside CI. Each writes its document under doc/ and names its run there.
+
+corners: deps netlist layout
+	$(PYTHON) -m vieref.sweep corners
+
+crossings: deps netlist layout
+	$(PYTHON) -m vieref.sweep crossings
+
+mc: deps netlist layout
+	$(PYTHON) -m vieref.mismatch --seed $(SEED)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
