@@ -50,19 +50,14 @@ def test_command(config):
         "--samples", "0", "-j", "1", "--out", "build/x"]
 
 
-def test_upcoming_benches_are_left_out(config):
-    benches = {"drift": ("drift_ppm",), "held": ("startup_us",)}
-    assert sweep.present_benches(config, benches) == (["drift"], ["held"])
-
-
 def test_other_missing_bench_fails(config):
     with pytest.raises(ConfigError, match="line"):
-        sweep.present_benches(config, {"line": ("line_pct_per_v",)})
+        sweep.check_benches(config, {"line": ("line_pct_per_v",)})
 
 
 def test_figure_without_row_fails(config):
     with pytest.raises(ConfigError, match="drift.slope"):
-        sweep.present_benches(config, {"drift": ("slope",)})
+        sweep.check_benches(config, {"drift": ("slope",)})
 
 
 # VALUES
@@ -276,7 +271,7 @@ def test_crossings_section(config):
     outcomes[0].netlists = outcomes[1].netlists = "Schematic of vieref_ota"
     outcomes[0].failures.append("drift.drift_ppm gave no value; see build/sf_cold.log")
     benches = {"drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
-    text = sweep.crossings_section(config, outcomes, benches, ["held"], RUN)
+    text = sweep.crossings_section(config, outcomes, benches, RUN)
     assert text.startswith("## Crossings\n")
     assert ("Run: `make crossings` on commit abc1234, started 2000-01-02 03:04 UTC, took 5.0 min on 3 cores. "
             "signoff reported for every point: \"Schematic of vieref_ota\".") in text
@@ -284,7 +279,6 @@ def test_crossings_section(config):
     assert "| ss_hot | ss | high | 1.62 | 125 | no figure | **60.52 missed** |" in text
     assert "- ss (high), 1.62 V, 125 C: ota_block.gain_min_db = 60.52 dB, row ota_gain wants at least 70 dB" in text
     assert "- sf_cold: drift.drift_ppm gave no value; see build/sf_cold.log" in text
-    assert "The start-up bench held is not defined" in text
 
 
 def test_run_text_says_when_the_tree_was_changed():
@@ -297,8 +291,7 @@ def test_run_text_says_when_the_tree_was_changed():
 def test_project_sweeps_can_run():
     project = limits.load(sweep.CONFIG, root=ROOT)
     for names, _, _ in sweep.TARGETS.values():
-        ready, skipped = sweep.present_benches(project, {name: sweep.FIGURES[name] for name in names})
-        assert ready and set(skipped) <= set(sweep.UPCOMING)
+        sweep.check_benches(project, {name: sweep.FIGURES[name] for name in names})
     assert len(sweep.corner_points(project)) == 18
     crossings = {(point.corner.process, point.corner.passives, point.corner.vdd, point.corner.temp)
                  for point in sweep.crossing_points(project)}

@@ -18,14 +18,13 @@ JOBS = 3
 MINUTES = 60  # a point, all its benches
 
 # BENCHES
-# held and deadzone join both tables once signoff/vieref.toml defines them.
 
 FIGURES = {
     "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "isupply_ua"),
     "drift": ("drift_ppm",),
     "line": ("line_pct_per_v",),
     "loop": ("phase_margin_deg", "unity_mhz"),
-    "compliance": ("deviation_pct",),
+    "compliance": ("deviation_pct", "deviation_wide_pct"),
     "ota_block": ("gain_min_db", "margin_min_mv"),
     "startup_block": ("margin_mv",),
     "held": ("startup_us",),
@@ -40,8 +39,6 @@ BLOCKS = {  # each block's shortest benches, for the crossings
     "start-up": ("startup_block", "held", "deadzone"),
     "distribution": ("compliance",),
 }
-
-UPCOMING = ("held", "deadzone")
 
 # CORNER POINTS
 # The locked corners give the pairing of process with resistors and capacitors. Supply and
@@ -92,17 +89,15 @@ def crossing_points(config):
     return [Point(corner.name, corner) for corner in own]
 
 
-def present_benches(config, benches):
-    """(benches to run, upcoming benches not defined yet). Any other missing bench is an error."""
+def check_benches(config, benches):
+    """Every bench must be defined, and every figure named by a row, or signoff keeps no value of it."""
     missing = [name for name in benches if name not in config.benches]
-    unknown = [name for name in missing if name not in UPCOMING]
-    if unknown:
-        raise ConfigError(f"{config.path}: no [[bench]] {', '.join(unknown)}")
+    if missing:
+        raise ConfigError(f"{config.path}: no [[bench]] {', '.join(missing)}")
     for name in benches:
         for figure in benches[name]:
-            if name not in missing and not config.rows_of(f"{name}.{figure}"):
+            if not config.rows_of(f"{name}.{figure}"):
                 raise ConfigError(f"{config.path}: no row names {name}.{figure}, so signoff keeps no value of it")
-    return [name for name in benches if name not in missing], missing
 
 
 def command(config_path, benches, point, out):
@@ -380,17 +375,6 @@ def unplaced_text(config, outcomes, benches):
     return f"- These rows hold at none of the points, because their corners or conditions are not among them: {names}."
 
 
-def upcoming_text(skipped):
-    if not skipped:
-        return ""
-    if len(skipped) == 1:
-        return (f"The start-up bench {skipped[0]} is not defined in signoff/vieref.toml at this commit, so its "
-                "column is left out. It joins the table once it is defined there.")
-    names = " and ".join(skipped)
-    return (f"The start-up benches {names} are not defined in signoff/vieref.toml at this commit, so their "
-            "columns are left out. They join the table once they are defined there.")
-
-
 def listing(items, unit):
     words = [f"{item:g}" if isinstance(item, (int, float)) else str(item) for item in items]
     text = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
@@ -410,7 +394,7 @@ def processes_text(config):
     return listing(parts, "")
 
 
-def corners_section(config, outcomes, benches, skipped, run):
+def corners_section(config, outcomes, benches, run):
     lead = (["Process", "Res, cap", "Supply (V)", "Temp (C)"],
             lambda point: [point.corner.process, point.corner.passives, f"{point.corner.vdd:g}", f"{point.corner.temp:g}"])
     missed = misses(config, outcomes, benches)
@@ -436,8 +420,6 @@ def corners_section(config, outcomes, benches, skipped, run):
         unplaced_text(config, outcomes, benches),
         "",
     ]
-    if upcoming := upcoming_text(skipped):
-        parts += [upcoming, ""]
     parts += ["### Limits", "", limits_table(config, outcomes, benches), "",
               "### Extremes", "", extremes_table(config, outcomes, benches), "",
               "### Misses", ""]
@@ -448,7 +430,7 @@ def corners_section(config, outcomes, benches, skipped, run):
     return "\n".join(parts)
 
 
-def crossings_section(config, outcomes, benches, skipped, run):
+def crossings_section(config, outcomes, benches, run):
     lead = (["Crossing", "Process", "Res, cap", "Supply (V)", "Temp (C)"],
             lambda point: [point.label, point.corner.process, point.corner.passives, f"{point.corner.vdd:g}",
                            f"{point.corner.temp:g}"])
@@ -475,8 +457,6 @@ def crossings_section(config, outcomes, benches, skipped, run):
         unplaced_text(config, outcomes, benches),
         "",
     ]
-    if upcoming := upcoming_text(skipped):
-        parts += [upcoming, ""]
     parts += ["### Limits", "", limits_table(config, outcomes, benches), "", "### Misses", ""]
     parts += [f"- {line}" for line in missed] or ["No figure misses its row."]
     parts.append("")
@@ -508,22 +488,20 @@ def main(arguments=None):
     bench_list = {name: FIGURES[name] for name in bench_names}
     try:
         config = limits.load(options.config)
-        names, skipped = present_benches(config, bench_list)
+        check_benches(config, bench_list)
         points = make_points(config)
         head, clean = document.commit()
     except (ConfigError, document.DocumentError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
-    for name in skipped:
-        print(f"sweep: bench {name} is not defined yet, so its column is left out", file=sys.stderr)
-    benches = {name: bench_list[name] for name in names}
+    benches = bench_list
 
     started, clock = document.now(), time.monotonic()
     outcomes = run_points(config, benches, points, options.out or f"build/{options.target}", options.jobs)
     run = document.Run(f"make {options.target}", head, clean, started, time.monotonic() - clock, options.jobs)
 
     try:
-        body = section(config, outcomes, benches, skipped, run)
+        body = section(config, outcomes, benches, run)
         document.update(options.document, options.target, body, TITLE, PREFACE, list(TARGETS), PLACEHOLDER)
     except (ConfigError, document.DocumentError) as error:
         print(f"sweep: {error}", file=sys.stderr)
