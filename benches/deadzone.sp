@@ -5,7 +5,8 @@ vieref dead-zone start-up bench: pg starts where Q1 is starved, supply held
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* Held, with a second run on the 10 us ramp for the operating point to reach.
+vsup vsrc 0 pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 
 * DEAD-ZONE LEVEL
@@ -26,6 +27,7 @@ op
 set level = $&v(dead)
 set low = $&v(xdut.pg)
 set high = $&v(vsrc)
+set supply = $high
 echo "va_dead_v = $level"
 
 * BISECTION ON PG
@@ -62,5 +64,18 @@ let isink2 = i(vs2)
 let isink3 = i(vs3)
 let isink4 = i(vs4)
 write deadzone.raw isink1 isink2 isink3 isink4
+
+* REFERENCE RAMP
+* With the supply at 0 V at the start, .ic at 0 V on pg and the OTA output stage holds nothing.
+alterparam pgdead = 0
+reset
+alter @vsup[pwl] = [ 0 0 10u $supply ]
+save vs1#branch vs2#branch vs3#branch vs4#branch
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write ramp.raw isink1 isink2 isink3 isink4
 .endc
 .end

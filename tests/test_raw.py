@@ -124,7 +124,7 @@ def test_post_fails_on_garbled_raw(tmp_path, bench):
     names = {"transient": ["transient"], "drift": ["drift"], "line": ["line"],
              "compliance": [f"compliance{n}" for n in range(1, 5)],
              "loop": ["loop_op", "loop_v", "loop_i"], "psrr": ["psrr", "psrr_op"],
-             "held": ["held"], "deadzone": ["deadzone"]}[bench]
+             "held": ["held", "ramp"], "deadzone": ["deadzone", "ramp"]}[bench]
     for name in names:
         data = good_binary(tmp_path / f"{name}.raw")
         (tmp_path / f"{name}.raw").write_bytes(data[:-20])

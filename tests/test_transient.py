@@ -157,43 +157,105 @@ def test_transient_from_ngspice(tmp_path):
 
 # HELD SUPPLY AND DEAD ZONE
 
-def test_held_start_on_the_operating_point():
-    assert measure.startup_time(TIME, [np.full_like(TIME, 10e-6)] * 4, held=True) == 0.0
+REFERENCE = [10e-6, 9.6e-6, 10.1e-6, 10e-6]
+
+
+def starved(leave, final=10e-6, rest=4.4e-6, tau=1e-6):
+    """Rests at rest until leave, then rises to final."""
+    return np.where(TIME < leave, rest, final - (final - rest) * np.exp(-(TIME - leave) / tau))
+
+
+def test_restart_on_the_operating_point():
+    seconds, notes = measure.restart_time(TIME, [np.full_like(TIME, value) for value in REFERENCE], REFERENCE)
+    assert seconds == 0.0 and notes == []
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
-def test_held_start_from_a_starved_state(order):
-    # three outputs start on their operating point, one rests at 4.4 uA and leaves at 30 us
-    starved = np.where(TIME < 30e-6, 4.4e-6, 10e-6 - 5.6e-6 * np.exp(-(TIME - 30e-6) / 1e-6))
-    currents = [np.full_like(TIME, 10e-6)] * 3 + [starved]
-    currents = [currents[index] for index in order]
-    expected = 30e-6 + 1e-6 * np.log(5.6 / 1.0)
-    assert measure.startup_time(TIME, currents, held=True) == pytest.approx(expected, abs=5e-9)
+def test_restart_takes_the_slowest_output(order):
+    # leaves at 30, 12, 5 and 20 us; 90% of 10 uA from 4.4 uA is reached 1 us x ln(5.6) later
+    leaves = [30e-6, 12e-6, 5e-6, 20e-6]
+    currents = [starved(leaves[index]) for index in order]
+    seconds, notes = measure.restart_time(TIME, currents, [10e-6] * 4)
+    assert seconds == pytest.approx(30e-6 + 1e-6 * np.log(5.6), abs=5e-9)
+    assert notes == []
 
 
-def test_held_in_a_false_state_gives_no_figure():
-    with pytest.raises(NoFigure, match="below 5 uA"):
-        measure.startup_time(TIME, [np.full_like(TIME, 4.43e-6)] * 4, held=True)
+@pytest.mark.parametrize("rest", [4.43e-6, 5.36e-6], ids=["below_5uA", "above_5uA"])
+def test_restart_in_a_false_state_takes_the_run_length(rest):
+    # one output rests in a false state to the end, above or below the ramp's 5 uA guard
+    currents = [np.full_like(TIME, 10e-6)] * 3 + [np.full_like(TIME, rest)]
+    seconds, notes = measure.restart_time(TIME, currents, [10e-6] * 4)
+    assert seconds == pytest.approx(80e-6)
+    assert len(notes) == 1 and notes[0].startswith("output 4 ends at")
+
+
+def test_restart_off_by_two_percent_has_not_started():
+    seconds, notes = measure.restart_time(TIME, [np.full_like(TIME, 9.8e-6)] + [np.full_like(TIME, 10e-6)] * 3,
+                                          [10e-6] * 4)
+    assert seconds == pytest.approx(80e-6)
+    assert "output 1" in notes[0]
+
+
+def test_restart_still_moving_has_not_started():
+    seconds, notes = measure.restart_time(TIME, [starved(78e-6, tau=0.5e-6)] * 4, [10e-6] * 4)
+    assert seconds == pytest.approx(80e-6)
+    assert len(notes) == 4
+
+
+def test_restart_needs_a_running_reference():
+    with pytest.raises(NoFigure, match="reference ramp"):
+        measure.restart_time(TIME, [np.full_like(TIME, 10e-6)] * 4, [10e-6, 10e-6, 3e-6, 10e-6])
+    with pytest.raises(NoFigure, match="3 reference currents"):
+        measure.restart_time(TIME, [np.full_like(TIME, 10e-6)] * 4, [10e-6] * 3)
+
+
+def restart_files(folder, bench, currents, reference=REFERENCE):
+    ramp = [delayed_exponential(3e-6, 1e-6, final) for final in reference]
+    write_raw(folder / "ramp.raw",
+              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(ramp, 1)])
+    write_raw(folder / f"{bench}.raw",
+              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
 def test_restart_figures(tmp_path, bench):
-    starved = np.where(TIME < 12e-6, 4.4e-6, 10e-6 - 5.6e-6 * np.exp(-(TIME - 12e-6) / 2e-6))
-    currents = [np.full_like(TIME, 10e-6), starved, np.full_like(TIME, 9.6e-6), np.full_like(TIME, 10.1e-6)]
-    write_raw(tmp_path / f"{bench}.raw",
-              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
+    currents = [np.full_like(TIME, 10e-6), starved(12e-6, 9.6e-6, tau=2e-6), np.full_like(TIME, 10.1e-6),
+                np.full_like(TIME, 10e-6)]
+    restart_files(tmp_path, bench, currents)
     result = run_post(bench, tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert values["startup_us"] == pytest.approx(12 + 2 * np.log(5.6), abs=0.005)
-    assert values["iout_min_ua"] == pytest.approx(9.6, rel=1e-5)
+    # 90% of 9.6 uA from 4.4 uA is 2 us x ln(5.2 / 0.96) after 12 us
+    assert values["startup_us"] == pytest.approx(12 + 2 * np.log(5.2 / 0.96), abs=0.005)
+    assert values["iout_min_ua"] == pytest.approx(9.6, rel=1e-4)
+    assert values["offset_pct"] == pytest.approx(0, abs=0.01)
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
-def test_restart_stuck_gives_no_figure(tmp_path, bench):
-    write_raw(tmp_path / f"{bench}.raw",
-              [("time", TIME)] + [(f"i(isink{number})", np.full_like(TIME, 4.43e-6)) for number in range(1, 5)])
+def test_restart_stuck_reports_the_run_length(tmp_path, bench):
+    restart_files(tmp_path, bench, [np.full_like(TIME, 5.36e-6)] * 4)
+    result = run_post(bench, tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["startup_us"] == pytest.approx(80)
+    assert values["iout_min_ua"] == pytest.approx(5.36, rel=1e-4)
+    assert values["offset_pct"] == pytest.approx(100 * (1 - 5.36 / 10.1), rel=1e-4)
+    assert "not started within 80 us" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_without_a_started_ramp_gives_no_figure(tmp_path, bench):
+    restart_files(tmp_path, bench, [np.full_like(TIME, 10e-6)] * 4, reference=[10e-6, 10e-6, 2e-9, 10e-6])
     result = run_post(bench, tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "below 5 uA" in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_without_the_ramp(tmp_path, bench):
+    restart_files(tmp_path, bench, [np.full_like(TIME, 10e-6)] * 4)
+    (tmp_path / "ramp.raw").unlink()
+    result = run_post(bench, tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""

@@ -116,14 +116,12 @@ def settled_means(time, waveforms):
     return [window_mean(time, waveform) for waveform in _outputs(waveforms)]
 
 
-def startup_time(time, currents, held=False):
-    """Seconds from the start of the run to the last 90% crossing of the slowest output.
+def startup_time(time, currents):
+    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
 
     Each output's final value is its settled mean. No figure unless every final value
-    is at least STARTUP_MIN_FINAL and every output varies by less than STARTUP_MAX_RIPPLE
-    over the settled window, and every output crosses its level. With the supply held
-    from the first point (held), an output that is above its level from that point on
-    counts as started there.
+    is at least STARTUP_MIN_FINAL, every output varies by less than STARTUP_MAX_RIPPLE
+    over the settled window, and every output crosses its level.
     """
     time = _check_time(time, SETTLED[1])
     currents = _outputs(currents)
@@ -137,14 +135,45 @@ def startup_time(time, currents, held=False):
         ripple = window_ripple(time, current)
         if ripple >= STARTUP_MAX_RIPPLE:
             raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% over the settled window")
-        level = STARTUP_LEVEL * final
-        crossing = last_crossing(time, current, level)
+        crossing = last_crossing(time, current, STARTUP_LEVEL * final)
         if crossing is None:
-            if not held or current[0] < level:
-                raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
-            crossing = time[0]
+            raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
         crossings.append(crossing)
     return max(crossings) - RAMP_START
+
+
+def restart_time(time, currents, reference):
+    """Start-up from a held supply against the operating point that a ramp reaches.
+
+    reference holds each output's settled current after the ramp. An output has started once
+    it ends within STARTUP_MAX_RIPPLE of its reference and is settled; its time is its last
+    crossing of 90% of the reference, or the first point if it never was below. An output
+    that has not started by the end of the run is given the run's length, a lower bound
+    that fails any shorter limit, and is named in the notes. Returns (seconds, notes).
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    reference = np.atleast_1d(np.asarray(reference, dtype=float))
+    _finite("sink currents", currents, reference)
+    if reference.size != currents.shape[0]:
+        raise NoFigure(f"{reference.size} reference currents for {currents.shape[0]} outputs")
+    check_operating(reference, "the reference ramp's end")
+
+    times, notes = [], []
+    for number, (current, target) in enumerate(zip(currents, reference), start=1):
+        final = window_mean(time, current)
+        offset = abs(final / target - 1)
+        ripple = window_ripple(time, current)
+        level = STARTUP_LEVEL * target
+        crossing = last_crossing(time, current, level)
+        if offset >= STARTUP_MAX_RIPPLE or ripple >= STARTUP_MAX_RIPPLE:
+            notes.append(f"output {number} ends at {final * 1e6:.4g} uA, {offset * 100:.3g}% from its "
+                         f"{target * 1e6:.4g} uA after a ramp, moving by {ripple * 100:.3g}%: "
+                         f"not started within {time[-1] * 1e6:g} us")
+            times.append(time[-1])
+        else:
+            times.append(time[0] if crossing is None else crossing)
+    return max(times) - RAMP_START, notes
 
 
 # SWEEPS

@@ -56,13 +56,21 @@ def transient(folder):
 
 
 def restart(folder, name):
-    """Start-up from a held supply, or from a starved state, with the transient's guards."""
+    """Start-up from a held supply, or from a starved state, against the same circuit's ramp."""
+    ramp = read_raw(folder / "ramp.raw")
+    ramp_time = np.real(ramp.scale)
+    ramp_currents = _currents(ramp)
+    measure.startup_time(ramp_time, ramp_currents)
+    reference = measure.settled_means(ramp_time, ramp_currents)
+
     plot = read_raw(folder / f"{name}.raw")
     time = np.real(plot.scale)
     currents = _currents(plot)
-    figures = {"startup_us": measure.startup_time(time, currents, held=True) * 1e6}
-    figures["iout_min_ua"] = min(measure.settled_means(time, currents)) * 1e6
-    return figures, [], ""
+    seconds, notes = measure.restart_time(time, currents, reference)
+    finals = np.array(measure.settled_means(time, currents))
+    figures = {"startup_us": seconds * 1e6, "iout_min_ua": finals.min() * 1e6,
+               "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
+    return figures, [], "; ".join(notes)
 
 
 def drift(folder):

@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 1120 -310 0 1 {name=ln24_0 lab=first}
 C {devices/lab_pin.sym} 1080 -280 0 0 {name=ln24_1 lab=mirror}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=ln24_2 lab=vss}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=ln24_3 lab=vss}
-T {MINN1-4: lvt W/L 50/2 each, 400 um2 a side: VSG low enough for the tail at sf, 0.90 V, -40 C} 300 -510 0 0 0.2 0.2 {}
-T {n-well on vdd: body effect lifts the tail at 0.40 V in, keeps the pair saturated at fs, 125 C} 300 -490 0 0 0.2 0.2 {}
+T {MINN1-4: lvt W/L 50/2 each, 400 um2 a side, 0.77 mV offset sigma: VSG low enough for the tail at sf, 0.90 V, -40 C} 300 -510 0 0 0.2 0.2 {}
+T {n-well on vdd: body effect lifts the tail at 0.40 V in, keeps the pair saturated at fs, 125 C. It also costs about 20 mV of tail room at 0.90 V in.} 300 -490 0 0 0.2 0.2 {}
 T {MINP1-4: same as MINN, on the output side of the mirror} 800 -510 0 0 0.2 0.2 {}
 T {MN1A-D: W/L 20/2 each, 80/2 in all: VGS 0.32 V at ff_hot} 300 -340 0 0 0.2 0.2 {}
 T {MN2A-D: same as MN1A-D} 800 -340 0 0 0.2 0.2 {}

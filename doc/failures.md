@@ -48,4 +48,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 - Seen: at the crossings, the OTA block bench read 15 mV of saturation margin at sf, 1.62 V, -40 C (row 25 mV) and 60.5 dB of gain at fs, 1.62 V, 125 C (row 70 dB). Every locked corner met both rows.
 - Cause: in this kit the skewed corners move the pfet_01v8_lvt threshold by about 0.15 V, more than ss and ff do (0.09 V), and opposite to the NMOS. At sf (slow lvt PMOS), -40 C and 0.90 V in, the pair needed a VSG of 0.65 V and left the tail 68 mV against its 53 mV Vdsat. At fs (fast lvt PMOS), 125 C and 0.40 V in, the pair's VSG fell to 56 mV, so its source sat at 0.46 V against drains held at the mirror's 0.36 V, and the pair went to the edge of triode (VSD 97 mV).
-- Fix: the pair's n-well moved from the tail to vdd, and each pair device became W/L 50/2 (400 um2 a side, from 300). The body effect raises the pair's threshold where the input is low and the source sits far below vdd, and hardly at all near 0.90 V, while the wider, shorter pair lowers VSG where the tail needs room. The OTA block bench now reads at least 74.8 dB and 34.6 mV over the four locked corners at both supplies and the ten crossings. `signoff run signoff/vieref.toml` stayed SIGNOFF OPEN with only the model's row open. Phase margin fell from 98.7 to 93.4 degrees at ff_cold, line sensitivity rose from 0.20 to 0.23 %/V and worst drift from 64.3 to 65.4 ppm/C.
+- Fix: the pair's n-well moved from the tail to vdd, and each pair device became W/L 50/2 (400 um2 a side, from 300). The body effect raises the pair's threshold most where the input is low and the source sits far below vdd, which keeps the pair out of triode at fs, 125 C. Near 0.90 V it still costs about 20 mV of tail room (sf, 1.62 V, -40 C: 34.6 mV of margin with the well on vdd, 57.0 mV with it on the tail, in scratch runs of the OTA block bench), and the wider, shorter pair wins that back by lowering VSG. With the well on the tail instead, fs, 1.62 V, 125 C fell to 48 dB at 0.40 V in, so the vdd tie stays. The OTA block bench now reads at least 74.8 dB and 34.6 mV over the four locked corners at both supplies and the ten crossings. `signoff run signoff/vieref.toml` stayed SIGNOFF OPEN with only the model's row open. Phase margin fell from 98.7 to 93.4 degrees at ff_cold, line sensitivity rose from 0.20 to 0.23 %/V and worst drift from 64.3 to 65.4 ppm/C.
