@@ -42,8 +42,8 @@ cards, and reported the faults below. Each finding has a test or run, either in 
      - sigma rows kept as a population bound; ``make mc SEED=1`` counts samples inside +/-8%
        of the corner mean, held in ``signoff/pending`` under a 'tool:' reason
      - ``tests/test_mc.py`` (37 of 40 fails, reversed order, missing and unreadable sample);
-       the count from the CI samples (40 of 40 at -40 C and 125 C) stands in
-       ``signoff/pending`` until ``make mc`` records it
+       ``make mc SEED=1`` records the count in doc/mismatch.md, which the 'tool:' row of
+       ``signoff/pending`` quotes
    * - R5
      - an NMOS output stage holds pg to vss above the loop bandwidth, so ripple lands on the
        VSG of M1 to M3 and rejection at 100 kHz is near 0 dB
@@ -63,7 +63,7 @@ cards, and reported the faults below. Each finding has a test or run, either in 
      - transient bench prints vout1_v to vout4_v at every corner. In the signoff run of commit
        637654f they read 0.86 V (ss_cold),
        1.22 V (tt), 1.36 V (ff_cold) and 1.62 V (ff_hot), so at ff_hot the 1.98 V supply puts
-       the sinks above 1.4 V; listed in ``signoff/pending``
+       the sinks above 1.4 V; bounded since by the row ``compliance_wide`` (R12)
    * - R8
      - with the start-up's pull-down cut the outputs sit at leakage and a plain 90% crossing
        reads 5 to 10 us
@@ -71,9 +71,129 @@ cards, and reported the faults below. Each finding has a test or run, either in 
      - startup_us needs final values of 5 uA or more, the crossing found and a settled end;
        every DC and AC bench checks its operating current
      - ``tests/test_transient.py`` start-up cases; the planted start-up fault in
-       ``signoff/vieref.toml``
+       ``signoff/vieref.toml`` (now the vb sink wired to va, since the cut pull-down no longer
+       fails a row, see R10)
    * - R9
      - supply-current parts added to 31.5 uA, not 34 uA; turn-off margin 53 to 59 mV, not 60 mV
      - minor
      - budget corrected to 35.5 uA; margin stated as about 55 mV or more
      - ``supply_current`` at tt; start-up block bench (``startup_margin``) at every corner
+
+Review of the first whole reference
+-----------------------------------
+
+The first whole reference was then read and simulated outside CI: its netlists, every
+configuration's sign-off run, each project bench at the crossings and at sf and fs, and start-up
+from a held supply in mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - supply held from t = 0: mismatch sample 18 at ss_cold rests at 4.43 uA (va 0.697 V, vb
+       0.700 V, pdg 1.14 V), sample 170 at tt near 3.8 uA. The OTA, saturated high by its
+       offset, holds pg up against a pull-down that is only partly on
+     - serious
+     - the start-up sinks current from vb while Q1 is starved, so the OTA itself lowers pg;
+       threshold pnps cut from four to two; pull-down MPD weakened to W/L 0.42/8. Reviewed
+       before design (below)
+     - ``held`` and ``deadzone`` benches: rows ``startup_held``, ``startup_deadzone`` at every
+       corner and their ``_mismatch`` rows with 40 samples at ss_cold, -40 and 125 C; planted
+       fault ``startup_sink_on_va``
+   * - R11
+     - the OTA block bench reads 15 mV of saturation margin at sf, 1.62 V, -40 C and 60.5 dB of
+       gain at fs, 1.62 V, 125 C
+     - minor
+     - input pair's n-well on vdd, pair W/L 50/2 units (400 um2 a side). This departs from the
+       plan, which had the well on the pair's source; reviewed (below)
+     - ``make crossings`` (doc/corners.md), ota_gain and ota_saturation at every locked corner
+   * - R12
+     - at ff_hot the bench load holds every sink at 1.62 V, above the 0.4 to 1.4 V that the
+       compliance row covers
+     - minor
+     - the compliance bench sweeps each sink up to 1.7 V
+     - project row ``compliance_wide`` (0.4 to 1.7 V at a 1.98 V supply) at every corner
+   * - R13
+     - the radio-stage loads sat on a DC source while the IP's supply ramped
+     - minor
+     - the loads' own source copies the bench's supply source (ramp, sweep and ripple)
+     - ``startup``, ``startup_mismatch`` and the start-up rows above, every corner
+
+Review of the start-up change
+-----------------------------
+
+Before design, the proposed vb sink went to one fresh reviewer with the specification and the
+plan. The reviewer simulated the proposal on copies of the netlists (four nfet_01v8 0.42/8 in
+series from vb to vss, gated by pdg). It found no serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - ss, 1.62 V, 125 C, start from the dead-zone level: 16.5 us in the slowest of 160 samples,
+       20.8 us with 2 mV more OTA offset, and a trap at 1.84 uA with 20 mV. A partly-on MPD takes
+       most of the OTA load's current, so its output stage starves. The present circuit took 35 to
+       63 us in the same samples
+     - minor
+     - MPD weakened from W/L 0.42/4 to 0.42/8, and two threshold pnps in place of four. Our own
+       dead-zone bench (pg at the level, OTA output stage held off; scratch ``signoff sim`` runs
+       of 40 samples at this corner) read up to 37.4 us before, 20.6 us with two pnps, 16.9 us with MPD at 0.42/8; 0.42/2 made it 26.6 us
+       and 0.42/16 18.3 us
+     - ``startup_deadzone_mismatch`` at ss_cold, 125 C
+   * - S2
+     - with 30 mV of added offset at ss_cold (about 32 sigma) the start-up and the OTA fall into
+       a 45 us relaxation oscillation between 2.4 and 6 uA
+     - note
+     - none, out of reach of real mismatch
+     - the settled-end guard of every start-up figure catches it
+
+Found sound by the reviewer: the R10 samples start (ss_cold sample 18 at 8.76 uA held, tt sample
+170 at 9.68 uA); 100 held and 60 dead-zone samples at ss_cold; the hand-off at cold, where the
+sink's partial action covers the gap between the comparator's trip and the core's own vb - va;
+ramps at four corners with no second firing of the comparator.
+
+Review of the OTA well change
+-----------------------------
+
+The R11 mend changes the plan, so it went to one fresh reviewer too. No serious fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - the vdd well costs about 20 mV of tail room at 0.90 V in: sf, 1.62 V, -40 C reads 34.6 mV
+       of margin (57.0 mV with the well on the tail). The OTA block bench biases at 10 uA, and at
+       sf with res low the reference runs at 11.6 uA, where the margin is 27.0 mV
+     - minor
+     - the schematic note and the failure note now state the cost. The well stays on vdd, since
+       on the tail fs, 1.62 V, 125 C fell to 48 dB. In operation va at -40 C sits near 0.83 V,
+       where the margin is 65 mV
+     - ``make crossings``; reviewer's scratch runs of the OTA block bench
+   * - O2
+     - the plan still says the pair's well is on its source
+     - minor
+     - recorded here and in the README; the plan is not ours to edit
+     - none
+
+Found sound by the reviewer: the input range at ss, 1.62 V, -40 C (116.9 mV of margin at 0.85 V),
+fs and sf at both supplies, starved OTA bias at fs, 125 C, dead-zone starts at four corners,
+phase margin (92.8 degrees at ff_cold against 98.0 before), supply rejection (no harm), offset
+(0.77 mV sigma against 0.89 mV).

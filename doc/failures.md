@@ -49,3 +49,34 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: at the crossings, the OTA block bench read 15 mV of saturation margin at sf, 1.62 V, -40 C (row 25 mV) and 60.5 dB of gain at fs, 1.62 V, 125 C (row 70 dB). Every locked corner met both rows.
 - Cause: in this kit the skewed corners move the pfet_01v8_lvt threshold by about 0.15 V, more than ss and ff do (0.09 V), and opposite to the NMOS. At sf (slow lvt PMOS), -40 C and 0.90 V in, the pair needed a VSG of 0.65 V and left the tail 68 mV against its 53 mV Vdsat. At fs (fast lvt PMOS), 125 C and 0.40 V in, the pair's VSG fell to 56 mV, so its source sat at 0.46 V against drains held at the mirror's 0.36 V, and the pair went to the edge of triode (VSD 97 mV).
 - Fix: the pair's n-well moved from the tail to vdd, and each pair device became W/L 50/2 (400 um2 a side, from 300). The body effect raises the pair's threshold most where the input is low and the source sits far below vdd, which keeps the pair out of triode at fs, 125 C. Near 0.90 V it still costs about 20 mV of tail room (sf, 1.62 V, -40 C: 34.6 mV of margin with the well on vdd, 57.0 mV with it on the tail, in scratch runs of the OTA block bench), and the wider, shorter pair wins that back by lowering VSG. With the well on the tail instead, fs, 1.62 V, 125 C fell to 48 dB at 0.40 V in, so the vdd tie stays. The OTA block bench now reads at least 74.8 dB and 34.6 mV over the four locked corners at both supplies and the ten crossings. `signoff run signoff/vieref.toml` stayed SIGNOFF OPEN with only the model's row open. Phase margin fell from 98.7 to 93.4 degrees at ff_cold, line sensitivity rose from 0.20 to 0.23 %/V and worst drift from 64.3 to 65.4 ppm/C.
+
+## Start-up held in the dead zone by the OTA
+
+- Seen: with the supply held from t = 0, mismatch sample 18 at ss_cold rested at 4.43 uA for 500 us, with the OTA's output stage carrying 0.10 uA and its load 3.41 uA against 3.31 uA in the start-up's pull-down (scratch `signoff sim` of the held bench, 20 samples). The ramp start of the same sample was fine.
+- Cause: while Q1 is starved, the OTA's offset and the M1/M2 mismatch times R2 put vb above va, so the OTA drives pg up with its whole load current, and the comparator was only partly switched.
+- Fix: a sink of four nfet_01v8 0.42/8 in series from vb to vss, gated by the comparator's output, so the OTA itself lowers pg while Q1 is starved.
+
+## Dead-zone bench did not start in the dead zone
+
+- Seen: the first dead-zone bench set va and vb to the VBE of a unit pnp at 5 nA by .ic, and every output still read 90% of its final value at t = 0 (startup_us 0 at ss_cold).
+- Cause: pg stayed free in the initial DC solution, so M1 to M3 carried their operating current into the held nodes.
+- Fix: pg starts where it holds va at that VBE, found by bisection on two-point transients, and the OTA's output stage starts off, as in the R10 state.
+
+## Trapezoidal ringing after the dead-zone start
+
+- Seen: after the dead-zone start the sink currents alternated by about 2% from one 20 ns step to the next up to 80 us at tt, ss_cold and ff_cold, so the settled-end guard withheld the figure.
+- Cause: trapezoidal integration leaves a stiff mode at the sink outputs (2 pF of load gate behind the cascode) undamped once a large step excites it.
+- Fix: every simulation of signoff/vieref.toml integrates with gear ([spice] options).
+
+## Start-up from the dead zone slow at ss, 125 C
+
+- Seen: from the dead-zone level with the OTA's output stage off, 19 of 40 samples at ss, 1.62 V, 125 C took more than 20 us, the slowest 37.4 us (scratch `signoff sim` of the dead-zone bench).
+- Cause: at 125 C the comparator trips about 40 mV below its reference (0.85 n VT), so at the 5 nA level pdg began near 0.1 V and neither the sink nor the pull-down acted. The OTA's load then pulled pg up and the core fell to zero. Once the start-up fired, the partly-on pull-down only balanced the OTA's load, whose bias follows nb, while the OTA's 960 um wide output device charged from its starved first stage.
+- Fix: two threshold pnps in place of four, which lifts the threshold by VT ln 2 (28 mV at 125 C, 14 mV at -40 C, where the turn-off margin is smallest), and the pull-down weakened from W/L 0.42/4 to 0.42/8. The slowest sample then took 16.9 us. A stronger pull-down (0.42/2) made it worse, 26.6 us, because it only parks the core against the OTA's load and then rings with the comparator; a weaker one (0.42/16) gave 18.3 us and slowed the ramp start at ss_cold to 13.7 us.
+
+## Held-supply bench passed a false state
+
+- Seen: with the planted sink fault, the held bench at tt rested at 5.36 uA and read startup_us 0, a pass. At ff_hot the same fault rested at 3.46 uA, the figure was withheld, and the sign-off run counted the fault as not caught, since a run with no figure is an error, not a failed row.
+- Cause: the start-up figure took the run's own final value as the target and its only guard was 5 uA, which a false state can clear.
+- Fix: the held and dead-zone decks also run the 10 us ramp, and the start-up is timed to 90% of the ramp's operating current. An output that does not end within 1% of it is given the run's length (80 us), which fails the row.
+
