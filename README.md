@@ -99,7 +99,9 @@ mismatch once held. Both planted faults were caught in the same runs. The vb sin
 a Q2 unit wired to va in the layout script (tests/faults/core_pnp_wrong_branch.patch) failed LVS.
 
 `make corners`, `make crossings` and `make mc SEED=1` record their runs in doc/corners.md and
-doc/mismatch.md, each naming its commit.
+doc/mismatch.md, each naming its commit. On commit 3ec87ff every figure of the 18 corner points
+and the 10 crossings met each row that holds there, and the mismatch count was 40 of 40 inside
++/-8% at -40 C and at 125 C.
 
 ## Use
 

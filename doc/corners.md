@@ -6,30 +6,30 @@ by hand. Each section names the run that made every figure in it.
 <!-- section corners: start -->
 ## Whole reference over process, supply and temperature
 
-We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop and compliance benches. Every figure is marked against each row that holds at its point.
+We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop, compliance, held and deadzone benches. Every figure is marked against each row that holds at its point.
 
-Run: `make corners` on commit dfb44f8, started 2026-12-25 13:17 UTC, took 5.7 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make corners` on commit 3ec87ff, started 2026-12-25 13:47 UTC, took 15.1 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
 
-| Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | startup_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | high | 1.62 | -40 | 8.786 met | 8.786 met | 10.97 met | 30.04 | 64.5 met | 0.1153 met | 98.47 met | 0.6607 | 0.0917 met |
-| ss | high | 1.62 | 27 | 8.87 met | 8.87 met | 8.984 met | 30.38 | 64.5 met | 0.1177 met | 98.93 met | 0.5562 | 0.08169 met |
-| ss | high | 1.62 | 125 | 8.777 met | 8.777 met | 7.118 met | 30.13 | 64.5 met | 0.1429 met | 102 met | 0.437 | 0.08771 met |
-| ss | high | 1.98 | -40 | 8.794 met | 8.794 met | 8.24 met | 30.61 | 64.31 met | 0.1152 met | 98.25 met | 0.7002 | 0.09152 |
-| ss | high | 1.98 | 27 | 8.877 met | 8.877 met | 7.38 met | 30.85 | 64.31 met | 0.1175 met | 98.74 met | 0.5837 | 0.08152 |
-| ss | high | 1.98 | 125 | 8.785 met | 8.785 met | 5.912 met | 30.51 | 64.31 met | 0.1428 met | 101.7 met | 0.4555 | 0.08747 |
-| tt | typical | 1.62 | -40 | 9.916 met | 9.916 met | 9.923 met | 34.04 | 63.1 met | 0.1114 met | 96.13 met | 0.7396 | 0.0942 met |
-| tt | typical | 1.62 | 27 | 10.01 met | 10.01 met | 8.775 met | 34.4 | 63.1 met | 0.1161 met | 96.81 met | 0.6259 | 0.08433 met |
-| tt | typical | 1.62 | 125 | 9.909 met | 9.909 met | 6.771 met | 34.09 | 63.1 met | 0.1438 met | 99.76 met | 0.4955 | 0.09259 met |
-| tt | typical | 1.98 | -40 | 9.925 met | 9.925 met | 8.161 met | 34.72 | 62.86 met | 0.1116 met | 95.9 met | 0.7808 | 0.09399 |
-| tt | typical | 1.98 | 27 | 10.02 met | 10.02 met | 7.205 met | 34.95 | 62.86 met | 0.116 met | 96.6 met | 0.6549 | 0.08413 |
-| tt | typical | 1.98 | 125 | 9.918 met | 9.918 met | 5.637 met | 34.53 | 62.86 met | 0.1436 met | 99.48 met | 0.5154 | 0.0923 |
-| ff | low | 1.62 | -40 | 11.52 met | 11.52 met | 9.83 met | 39.69 | 60.95 met | 0.09896 met | 93.7 met | 0.8422 | 0.09467 met |
-| ff | low | 1.62 | 27 | 11.64 met | 11.64 met | 8.614 met | 40.08 | 60.95 met | 0.2126 met | 94.65 met | 0.7152 | 0.08552 met |
-| ff | low | 1.62 | 125 | 11.52 met | 11.52 met | 6.437 met | 39.71 | 60.95 met | 0.1458 met | 97.43 met | 0.5715 | 0.09789 met |
-| ff | low | 1.98 | -40 | 11.53 met | 11.53 met | 8.081 met | 40.48 | 60.63 met | 0.2309 met | 93.44 met | 0.8862 | 0.09443 |
-| ff | low | 1.98 | 27 | 11.65 met | 11.65 met | 7.094 met | 40.71 | 60.63 met | 0.2125 met | 94.42 met | 0.7461 | 0.08528 |
-| ff | low | 1.98 | 125 | 11.53 met | 11.53 met | 5.375 met | 40.22 | 60.63 met | 0.1456 met | 97.15 met | 0.5932 | 0.09752 |
+| Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | transient.startup_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct | deviation_wide_pct | held.startup_us | deadzone.startup_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | high | 1.62 | -40 | 8.78 met | 8.78 met | 10.31 met | 30.03 | 64.01 met | 0.2578 met | 97.87 met | 0.6554 | 0.09175 met | 0.1135 | 0 met | 4.761 met |
+| ss | high | 1.62 | 27 | 8.865 met | 8.865 met | 9.124 met | 30.37 | 64.01 met | 0.2304 met | 98.39 met | 0.5523 | 0.08172 met | 0.09187 | 0 met | 6.318 met |
+| ss | high | 1.62 | 125 | 8.773 met | 8.773 met | 7.213 met | 30.12 | 64.01 met | 0.238 met | 101.5 met | 0.4343 | 0.08772 met | 0.08772 | 0 met | 11.6 met |
+| ss | high | 1.98 | -40 | 8.788 met | 8.788 met | 8.462 met | 30.59 | 63.82 met | 0.2578 met | 97.61 met | 0.6943 | 0.09157 | 0.1134 met | 0 met | 4.22 met |
+| ss | high | 1.98 | 27 | 8.872 met | 8.872 met | 7.566 met | 30.84 | 63.82 met | 0.2304 met | 98.18 met | 0.5794 | 0.08155 | 0.09176 met | 0 met | 5.151 met |
+| ss | high | 1.98 | 125 | 8.78 met | 8.78 met | 6.005 met | 30.5 | 63.82 met | 0.238 met | 101.3 met | 0.4525 | 0.08749 | 0.08749 met | 0 met | 9.178 met |
+| tt | typical | 1.62 | -40 | 9.909 met | 9.909 met | 9.899 met | 34.03 | 62.61 met | 0.248 met | 95.53 met | 0.734 | 0.09425 met | 0.115 | 0 met | 3.927 met |
+| tt | typical | 1.62 | 27 | 10.01 met | 10.01 met | 8.841 met | 34.38 | 62.61 met | 0.2281 met | 96.27 met | 0.6217 | 0.08437 met | 0.0928 | 0 met | 5.151 met |
+| tt | typical | 1.62 | 125 | 9.904 met | 9.904 met | 6.828 met | 34.08 | 62.61 met | 0.239 met | 99.29 met | 0.4925 | 0.0926 met | 0.0926 | 0 met | 9.152 met |
+| tt | typical | 1.98 | -40 | 9.918 met | 9.918 met | 8.233 met | 34.7 | 62.36 met | 0.248 met | 95.27 met | 0.7746 | 0.09404 | 0.1148 met | 0 met | 3.479 met |
+| tt | typical | 1.98 | 27 | 10.01 met | 10.01 met | 7.331 met | 34.93 | 62.36 met | 0.2281 met | 96.04 met | 0.6503 | 0.08416 | 0.09267 met | 0 met | 4.207 met |
+| tt | typical | 1.98 | 125 | 9.913 met | 9.913 met | 5.691 met | 34.52 | 62.36 met | 0.239 met | 99 met | 0.5121 | 0.09232 | 0.09232 met | 0 met | 7.323 met |
+| ff | low | 1.62 | -40 | 11.52 met | 11.52 met | 9.703 met | 39.66 | 61.53 met | 0.2347 met | 93.1 met | 0.8363 | 0.09472 met | 0.1134 | 0 met | 3.244 met |
+| ff | low | 1.62 | 27 | 11.63 met | 11.63 met | 8.643 met | 40.06 | 61.53 met | 0.224 met | 94.11 met | 0.7107 | 0.08556 met | 0.09108 | 0 met | 4.149 met |
+| ff | low | 1.62 | 125 | 11.52 met | 11.52 met | 6.472 met | 39.7 | 61.53 met | 0.2391 met | 96.97 met | 0.5682 | 0.0979 met | 0.0979 | 0 met | 6.824 met |
+| ff | low | 1.98 | -40 | 11.53 met | 11.53 met | 8.071 met | 40.46 | 61.27 met | 0.2347 met | 92.81 met | 0.8796 | 0.09448 | 0.1132 met | 0 met | 2.859 met |
+| ff | low | 1.98 | 27 | 11.64 met | 11.64 met | 7.153 met | 40.7 | 61.27 met | 0.224 met | 93.87 met | 0.7412 | 0.08531 | 0.09094 met | 0 met | 3.438 met |
+| ff | low | 1.98 | 125 | 11.53 met | 11.53 met | 5.408 met | 40.2 | 61.27 met | 0.2391 met | 96.66 met | 0.5896 | 0.09753 | 0.09753 met | 0 met | 5.597 met |
 
 Notes on reading the table:
 
@@ -38,14 +38,15 @@ Notes on reading the table:
 - A row that lists supplies or temperatures holds over the span between them, and a figure without a mark has no row that holds at its point.
 - These rows hold at none of the points, because their corners or conditions are not among them: output_typical_min (at least 9.7 uA), output_typical_max (at most 10.3 uA), supply_current (at most 60 uA), drift_typical (at most 80 ppm/C).
 
-The start-up benches held and deadzone are not defined in signoff/vieref.toml at this commit, so their columns are left out. They join the table once they are defined there.
-
 ### Limits
 
 | Figure | Row | Limit | From |
 |---|---|---|---|
 | compliance.deviation_pct | compliance | at most 1 % | specification |
+| compliance.deviation_wide_pct | compliance_wide | at most 1 % | project row |
+| deadzone.startup_us | startup_deadzone | at most 20 us | project row |
 | drift.drift_ppm | drift | at most 200 ppm/C | specification |
+| held.startup_us | startup_held | at most 20 us | project row |
 | line.line_pct_per_v | line_sensitivity | at most 1 %/V | specification |
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
 | transient.iout_max_ua | output_max | at most 20 uA | specification |
@@ -56,15 +57,18 @@ The start-up benches held and deadzone are not defined in signoff/vieref.toml at
 
 | Figure | Unit | Least | At | Greatest | At |
 |---|---|---|---|---|---|
-| iout_min_ua | uA | 8.777 | ss (high), 1.62 V, 125 C | 11.65 | ff (low), 1.98 V, 27 C |
-| iout_max_ua | uA | 8.777 | ss (high), 1.62 V, 125 C | 11.65 | ff (low), 1.98 V, 27 C |
-| startup_us | us | 5.375 | ff (low), 1.98 V, 125 C | 10.97 | ss (high), 1.62 V, -40 C |
-| isupply_ua | uA | 30.04 | ss (high), 1.62 V, -40 C | 40.71 | ff (low), 1.98 V, 27 C |
-| drift_ppm | ppm/C | 60.63 | ff (low), 1.98 V, -40 C | 64.5 | ss (high), 1.62 V, -40 C |
-| line_pct_per_v | %/V | 0.09896 | ff (low), 1.62 V, -40 C | 0.2309 | ff (low), 1.98 V, -40 C |
-| phase_margin_deg | deg | 93.44 | ff (low), 1.98 V, -40 C | 102 | ss (high), 1.62 V, 125 C |
-| unity_mhz | MHz | 0.437 | ss (high), 1.62 V, 125 C | 0.8862 | ff (low), 1.98 V, -40 C |
-| deviation_pct | % | 0.08152 | ss (high), 1.98 V, 27 C | 0.09789 | ff (low), 1.62 V, 125 C |
+| iout_min_ua | uA | 8.773 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
+| iout_max_ua | uA | 8.773 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
+| transient.startup_us | us | 5.408 | ff (low), 1.98 V, 125 C | 10.31 | ss (high), 1.62 V, -40 C |
+| isupply_ua | uA | 30.03 | ss (high), 1.62 V, -40 C | 40.7 | ff (low), 1.98 V, 27 C |
+| drift_ppm | ppm/C | 61.27 | ff (low), 1.98 V, -40 C | 64.01 | ss (high), 1.62 V, -40 C |
+| line_pct_per_v | %/V | 0.224 | ff (low), 1.62 V, 27 C | 0.2578 | ss (high), 1.62 V, -40 C |
+| phase_margin_deg | deg | 92.81 | ff (low), 1.98 V, -40 C | 101.5 | ss (high), 1.62 V, 125 C |
+| unity_mhz | MHz | 0.4343 | ss (high), 1.62 V, 125 C | 0.8796 | ff (low), 1.98 V, -40 C |
+| deviation_pct | % | 0.08155 | ss (high), 1.98 V, 27 C | 0.0979 | ff (low), 1.62 V, 125 C |
+| deviation_wide_pct | % | 0.08749 | ss (high), 1.98 V, 125 C | 0.115 | tt (typical), 1.62 V, -40 C |
+| held.startup_us | us | 0 | ss (high), 1.62 V, -40 C | 0 | ss (high), 1.62 V, -40 C |
+| deadzone.startup_us | us | 2.859 | ff (low), 1.98 V, -40 C | 11.6 | ss (high), 1.62 V, 125 C |
 
 ### Misses
 
@@ -76,40 +80,41 @@ No figure misses its row.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit dfb44f8, started 2026-12-25 13:22 UTC, took 3.8 min on 3 cores. signoff reported for every point: "Schematic of vieref_core, vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit 3ec87ff, started 2026-12-25 14:04 UTC, took 8.8 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
 
 | Block | Benches |
 |---|---|
 | core | drift |
 | OTA | ota_block, loop |
-| start-up | startup_block |
+| start-up | startup_block, held, deadzone |
 | distribution | compliance |
 
-| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | margin_mv | deviation_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | high | 1.62 | 125 | 64.5 met | 76.55 met | 284.4 met | 102 met | 0.437 | 203.2 met | 0.08771 met |
-| ff_hot_low_supply | ff | low | 1.62 | 125 | 60.95 met | 75.66 met | 253.4 met | 97.43 met | 0.5715 | 175.2 met | 0.09789 met |
-| tt_cold | tt | typical | 1.8 | -40 | 62.89 met | 76.45 met | 289.6 met | 96.01 met | 0.7612 | 87.77 met | 0.09409 |
-| ff_res_high_cold | ff | high | 1.98 | -40 | 63.81 met | 76.64 met | 455.4 met | 97.29 met | 0.6256 | 84.23 met | 0.1192 |
-| ff_res_high_hot | ff | high | 1.98 | 125 | 63.81 met | 76.5 met | 251.9 met | 100.7 met | 0.4189 | 158.2 met | 0.1081 |
-| ss_res_low_cold | ss | low | 1.62 | -40 | 61.21 met | 76.09 met | 77.53 met | 94.5 met | 0.9271 | 86.57 met | 0.07426 met |
-| sf_cold | sf | typical | 1.62 | -40 | 62.27 met | 75.98 met | 34.6 met | 97.43 met | 0.8029 | 76.83 met | 0.09988 met |
-| sf_hot | sf | typical | 1.62 | 125 | 62.27 met | 76.35 met | 242.6 met | 101 met | 0.5308 | 211.7 met | 0.09631 met |
-| fs_cold | fs | typical | 1.62 | -40 | 62.93 met | 75.76 met | 259.6 met | 94.95 met | 0.6606 | 92.44 met | 0.08907 met |
-| fs_hot | fs | typical | 1.62 | 125 | 62.93 met | 74.8 met | 194.2 met | 98.56 met | 0.4545 | 98.34 met | 0.08925 met |
+| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | margin_mv | held.startup_us | deadzone.startup_us | deviation_pct | deviation_wide_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | high | 1.62 | 125 | 64.01 met | 76.55 met | 284.4 met | 101.5 met | 0.4343 | 181.8 met | 0 met | 11.6 met | 0.08772 met | 0.08772 |
+| ff_hot_low_supply | ff | low | 1.62 | 125 | 61.53 met | 75.66 met | 253.4 met | 96.97 met | 0.5682 | 161.8 met | 0 met | 6.824 met | 0.0979 met | 0.0979 |
+| tt_cold | tt | typical | 1.8 | -40 | 62.4 met | 76.45 met | 289.6 met | 95.39 met | 0.7553 | 73.01 met | 0 met | 3.678 met | 0.09414 | 0.1149 |
+| ff_res_high_cold | ff | high | 1.98 | -40 | 63.38 met | 76.64 met | 455.4 met | 96.69 met | 0.6213 | 69.95 met | 0 met | 3.858 met | 0.1192 | 0.1472 met |
+| ff_res_high_hot | ff | high | 1.98 | 125 | 63.38 met | 76.5 met | 251.9 met | 100.3 met | 0.4166 | 141.6 met | 0 met | 7.227 met | 0.1082 | 0.1082 met |
+| ss_res_low_cold | ss | low | 1.62 | -40 | 62.06 met | 76.09 met | 77.53 met | 93.87 met | 0.9193 | 70.38 met | 0 met | 4.008 met | 0.07431 met | 0.08827 |
+| sf_cold | sf | typical | 1.62 | -40 | 61.72 met | 75.98 met | 34.6 met | 96.79 met | 0.7957 | 59.67 met | 0 met | 3.489 met | 0.09994 met | 0.1218 |
+| sf_hot | sf | typical | 1.62 | 125 | 61.72 met | 76.35 met | 242.6 met | 100.5 met | 0.5272 | 188.7 met | 0 met | 8.548 met | 0.09633 met | 0.09633 |
+| fs_cold | fs | typical | 1.62 | -40 | 62.5 met | 75.76 met | 259.6 met | 94.4 met | 0.6566 | 78.27 met | 0 met | 4.505 met | 0.08911 met | 0.1088 |
+| fs_hot | fs | typical | 1.62 | 125 | 62.5 met | 74.8 met | 194.2 met | 98.12 met | 0.4522 | 95.66 met | 0 met | 6.953 met | 0.08926 met | 0.08926 |
 
 - The project rows (OTA gain and saturation margin, start-up turn-off margin) are marked as well as the specification's.
 - A row that lists supplies or temperatures holds over the span between them, and a figure without a mark has no row that holds at its point.
 - These rows hold at none of the points, because their corners or conditions are not among them: drift_typical (at most 80 ppm/C).
-
-The start-up benches held and deadzone are not defined in signoff/vieref.toml at this commit, so their columns are left out. They join the table once they are defined there.
 
 ### Limits
 
 | Figure | Row | Limit | From |
 |---|---|---|---|
 | compliance.deviation_pct | compliance | at most 1 % | specification |
+| compliance.deviation_wide_pct | compliance_wide | at most 1 % | project row |
+| deadzone.startup_us | startup_deadzone | at most 20 us | project row |
 | drift.drift_ppm | drift | at most 200 ppm/C | specification |
+| held.startup_us | startup_held | at most 20 us | project row |
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
 | ota_block.gain_min_db | ota_gain | at least 70 dB | project row |
 | ota_block.margin_min_mv | ota_saturation | at least 25 mV | project row |
