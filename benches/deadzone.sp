@@ -33,7 +33,6 @@ echo "va_dead_v = $level"
 * BISECTION ON PG
 * ngspice honours .ic only in a transient, so each step is a two-point transient.
 save xdut.va
-let step = 0
 set step = 0
 while $step < 10
   let middle = ($low + $high) / 2

@@ -164,15 +164,14 @@ def restart_time(time, currents, reference):
         final = window_mean(time, current)
         offset = abs(final / target - 1)
         ripple = window_ripple(time, current)
-        level = STARTUP_LEVEL * target
-        crossing = last_crossing(time, current, level)
         if offset >= STARTUP_MAX_RIPPLE or ripple >= STARTUP_MAX_RIPPLE:
             notes.append(f"output {number} ends at {final * 1e6:.4g} uA, {offset * 100:.3g}% from its "
                          f"{target * 1e6:.4g} uA after a ramp, moving by {ripple * 100:.3g}%: "
                          f"not started within {time[-1] * 1e6:g} us")
             times.append(time[-1])
-        else:
-            times.append(time[0] if crossing is None else crossing)
+            continue
+        crossing = last_crossing(time, current, STARTUP_LEVEL * target)
+        times.append(time[0] if crossing is None else crossing)
     return max(times) - RAMP_START, notes
 
 
