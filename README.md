@@ -46,8 +46,8 @@ that change.
 ## Layout of the core
 
 The core (pnp array, resistors and PMOS sources) is drawn by one Magic script,
-layout/vieref_core.tcl, from the kit's device generators. It measures 116.7 x 89.3 um, an area of
-10,415 um2 as the LVS check reports it. The nine active pnps form a 3 x 3 common centroid with Q1
+layout/vieref_core.tcl, from the kit's device generators. It measures 116.7 x 89.3 um, and
+`signoff run signoff/vieref_core.toml` on commit 3ec87ff reports an area of 10,415 um2. The nine active pnps form a 3 x 3 common centroid with Q1
 in the centre, ringed by 16 dummies. The 116 resistor units lie in two rows of 60, R2a and R2b
 interleaved unit by unit, R1 in a 2 x 2 block in the middle and a dummy at each end. M1 and M2
 are placed M1 M2 M2 M1 between two dummies. Every bench simulates the core from its extraction
