@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SEED ?= 1
 
-.PHONY: all deps netlist tt corners crossings mc test pytest signoff clean layout extract png
+.PHONY: all deps netlist tt corners crossings mc model test pytest signoff clean layout extract png
 
 all: netlist
 
@@ -38,6 +38,11 @@ crossings: deps netlist layout
 
 mc: deps netlist layout
 	$(PYTHON) -m vieref.mismatch --seed $(SEED)
+
+# MODEL
+# Fits the model at the slow corner through signoff's own model bench, then adds mismatch, yield and noise.
+model: deps netlist layout
+	$(PYTHON) -m vieref.model --corner ss
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

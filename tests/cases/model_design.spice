@@ -1,0 +1,56 @@
+* Hand-written case for the model's netlist reader: a core shaped like Magic's extraction, with
+* dummies, and the distribution and OTA in xschem's form. R1 has four units, R2a and R2b three.
+
+.subckt vieref_core vdd vss pg va vb
+X0 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+X1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+X2 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+X3 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
+X4 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40
+X10 va a1 vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X11 a2 a1 vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X12 a2 vss vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X13 vb b1 vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X14 b1 b2 vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X15 vss b2 vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X16 r1a vb vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X17 r1a r1b vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X18 r1c r1b vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X19 r1c ve vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X20 vss vss vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X21 vss floating vss sky130_fd_pr__res_high_po_1p41 l=21.6
+X30 vb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
+X31 vdd pg va vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
+X32 va pg vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
+X33 vdd pg vb vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
+X34 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
+.ends
+
+.subckt vieref_ota vdd vss inp inn out nb
+XMB pbias nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=8 nf=1 mult=1 m=1
+XMINN1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
+XMINP1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
+XMN1A mirror mirror vss vss sky130_fd_pr__nfet_01v8 l=2 w=20 nf=1 mult=1 m=1
+XMN2A first mirror vss vss sky130_fd_pr__nfet_01v8 l=2 w=20 nf=1 mult=1 m=1
+XMS out first vss vss sky130_fd_pr__nfet_01v8 l=1 w=960 nf=48 mult=1 m=1
+.ends vieref_ota
+
+.subckt vieref_dist vdd vss pg nb iout1 iout2 iout3 iout4
+XM3A nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=6 w=8 nf=1 mult=1 m=1
+XM3B nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=6 w=8 nf=1 mult=1 m=1
+XMPB vcas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=6 w=8 nf=1 mult=1 m=1
+XMCB vcas vcas xb vss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1 mult=1 m=1
+XMTB xb vcas vss vss sky130_fd_pr__nfet_01v8 l=4 w=1.2 nf=1 mult=1 m=1
+XMCR nb vcas xr vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 mult=1 m=1
+XMBRA xr nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMC1 iout1 vcas x1 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 mult=1 m=1
+XMB1A x1 nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMC2 iout2 vcas x2 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 mult=1 m=1
+XMB2A x2 nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMB2B x2 nb vss vss
++ sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMC3 iout3 vcas x3 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 mult=1 m=1
+XMB3A x3 nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMC4 iout4 vcas x4 vss sky130_fd_pr__nfet_01v8 l=1 w=16 nf=1 mult=1 m=1
+XMB4A x4 nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+.ends vieref_dist
