@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SEED ?= 1
 
-.PHONY: all deps netlist tt corners crossings mc test pytest signoff clean layout extract png
+.PHONY: all deps netlist tt corners crossings mc datasheet test pytest signoff clean layout extract png
 
 all: netlist
 
@@ -38,6 +38,12 @@ crossings: deps netlist layout
 
 mc: deps netlist layout
 	$(PYTHON) -m vieref.mismatch --seed $(SEED)
+
+# The datasheet reads the last sign-off run and the model's report, and runs neither.
+datasheet: deps
+	@test -f build/signoff/vieref/report.json || { echo "datasheet: no build/signoff/vieref/report.json; run make signoff first" >&2; exit 1; }
+	@test -f build/model/ss_cold/report.json || { echo "datasheet: no build/model/ss_cold/report.json; run make model first" >&2; exit 1; }
+	$(PYTHON) -m vieref.datasheet
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,11 @@
 import datetime
+import fnmatch
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-GENERATED = ("doc/corners.md", "doc/mismatch.md")
+GENERATED = ("doc/corners.md", "doc/mismatch.md", "doc/datasheet.md", "doc/datasheet_*.png")
 
 
 class DocumentError(Exception):
@@ -38,7 +39,8 @@ def commit(root="."):
         raise DocumentError(f"cannot name the commit: {error}") from None
     if not head:
         raise DocumentError("git gave no commit")
-    changed = [line[3:] for line in status.splitlines() if line[3:] not in GENERATED]
+    changed = [line[3:] for line in status.splitlines()
+               if not any(fnmatch.fnmatchcase(line[3:], pattern) for pattern in GENERATED)]
     return head, not changed
 
 

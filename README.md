@@ -125,6 +125,7 @@ Longer runs are make targets outside CI:
 | make corners | whole reference at ss, tt and ff, -40, 27 and 125 C, 1.62 and 1.98 V, into doc/corners.md |
 | make crossings | each block's shortest benches at the crossings, into doc/corners.md |
 | make mc SEED=1 | 40 mismatch samples at ss, 1.62 V, -40 and 125 C, counted against +/-8%, into doc/mismatch.md |
+| make datasheet | doc/datasheet.md and its plots, from the last `make signoff` run and the report of `make model` |
 
 ## Tools
 
@@ -135,7 +136,7 @@ Longer runs are make targets outside CI:
 | xschem | netlists of the leaf cells, with the kit's xschemrc |
 | Magic, Netgen, KLayout | the core's layout script, and signoff's DRC, LVS and extraction |
 | SKY130 (sky130A under PDK_ROOT) | devices and models (libs.tech/combined) |
-| Python 3.11 with numpy, scipy and pytest | the figures that the post scripts compute, and their tests |
+| Python 3.11 with numpy, scipy, matplotlib and pytest | the figures that the post scripts compute, the datasheet's plots, and their tests |
 | GNU make | the targets above |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
