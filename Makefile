@@ -6,7 +6,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= python3
 SEED ?= 1
 
-.PHONY: all deps netlist tt corners crossings mc model test pytest signoff clean layout extract png
+.PHONY: all deps netlist tt corners crossings mc model datasheet test pytest signoff clean layout extract png
 
 all: netlist
 
@@ -39,10 +39,21 @@ crossings: deps netlist layout
 mc: deps netlist layout
 	$(PYTHON) -m vieref.mismatch --seed $(SEED)
 
-# MODEL
-# Fits the model at the slow corner through signoff's own model bench, then adds mismatch, yield and noise.
+# MODEL AND DATASHEET
+# The model runs at the slow corner through signoff's own model bench, then adds mismatch, yield
+# and noise. The datasheet reads the last sign-off run and the model's report, and makes either
+# only where it is missing. It refuses a run whose inputs have changed since.
 model: deps netlist layout
 	$(PYTHON) -m vieref.model --corner ss
+
+build/model/ss_cold/report.json: | deps netlist layout
+	$(PYTHON) -m vieref.model --corner ss
+
+build/signoff/vieref/report.json: | deps netlist layout
+	signoff run signoff/vieref.toml
+
+datasheet: deps build/signoff/vieref/report.json build/model/ss_cold/report.json
+	$(PYTHON) -m vieref.datasheet
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
