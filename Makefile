@@ -64,12 +64,16 @@ signoff: deps netlist layout
 test: pytest signoff
 
 # LAYOUT
-# Magic exits 0 even when the script stops on an error, so the GDS is removed first and looked for after.
-layout:
+# Magic stamps the GDS with the time it was written, so it is redrawn only when the script changes,
+# and a sign-off run's input hashes stay valid for the datasheet. Magic exits 0 even when the script
+# stops on an error, so the GDS is removed first and looked for after.
+layout: build/layout/vieref_core.gds
+
+build/layout/vieref_core.gds: layout/vieref_core.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/vieref_core.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vieref_core.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s build/layout/vieref_core.gds || { tail -5 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -5 build/layout/magic.log; exit 1; }
 
 extract: netlist layout
 	signoff run signoff/vieref_core.toml --only drc,lvs,pex -j 2

@@ -907,6 +907,7 @@ LABELS = {
     "startup_deadzone_mismatch": "Start-up from the dead-zone level, every sample",
     "compliance_wide": "Sink compliance, 0.4 to 1.7 V at 1.98 V",
     "startup_margin": "Start-up turn-off margin",
+    "model_output_typical": "Model's output at typical",
 }
 
 

@@ -12,6 +12,7 @@ import argparse
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -19,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import limits, measure
+from . import document, limits, measure
 from .fit import (ZERO_CELSIUS, FitError, PnpFit, UnitResistor, fit_pnp, fit_resistor, thermal_voltage,
                   worst_disagreement)
 from .raw import RawError, read_raw
@@ -687,16 +688,25 @@ def resolve_corner(config, name):
 
 
 def simulate_corner(corner, out):
+    """Run the model bench through signoff at one corner, and return its run folder.
+
+    signoff sim also judges every row of the bench at the corner it is given, so its exit status
+    fails on model_output_typical away from tt. The run counts as done when the bench printed its
+    figure and left model.json.
+    """
     folder = out / corner.name / "sim"
+    if folder.exists():
+        shutil.rmtree(folder)
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner.name, "--samples", "0", "--out", str(folder)]
     print("$ " + " ".join(command), flush=True)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise ModelError(f"cannot run signoff ({error.strerror})") from None
-    print(result.stdout + result.stderr, flush=True)
+    output = result.stdout + result.stderr
+    print(output, flush=True)
     run_folder = folder / "spec" / "model" / corner.name
-    if result.returncode != 0 or not (run_folder / "model.json").is_file():
+    if f"model {corner.name}: error_pct=" not in output or not (run_folder / "model.json").is_file():
         raise ModelError(f"signoff sim of the model failed at {corner.name} (see {run_folder})")
     return run_folder
 
@@ -738,6 +748,8 @@ def report_text(report):
 
 
 def report(corner_name, out=OUT):
+    started = document.now()
+    head, clean = document.commit(ROOT)
     config = limits.load(CONFIG, ROOT)
     corner = resolve_corner(config, corner_name)
     run_folder = simulate_corner(corner, ROOT / out)
@@ -752,7 +764,10 @@ def report(corner_name, out=OUT):
         samples, entry = mismatch_report(blocks, design, kit, celsius)
         mismatch.append(entry)
         yields.append(yield_report(samples, celsius))
-    result = {"corner": corner.name, "run": f"`python3 -m vieref.model --corner {corner_name}` in {run_folder}",
+    state = "" if clean else " with uncommitted changes"
+    result = {"corner": corner.name,
+              "run": f"`python3 -m vieref.model --corner {corner_name}` on commit {head}{state}, started "
+                     f"{started:%Y-%m-%d %H:%M} UTC, in {run_folder.relative_to(ROOT)}",
               "model": model, "mismatch": mismatch, "yield": yields, "noise": noise_report(run)}
     folder = ROOT / out / corner.name
     (folder / "report.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -774,7 +789,7 @@ def main(arguments=None):
             report(options.corner)
         else:
             parser.error("give --corner, or bench under signoff")
-    except (ModelError, FitError, limits.ConfigError) as error:
+    except (ModelError, FitError, limits.ConfigError, document.DocumentError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

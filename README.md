@@ -56,6 +56,33 @@ from their schematics with estimated wire loads on pg, nb and the outputs.
 
 ![Core layout](doc/vieref_core.png)
 
+## Model
+
+vieref/model.py is the core's equation with each term taken from a block bench at the same corner:
+
+    Iout_k(T) = A_k(T) I(T),   I = Iq1 + VBE1(Iq1) / R2a = Iq2 + vb / R2b,
+    vb = VBE1(Iq1) + Vos = VBE2(Iq2) + Iq2 R1
+
+With Vos = 0 and R2a = R2b this is I = VT ln(8 Is_unit / Is_Q1) / R1 + VBE1 / R2. The benches are
+in benches/model/:
+
+| Bench | What it gives |
+|---|---|
+| pnp | VBE from -40 to 125 C at 1.5 and 4 uA on the unit pnp and on an array of eight, fitted to Is0, XTI, Eg and the ideality |
+| resistor | one res_high_po unit and one of twice its length, fitted to body and heads, each R0 (1 + tc1 dT + tc2 dT^2) |
+| bias | the drawn core, the distribution and the start-up around an ideal servo on pg, with the OTA beside them in its own offset servo: the copy ratio A_k and the OTA's offset Vos against temperature and supply, and gm/Id of the matched devices |
+| reference | the whole reference from -40 to 125 C, for comparison |
+| noise | .noise on the whole reference, for the output current noise estimate |
+
+The unit counts (Q1, Q2, R1, R2a, R2b) and the sizes of the matched devices are read from the
+netlist that signoff hands to the bench, so a slip in the drawn core moves the model as well as
+the transistors. The mismatch sigma comes from the kit's Pelgrom coefficients for those sizes,
+read from the kit's model files, through the same equation, and the yield is counted on 10,000
+samples of the model. The bench `model` in signoff/vieref.toml runs pnp, resistor, bias and
+reference at each corner and prints error_pct, the largest |Imodel / Itransistor - 1| over the
+four outputs and -40 to 125 C. `make model` runs it at ss_cold and adds mismatch, yield and
+noise; doc/datasheet.md has its report.
+
 ## Results
 
 The table comes from `signoff run signoff/vieref.toml` and `signoff run signoff/vieref_core.toml`
@@ -113,7 +140,8 @@ make test    # pytest on the measurement code, then signoff run on every configu
 ```
 
 Both install the Python packages on first use and draw the core's layout. `.ci/run` installs make
-where it is missing, builds the netlists from the schematics and runs `make test`. Parts of the
+where it is missing, builds the netlists from the schematics, runs `make test`, and then
+`make model` and `make datasheet` on that sign-off run. Parts of the
 specification that are not built yet, and rows not met yet, are listed in `signoff/pending`.
 
 Longer runs are make targets outside CI:
@@ -125,7 +153,8 @@ Longer runs are make targets outside CI:
 | make corners | whole reference at ss, tt and ff, -40, 27 and 125 C, 1.62 and 1.98 V, into doc/corners.md |
 | make crossings | each block's shortest benches at the crossings, into doc/corners.md |
 | make mc SEED=1 | 40 mismatch samples at ss, 1.62 V, -40 and 125 C, counted against +/-8%, into doc/mismatch.md |
-| make datasheet | doc/datasheet.md and its plots, from the last `make signoff` run and the report of `make model` |
+| make model | the model at ss_cold (`python3 -m vieref.model --corner ss`): fits, I(T) against the transistors, line sensitivity, mismatch sigma, 10,000-sample yield and a noise estimate, into build/model/ss_cold/ |
+| make datasheet | doc/datasheet.md and its plots, from the last `make signoff` run and the report of `make model`, each made first where it is missing |
 
 ## Tools
 

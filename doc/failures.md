@@ -80,3 +80,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: the start-up figure took the run's own final value as the target and its only guard was 5 uA, which a false state can clear.
 - Fix: the held and dead-zone decks also run the 10 us ramp, and the start-up is timed to 90% of the ramp's operating current. An output that does not end within 1% of it is given the run's length (80 us), which fails the row.
 
+
+## Model's bias bench landed on false states
+
+- Seen: the first bias bench, with an ideal servo driving pg from vb - va (an E source of gain 1e5), gave pg of -80 to -1900 V at 5 of 34 temperatures at tt while the outputs read 2 to 11 uA, and with one R1 unit shorted it rested at zero current with pg at the supply (scratch `signoff sim` of the model bench).
+- Cause: an unbounded servo lets a failed Newton step settle on a point far outside the rails, and an ideal amplifier holds the core's zero-current state as well as its operating one, since vb - va is zero or slightly positive while the pnps are starved.
+- Fix: the servo saturates at the rails (tanh), and the bench keeps the reference's own start-up, which rules the zero-current state out.
+
+## Model's bias bench did not converge at 27 C
+
+- Seen: with the start-up in, the bias bench's operating point at 27 C failed gmin and source stepping, and its transient fallback stopped on "timestep too small", so the supply sweep gave no data (tt and ss_cold).
+- Cause: the OTA's own servo (its inp set to va plus pg minus its output, through an unbounded E source) let Newton steps throw the OTA's input hundreds of millivolts away, where its 75 dB loop could not come back in the allowed iterations.
+- Fix: that servo is bounded to +/-50 mV (tanh). The bench then converged at every locked corner and under the R1 fault.
