@@ -47,7 +47,7 @@ that change.
 
 The core (pnp array, resistors and PMOS sources) is drawn by one Magic script,
 layout/vieref_core.tcl, from the kit's device generators. It measures 116.7 x 89.3 um, and
-`signoff run signoff/vieref_core.toml` on commit 3ec87ff reports an area of 10,415 um2. The nine active pnps form a 3 x 3 common centroid with Q1
+`signoff run signoff/vieref_core.toml` on commit dfe3f7a reports an area of 10,415 um2. The nine active pnps form a 3 x 3 common centroid with Q1
 in the centre, ringed by 16 dummies. The 116 resistor units lie in two rows of 60, R2a and R2b
 interleaved unit by unit, R1 in a 2 x 2 block in the middle and a dummy at each end. M1 and M2
 are placed M1 M2 M2 M1 between two dummies. Every bench simulates the core from its extraction
@@ -83,15 +83,26 @@ reference at each corner and prints error_pct, the largest |Imodel / Itransistor
 four outputs and -40 to 125 C. `make model` runs it at ss_cold and adds mismatch, yield and
 noise; doc/datasheet.md has its report.
 
+The bias bench is a characterisation fixture. Its ideal servo on pg stands in for the OTA there
+only, so that the copy ratio and the OTA's offset are taken apart, and it keeps the start-up,
+because an ideal amplifier also holds the core's zero-current state. Every row of the
+reference's own function, and the model's transistor comparison, runs the whole circuit.
+
 ## Results
 
 The table comes from `signoff run signoff/vieref.toml` and `signoff run signoff/vieref_core.toml`
-on commit 3ec87ff, run in the working tree. Corners are tt; ss_cold (ss, 1.62 V, -40 C, res and
-cap high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff, 1.98 V, -40 C, res and cap
-low). Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C. The verdict was SIGNOFF OPEN
-for vieref, with the model's row the only item open, and SIGNOFF PASS for vieref_core. In the
-Source column, "extracted core" means the core from its layout and the other three cells from
-their schematics; "OTA schematic" means the OTA's own bench.
+on commit dfe3f7a, run by `make signoff` in a clean working tree, followed by `make model` and
+`make datasheet` on the same commit. Corners are tt; ss_cold (ss, 1.62 V, -40 C, res and cap
+high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff, 1.98 V, -40 C, res and cap low).
+Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C. Both configurations ended SIGNOFF
+PASS. In the Source column, "extracted core" means the core from its layout and the other three
+cells from their schematics; "OTA schematic" means the OTA's own bench; "model" means the model
+bench, whose transistor half is the extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), has the
+same run with its plots and the model's report.
+
+signoff's own notes and spec/values.csv call every figure of signoff/vieref.toml "schematic",
+although the core in each of its runs is the extraction (the run folders' cells.spice say
+"vieref_core, extracted by Magic"). The Source column follows the netlists.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -107,7 +118,7 @@ their schematics; "OTA schematic" means the OTA's own bench.
 | Loop phase margin | at least 55 deg | 92.8 deg | ff_cold | extracted core | met |
 | Sink compliance, 0.4 to 1.4 V at 1.62 V | at most 1% | 0.098% | ff_hot at 1.62 V | extracted core | met |
 | Supply rejection at 100 kHz (stretch) | at least 40 dB | -2.3 dB | ss_cold | extracted core | missed |
-| Model against transistors | at most 1.5% | | | | not built |
+| Model I(T) against transistors, -40 to 125 C | at most 1.5% | 0.026% | ss_cold | model | met |
 | Drift, core configuration | at most 200 ppm/C | 64.0 ppm/C | ss_cold, 1.62 V | extracted core | met |
 | Start-up from a held supply (project row) | at most 20 us | 0 us | every corner | extracted core | met |
 | Same, every mismatch sample (project row) | at most 20 us | 0 us | ss_cold, -40 and 125 C | extracted core | met |
@@ -117,13 +128,18 @@ their schematics; "OTA schematic" means the OTA's own bench.
 | OTA DC gain, input 0.40 to 0.90 V (project row) | at least 70 dB | 75.7 dB | ff_hot at 1.62 V | OTA schematic | met |
 | OTA saturation margin (project row) | at least 25 mV | 77.5 mV | ss_cold at 1.62 V | OTA schematic | met |
 | Start-up turn-off margin (project row) | at least 50 mV | 63.2 mV | ss_cold | extracted core | met |
+| Model's output at typical (project row) | 9.7 to 10.3 uA | 10.011 uA | tt | model | met |
 
 The held-supply and dead-zone rows time the start to 90% of the current that the same circuit
 reaches after the 10 us ramp, run in the same deck. The dead-zone start puts pg where va sits at
 the VBE of a unit pnp at 5 nA, with the OTA's output stage off, as in the false state that
-mismatch once held. Both planted faults were caught in the same runs. The vb sink wired to va
-(tests/faults/startup_sink_on_va.patch) left the held start in a false state (startup_held), and
-a Q2 unit wired to va in the layout script (tests/faults/core_pnp_wrong_branch.patch) failed LVS.
+mismatch once held. The three planted faults were caught in the same runs. The vb sink wired to
+va (tests/faults/startup_sink_on_va.patch) left the held start in a false state (startup_held),
+and a Q2 unit wired to va in the layout script (tests/faults/core_pnp_wrong_branch.patch) failed
+LVS. A metal1 tap that shorts one R1 unit in the layout script
+(tests/faults/r1_unit_shorted.patch) moved the model with the transistors: the model read three
+R1 units from the extraction and predicted 11.79 uA at tt, which fails the model's own output row,
+while it still agreed with the transistors within 0.044%.
 
 `make corners`, `make crossings` and `make mc SEED=1` record their runs in doc/corners.md and
 doc/mismatch.md, each naming its commit. On commit 3ec87ff every figure of the 18 corner points
