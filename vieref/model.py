@@ -361,19 +361,20 @@ class Blocks:
         return values
 
 
-def run_blocks(run, design):
-    run.simulate("pnp")
+def run_blocks(run, simulate=True):
+    """Fit the block benches of one run folder, running them first unless they already ran there."""
+    if simulate:
+        for name in ("pnp", "resistor", "bias"):
+            run.simulate(name)
     pnp = run.raw("pnp.raw")
     celsius = _vector(pnp, pnp.scale_name)
     unit = fit_pnp(celsius, PNP_CURRENTS, [_vector(pnp, "v(eunitlo)"), _vector(pnp, "v(eunithi)")])
     array = fit_pnp(celsius, PNP_CURRENTS, [_vector(pnp, "v(earraylo)"), _vector(pnp, "v(earrayhi)")])
 
-    run.simulate("resistor")
     resistor_plot = run.raw("resistor.raw")
     resistor = fit_resistor(_vector(resistor_plot, resistor_plot.scale_name), _vector(resistor_plot, "runit"),
                             _vector(resistor_plot, "rdouble"))
 
-    run.simulate("bias")
     temp_plot = run.raw("bias_temp.raw")
     supply_plot = run.raw("bias_supply.raw")
     branch = _vector(temp_plot, "ibranch")
@@ -630,7 +631,7 @@ def _environment(*names):
 def evaluate(run, corner):
     """Block benches, fits, the transistor I(T) and the comparison: the content of model.json."""
     design = read_design(run.netlist)
-    blocks = run_blocks(run, design)
+    blocks = run_blocks(run)
     predicted = predict_temperature(blocks, design)
 
     run.simulate("reference")
@@ -641,7 +642,8 @@ def evaluate(run, corner):
     try:
         measure.check_operating(np.mean(transistor, axis=1), "the reference bench")
         worst = worst_disagreement(predicted, transistor)
-        line = measure.line_pct_per_v(blocks.supply, predict_supply(blocks, design, corner["temp"]))
+        supply_currents = predict_supply(blocks, design, corner["temp"])
+        line = measure.line_pct_per_v(blocks.supply, supply_currents)
         drift = measure.drift_ppm(blocks.celsius, predicted)
     except (measure.NoFigure, FitError) as error:
         raise ModelError(str(error)) from None
@@ -655,9 +657,9 @@ def evaluate(run, corner):
             "error_at": {"temp_c": float(blocks.celsius[worst.point]), "output": worst.output},
             "drift_model_ppm": drift.value,
             "vdd_v": blocks.supply.tolist(),
-            "line_model_ua": (predict_supply(blocks, design, corner["temp"]).T * 1e6).tolist(),
+            "line_model_ua": (supply_currents.T * 1e6).tolist(),
             "line_model_pct_per_v": line.value,
-            "parameters": blocks.parameters()}, design, blocks
+            "parameters": blocks.parameters()}
 
 
 def bench():
@@ -666,7 +668,7 @@ def bench():
     run = Run(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
     corner = {"corner": env["SIGNOFF_CORNER"], "process": env["SIGNOFF_PROCESS"],
               "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env["SIGNOFF_TEMP"])}
-    result, _, _ = evaluate(run, corner)
+    result = evaluate(run, corner)
     (run.folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
     nominal = int(np.argmin(np.abs(np.asarray(result["temps_c"]) - 27)))
     print(f"error_pct = {result['error_pct']:.6g}")
@@ -756,7 +758,8 @@ def report(corner_name, out=OUT):
     run = Run(run_folder, run_folder / "header.spice", run_folder / "cells.spice")
     model = json.loads((run_folder / "model.json").read_text())
     design = read_design(run.netlist)
-    blocks = run_blocks(run, design)
+    # the model bench has just run the block benches in this folder
+    blocks = run_blocks(run, simulate=False)
     kit = KitMismatch.read(run.header)
 
     mismatch, yields = [], []
