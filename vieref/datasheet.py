@@ -396,13 +396,18 @@ def judge(config, report, values):
 CELL_HEADER = re.compile(r"^\* (\w+)(, extracted by \w+)?\n\.subckt (\w+)[ \n]", re.MULTILINE)
 
 
-def read_cells(path):
-    """{cell: extracted} from the cells.spice that signoff writes into a run folder."""
+def _read_text(path):
+    """A netlist or deck that signoff wrote, with any stray bytes replaced."""
     path = Path(path)
     try:
-        text = path.read_text(errors="replace")
+        return path.read_text(errors="replace")
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_cells(path):
+    """{cell: extracted} from the cells.spice that signoff writes into a run folder."""
+    text = _read_text(path)
     found = {}
     for name, extracted, subcircuit in CELL_HEADER.findall(text):
         if name != subcircuit:
@@ -619,11 +624,7 @@ def spice_number(word, parameters):
 
 def read_ramp(path, source=SUPPLY_SOURCE):
     """(seconds, volts) of the supply's PWL in the deck that signoff ran. The last .param of a name wins."""
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    text = _read_text(path)
     parameters = {}
     for line in re.findall(r"(?im)^\.param\s+(.*)$", text):
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
