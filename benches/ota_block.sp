@@ -1,5 +1,5 @@
 vieref OTA block bench: input common mode sweep, DC gain and saturation margins
-xdut vdd 0 inp inn out nb vieref_ota
+xdut vdd 0 inp inn out nb vdd vieref_ota
 vsup vdd 0 {vdd}
 
 * BIAS REFERENCE
@@ -56,10 +56,14 @@ repeat 11
   destroy all
   op
 
-  * saturation margin of every device
+  * saturation margin of every device meant to saturate (MNTB and MPTB sit in triode by design, and MXU is off unless the start-up acts)
   let worst = 1e3*(abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd.msky130_fd_pr__pfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmt.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmd3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd3.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmd4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd4.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmt1.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmt2.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xminp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xminp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xminp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
@@ -68,16 +72,23 @@ repeat 11
   let worst = min(worst, 1e3*(abs(@m.xdut.xminn2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminn2.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xminn3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminn3.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xminn4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xminn4.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn1a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1a.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn1b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1b.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn1c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1c.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn1d.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn1d.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn2a.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn2b.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xms.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xms.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xml.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xml.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfn.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmfp.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmcnn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcnn.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmcnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmcnp.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpmn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpmn.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpmp.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpcn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpcn.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpn.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmncb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmncb.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmp2b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2b.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vdsat])))
   let input = 1e3*(v(inp) - v(inn))
   let miss = 1e3*abs(v(out) - v(target))
   if miss > 5

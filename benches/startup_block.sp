@@ -11,7 +11,7 @@ rsup vsrc vip 10
 * THRESHOLD COPY
 * A second start-up with va driven, and pg and vb held at their operating values. The sweep finds
 * the va at which its pg pull-down current falls through 100 nA.
-xprobe vip 0 pgprobe vaprobe vbprobe vieref_startup
+xprobe vip 0 pgprobe vaprobe vbprobe holdprobe vieref_startup
 vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
 vvbprobe vbprobe 0 0.5

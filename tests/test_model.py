@@ -34,8 +34,11 @@ def test_design_counts_from_netlist(tmp_path):
     assert design.m1.area == pytest.approx(96.0)
     assert design.reference.units == 1
     assert [sink.units for sink in design.sinks] == [1, 2, 1, 1]
-    assert (design.pair_p.units, design.pair_n.units, design.mirror.units) == (1, 1, 2)
+    assert (design.pair_p.units, design.pair_n.units, design.fold.units, design.mirror.units) == (1, 1, 2, 2)
     assert design.pair_p.area == pytest.approx(100.0)
+    assert design.fold.area == pytest.approx(128.0)
+    assert design.mirror.area == pytest.approx(128.0)
+    assert design.mirror.device == "pfet_01v8"
 
 
 def test_strap_across_an_r1_unit_leaves_three(tmp_path):
@@ -173,7 +176,8 @@ def test_missing_bench_fails(bench_folder):
 
 def blocks(gmid=10.0):
     resistor = UnitResistor(Quadratic(4975.0, 507e-6, 1.22e-6), Quadratic(278.0, 1e-4, 0.0))
-    gmids = {name: np.full_like(CELSIUS, gmid) for name in ("m3", "ref", "sink", "pair", "mirror")}
+    gmids = {name: np.full_like(CELSIUS, gmid) for name in ("m3", "ref", "sink")}
+    gmids.update({f"gm_{name}": np.full_like(CELSIUS, gmid * 1e-6) for name in ("pair", "fold", "mirror")})
     return Blocks(celsius=CELSIUS, unit=UNIT, array_unit=UNIT, resistor=resistor,
                   ratio=np.full((4, len(CELSIUS)), 2.0), offset=np.zeros_like(CELSIUS), gmid=gmids,
                   supply=np.array([1.62, 1.8, 1.98]), supply_ratio=np.full((4, 3), 2.0),
@@ -185,7 +189,8 @@ def design(sink_area=64.0):
     return model.Design(q1_units=1, q2_units=8, r1_units=4, r2a_units=56, r2b_units=56,
                         m1=Group([(8.0, 6.0)] * 2), m2=Group([(8.0, 6.0)] * 2), m3=Group([(8.0, 6.0)] * 4),
                         reference=Group([(16.0, 4.0)]), sinks=[sink] * 4, pair_p=Group([(50.0, 2.0)] * 4),
-                        pair_n=Group([(50.0, 2.0)] * 4), mirror=Group([(20.0, 2.0)] * 8))
+                        pair_n=Group([(50.0, 2.0)] * 4), fold=Group([(8.0, 8.0)] * 2),
+                        mirror=Group([(16.0, 4.0)] * 2, "pfet_01v8"))
 
 
 KIT = model.KitMismatch(vth={"pfet_01v8_lvt": 1.089e-2, "nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3},

@@ -68,6 +68,7 @@ class ModelError(Exception):
 class Group:
     """Devices that act as one, each given as (w, l) in um."""
     sizes: list = field(default_factory=list)
+    device: str = ""  # the kit's model, where the mismatch needs it
 
     @property
     def units(self):
@@ -92,7 +93,8 @@ class Design:
     sinks: list  # one Group an output
     pair_p: Group
     pair_n: Group
-    mirror: Group  # the first-stage NMOS mirror, both sides
+    fold: Group  # the folding sinks, both sides
+    mirror: Group  # the PMOS mirror over the cascodes, both sides
 
     def summary(self):
         return {"q1_units": self.q1_units, "q2_units": self.q2_units, "r1_units": self.r1_units,
@@ -257,15 +259,29 @@ def read_distribution(instances, ports):
 
 
 def read_ota(instances):
-    pair_p = Group([_size(item) for item in instances
-                    if item.device.startswith("sky130_fd_pr__pfet") and item.nodes[1] == "inp"])
-    pair_n = [item for item in instances if item.device.startswith("sky130_fd_pr__pfet") and item.nodes[1] == "inn"]
-    diode = {item.nodes[0] for item in pair_n}
-    mirror = Group([_size(item) for item in instances
-                    if item.device.startswith("sky130_fd_pr__nfet") and item.nodes[1] in diode])
-    if not pair_p.units or len(diode) != 1 or mirror.units != 2 * len(pair_n):
-        raise ModelError("OTA: cannot find its input pair and first-stage mirror")
-    return dict(pair_p=pair_p, pair_n=Group([_size(item) for item in pair_n]), mirror=mirror)
+    """The folded-cascode first stage: the pair, the folding sinks and the PMOS mirror on top."""
+    def pfets(test):
+        return [item for item in instances if item.device.startswith("sky130_fd_pr__pfet") and test(item)]
+
+    def nfets(test):
+        return [item for item in instances if item.device.startswith("sky130_fd_pr__nfet") and test(item)]
+
+    pair_p = pfets(lambda item: item.nodes[1] == "inp")
+    pair_n = pfets(lambda item: item.nodes[1] == "inn")
+    folds = {item.nodes[0] for item in pair_p + pair_n}
+    fold = nfets(lambda item: item.nodes[0] in folds and item.nodes[2] == "vss")
+    cascodes = nfets(lambda item: item.nodes[2] in {item.nodes[0] for item in pair_n})
+    diode = {item.nodes[0] for item in cascodes}
+    mirror = pfets(lambda item: item.nodes[1] in diode)
+    if (not pair_p or len(pair_p) != len(pair_n) or len(folds) != 2 or len(diode) != 1
+            or not fold or len(fold) % 2 or len(mirror) != 2):
+        raise ModelError("OTA: cannot find its input pair, folding sinks and PMOS mirror")
+    devices = {item.device.removeprefix("sky130_fd_pr__") for item in mirror}
+    if len(devices) != 1:
+        raise ModelError(f"OTA: the PMOS mirror mixes {', '.join(sorted(devices))}")
+    group = lambda items: Group([_size(item) for item in items])
+    return dict(pair_p=group(pair_p), pair_n=group(pair_n), fold=group(fold),
+                mirror=Group([_size(item) for item in mirror], devices.pop()))
 
 
 def read_design(netlist):
@@ -385,7 +401,8 @@ def run_blocks(run, simulate=True):
         measure.check_operating(np.mean(_sinks(temp_plot), axis=1), measure_point)
     except measure.NoFigure as error:
         raise ModelError(str(error)) from None
-    gmid = {name: _vector(temp_plot, f"gmid_{name}") for name in ("m3", "ref", "sink", "pair", "mirror")}
+    gmid = {name: _vector(temp_plot, f"gmid_{name}") for name in ("m3", "ref", "sink")}
+    gmid.update({f"gm_{name}": _vector(temp_plot, f"gm_{name}") for name in ("pair", "fold", "mirror")})
     return Blocks(celsius=celsius, unit=unit, array_unit=array.scaled(1 / PNP_ARRAY_UNITS), resistor=resistor,
                   ratio=_sinks(temp_plot) / branch, offset=_vector(temp_plot, "offset"), gmid=gmid,
                   supply=_vector(supply_plot, supply_plot.scale_name),
@@ -527,11 +544,17 @@ def mismatch_samples(blocks, design, kit, celsius, count, seed, only=None):
         return values if only in (None, group) else np.zeros(count)
 
     vth_lvt, vth_n = kit.vth["pfet_01v8_lvt"], kit.vth["nfet_01v8"]
-    pair_ratio = _at(blocks, "mirror", celsius) / _at(blocks, "pair", celsius)
+    # Each folding sink and mirror device refers to the input through its gm over the pair side's.
+    vth_mirror = kit.vth[design.mirror.device]
+    pair_gm = _at(blocks, "gm_pair", celsius) * design.pair_p.units
+    fold_ratio = _at(blocks, "gm_fold", celsius) * design.fold.units / 2 / pair_gm
+    mirror_ratio = _at(blocks, "gm_mirror", celsius) / pair_gm
     offset = (draw("ota_offset", vth_lvt / np.sqrt(design.pair_p.area))
               - draw("ota_offset", vth_lvt / np.sqrt(design.pair_n.area))
-              + pair_ratio * draw("ota_offset", vth_n / np.sqrt(design.mirror.area / 2))
-              - pair_ratio * draw("ota_offset", vth_n / np.sqrt(design.mirror.area / 2)))
+              + fold_ratio * draw("ota_offset", vth_n / np.sqrt(design.fold.area / 2))
+              - fold_ratio * draw("ota_offset", vth_n / np.sqrt(design.fold.area / 2))
+              + mirror_ratio * draw("ota_offset", vth_mirror / np.sqrt(design.mirror.area / 2))
+              - mirror_ratio * draw("ota_offset", vth_mirror / np.sqrt(design.mirror.area / 2)))
     gmid_p = _at(blocks, "m3", celsius)
     vth_m1 = draw("pmos_sources", vth_lvt / np.sqrt(design.m1.area))
     vth_m2 = draw("pmos_sources", vth_lvt / np.sqrt(design.m2.area))
@@ -726,7 +749,7 @@ def report_text(report):
             lines.append(f"{celsius:6g} | " + " ".join(f"{value:7.4f}" for value in predicted)
                          + " | " + " ".join(f"{value:7.4f}" for value in transistor))
     lines += ["", f"Model against transistors: largest difference {model['error_pct']:.3f}% "
-              f"at {model['error_at']['temp_c']:g} C on output {model['error_at']['output']} (limit 1.5%)",
+              f"at {model['error_at']['temp_c']:g} C on output {model['error_at']['output']}",
               f"Model drift: {model['drift_model_ppm']:.1f} ppm/C; model line sensitivity: "
               f"{model['line_model_pct_per_v']:.3f} %/V", ""]
     for entry in report["mismatch"]:

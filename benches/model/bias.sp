@@ -11,9 +11,9 @@ rsup vsrc vdd 10
 vcore vdd vddcore 0
 xcore vddcore 0 pg va vb vieref_core
 xdist vdd 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
-xota vdd 0 inp va pgota nb vieref_ota
+xota vdd 0 inp va pgota nb hold vieref_ota
 * The servo also holds the core's zero-current state, so the start-up stays in to rule it out.
-xstartup vdd 0 pg va vb vieref_startup
+xstartup vdd 0 pg va vb hold vieref_startup
 
 * SERVOS
 * The pg servo saturates at the rails, so that a sweep step cannot land on a state with pg far outside them.
@@ -31,8 +31,8 @@ save vcore#branch vs1#branch vs2#branch vs3#branch vs4#branch va vb pg inp
 + @m.xdist.xm3a.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdist.xm3a.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[gm] @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[id]
 + @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[gm] @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[id]
-+ @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xota.xmn1a.msky130_fd_pr__nfet_01v8[gm] @m.xota.xmn1a.msky130_fd_pr__nfet_01v8[id]
++ @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xota.xmfp.msky130_fd_pr__nfet_01v8[gm]
++ @m.xota.xmpmp.msky130_fd_pr__pfet_01v8_lvt[gm]
 dc temp -40 125 5
 let ibranch = i(vcore) / 2
 let isink1 = i(vs1)
@@ -43,9 +43,10 @@ let offset = v(inp) - v(va)
 let gmid_m3 = @m.xdist.xm3a.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xdist.xm3a.msky130_fd_pr__pfet_01v8_lvt[id])
 let gmid_ref = @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xdist.xmbra.msky130_fd_pr__nfet_01v8[id])
 let gmid_sink = @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[id])
-let gmid_pair = @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[id])
-let gmid_mirror = @m.xota.xmn1a.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xota.xmn1a.msky130_fd_pr__nfet_01v8[id])
-write bias_temp.raw ibranch isink1 isink2 isink3 isink4 offset va pg gmid_m3 gmid_ref gmid_sink gmid_pair gmid_mirror
+let gm_pair = @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_fold = @m.xota.xmfp.msky130_fd_pr__nfet_01v8[gm]
+let gm_mirror = @m.xota.xmpmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+write bias_temp.raw ibranch isink1 isink2 isink3 isink4 offset va pg gmid_m3 gmid_ref gmid_sink gm_pair gm_fold gm_mirror
 dc vsup 1.62 1.98 0.01
 let ibranch = i(vcore) / 2
 let isink1 = i(vs1)

@@ -26,13 +26,20 @@ X33 vdd pg vb vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 
 X34 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
 .ends
 
-.subckt vieref_ota vdd vss inp inn out nb
+.subckt vieref_ota vdd vss inp inn out nb hold
 XMB pbias nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=8 nf=1 mult=1 m=1
-XMINN1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
-XMINP1 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
-XMN1A mirror mirror vss vss sky130_fd_pr__nfet_01v8 l=2 w=20 nf=1 mult=1 m=1
-XMN2A first mirror vss vss sky130_fd_pr__nfet_01v8 l=2 w=20 nf=1 mult=1 m=1
-XMS out first vss vss sky130_fd_pr__nfet_01v8 l=1 w=960 nf=48 mult=1 m=1
+XMINN1 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
+XMINP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
+XMFN foldn nb vss vss sky130_fd_pr__nfet_01v8 l=8 w=8 nf=1 mult=1 m=1
+XMFP foldp nb vss vss sky130_fd_pr__nfet_01v8 l=8 w=8 nf=1 mult=1 m=1
+XMCNN dn vcn foldn vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 mult=1 m=1
+XMCNP first vcn foldp vss sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 mult=1 m=1
+XMPMN xn dn vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMPMP xp dn vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=16 nf=1 mult=1 m=1
+XMPCN dn vcp xn vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 mult=1 m=1
+XMPCP first vcp xp vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 mult=1 m=1
+XMP2A out first vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=20 nf=1 mult=1 m=1
+XMSK sk nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=24 nf=1 mult=1 m=1
 .ends vieref_ota
 
 .subckt vieref_dist vdd vss pg nb iout1 iout2 iout3 iout4
