@@ -23,10 +23,20 @@ def delayed_exponential(delay, tau, final=10e-6, time=TIME):
     return np.where(time > delay, final * (1 - np.exp(-(time - delay) / tau)), 0.0)
 
 
-def crossing_of(delay, tau):
-    """90% crossing of delayed_exponential, against its own 75-80 us mean as the final value."""
+def crossing_of(delay, tau, level=0.9):
+    """Crossing of level times delayed_exponential's own 75-80 us mean, its final value."""
     mean = 1 - tau / 5e-6 * (np.exp(-(75e-6 - delay) / tau) - np.exp(-(80e-6 - delay) / tau))
-    return delay - tau * np.log(1 - 0.9 * mean)
+    return delay - tau * np.log(1 - level * mean)
+
+
+def overshoot(peak, leave, final=10e-6):
+    """Up to peak by 8 us, held there until leave, then down to final over 2 us."""
+    return np.interp(TIME, [0, 8e-6, leave, leave + 2e-6, 80e-6], [0, peak, peak, final, final])
+
+
+def undershoot(dip, leave, final=10e-6):
+    """Up to dip by 8 us, held there until leave, then up to final over 2 us."""
+    return np.interp(TIME, [0, 8e-6, leave, leave + 2e-6, 80e-6], [0, dip, dip, final, final])
 
 
 # START-UP
@@ -81,6 +91,94 @@ def test_short_run_gives_no_figure():
         measure.startup_time(TIME[short], [delayed_exponential(1e-6, 1e-6)[short]] * 4)
 
 
+# SETTLING
+
+def test_settling_of_delayed_exponential():
+    # within 1% from 6 us + 2 us x ln(100) = 15.21 us
+    currents = [delayed_exponential(6e-6, 2e-6)] * 4
+    assert measure.settle_time(TIME, currents) == pytest.approx(crossing_of(6e-6, 2e-6, 0.99), abs=5e-9)
+    assert crossing_of(6e-6, 2e-6, 0.99) == pytest.approx(15.21e-6, abs=5e-9)
+
+
+def test_settling_from_above():
+    # 15 uA held to 12 us, then down to 10 uA by 14 us: 10.1 uA is passed at 12 + 2 x 4.9 / 5 us
+    assert measure.settle_time(TIME, [overshoot(15e-6, 12e-6)] * 4) == pytest.approx(13.96e-6, abs=5e-9)
+
+
+def test_settling_from_below():
+    # 9.5 uA held to 20 us, then up to 10 uA by 22 us: 9.9 uA is passed at 20 + 2 x 0.4 / 0.5 us
+    assert measure.settle_time(TIME, [undershoot(9.5e-6, 20e-6)] * 4) == pytest.approx(21.6e-6, abs=5e-9)
+
+
+def test_settling_ignores_what_startup_times():
+    # 9 uA is passed at 5.03 us on the way up, but 14.3 uA is held until 10 us
+    currents = [overshoot(14.3e-6, 10e-6)] * 4
+    assert measure.startup_time(TIME, currents) == pytest.approx(8e-6 * 9 / 14.3, abs=5e-9)
+    assert measure.settle_time(TIME, currents) == pytest.approx(10e-6 + 2e-6 * 4.2 / 4.3, abs=5e-9)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_settling_takes_the_slowest_output(order):
+    # settled at 13.96, 21.6, 15.21 and 9.9 us
+    shapes = [overshoot(15e-6, 12e-6), undershoot(9.5e-6, 20e-6), delayed_exponential(6e-6, 2e-6),
+              overshoot(12e-6, 8e-6)]
+    currents = [shapes[index] for index in order]
+    assert measure.settle_time(TIME, currents) == pytest.approx(21.6e-6, abs=5e-9)
+
+
+def test_settled_from_the_first_point():
+    assert measure.settle_time(TIME, [np.full_like(TIME, 10e-6)] * 4) == 0.0
+
+
+def test_settling_without_a_started_reference_gives_no_figure():
+    with pytest.raises(NoFigure, match="below 5 uA"):
+        measure.settle_time(TIME, [delayed_exponential(1e-6, 1e-6)] * 3 + [np.full_like(TIME, 2e-9)])
+
+
+@pytest.mark.parametrize("current", [10e-6 * TIME / 80e-6, delayed_exponential(0.0, 30e-6),
+                                     10e-6 * (1 + 0.015 * np.sin(2 * np.pi * TIME / 2e-6))],
+                         ids=["ramp", "slow_exponential", "ringing"])
+def test_never_settling_gives_no_figure(current):
+    good = delayed_exponential(1e-6, 1e-6)
+    with pytest.raises(NoFigure, match="output 2 still moves"):
+        measure.settle_time(TIME, [good, current, good, good])
+
+
+def test_settling_of_a_broken_run_gives_no_figure():
+    short = TIME < 78e-6
+    with pytest.raises(NoFigure, match="short"):
+        measure.settle_time(TIME[short], [delayed_exponential(1e-6, 1e-6)[short]] * 4)
+    current = delayed_exponential(1e-6, 1e-6)
+    current[500] = np.nan
+    with pytest.raises(NoFigure, match="NaN"):
+        measure.settle_time(TIME, [current] * 4)
+
+
+# PEAK
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_peak_takes_the_highest_output(order):
+    peaks = [12e-6, 15e-6, 9.5e-6, 14.3e-6]
+    currents = [overshoot(peaks[index], 12e-6) for index in order]
+    highest = measure.peak(TIME, currents)
+    assert highest.value == pytest.approx(15e-6, rel=1e-12)
+    assert highest.output == order.index(1) + 1
+
+
+def test_peak_without_overshoot_is_the_final_value():
+    assert measure.peak(TIME, [undershoot(9.5e-6, 20e-6)] * 4).value == pytest.approx(10e-6, rel=1e-12)
+
+
+def test_peak_of_a_broken_run_gives_no_figure():
+    short = TIME < 78e-6
+    with pytest.raises(NoFigure, match="short"):
+        measure.peak(TIME[short], [overshoot(15e-6, 12e-6)[short]] * 4)
+    current = overshoot(15e-6, 12e-6)
+    current[-10] = np.inf
+    with pytest.raises(NoFigure, match="infinity"):
+        measure.peak(TIME, [current] * 4)
+
+
 # THROUGH THE POST SCRIPT
 
 def transient_file(path, currents, supply=35e-6):
@@ -102,7 +200,8 @@ def test_transient_figures(tmp_path, reverse):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["iout1_ua", "iout2_ua", "iout3_ua", "iout4_ua", "iout_min_ua", "iout_max_ua",
-                            "isupply_ua", "vout1_v", "vout2_v", "vout3_v", "vout4_v", "startup_us"]
+                            "isupply_ua", "vout1_v", "vout2_v", "vout3_v", "vout4_v", "iout_peak_ua",
+                            "startup_us", "settle_us"]
     for number, final in enumerate(finals, start=1):
         assert values[f"iout{number}_ua"] == pytest.approx(final * 1e6, rel=1e-5)
         assert values[f"vout{number}_v"] == pytest.approx(0.7 + 0.1 * number, rel=1e-5)
@@ -110,6 +209,23 @@ def test_transient_figures(tmp_path, reverse):
     assert values["iout_max_ua"] == pytest.approx(10.5, rel=1e-5)
     assert values["isupply_ua"] == pytest.approx(35, rel=1e-5)
     assert values["startup_us"] == pytest.approx(crossing_of(6e-6, 2e-6) * 1e6, abs=0.005)
+    assert values["settle_us"] == pytest.approx(crossing_of(6e-6, 2e-6, 0.99) * 1e6, abs=0.005)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_transient_peak_and_settling(tmp_path, reverse):
+    # the highest peak (15 uA) and the last to settle (at 21.6 us) are on different outputs
+    currents = [overshoot(12e-6, 8e-6), overshoot(15e-6, 12e-6), undershoot(9.5e-6, 20e-6),
+                delayed_exponential(6e-6, 2e-6)]
+    if reverse:
+        currents = currents[::-1]
+    transient_file(tmp_path, currents)
+    result = run_post("transient", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["iout_peak_ua"] == pytest.approx(15, rel=1e-5)
+    assert values["settle_us"] == pytest.approx(21.6, abs=0.005)
+    assert f"peak on output {3 if reverse else 2}" in result.stderr
 
 
 def test_transient_without_startup(tmp_path):
@@ -117,9 +233,9 @@ def test_transient_without_startup(tmp_path):
     result = run_post("transient", tmp_path)
     assert result.returncode == 1
     values = figures(result.stdout)
-    assert "startup_us" not in values
+    assert "startup_us" not in values and "settle_us" not in values
     assert values["iout1_ua"] == pytest.approx(10, rel=1e-5)
-    assert "startup_us" in result.stderr
+    assert "startup_us" in result.stderr and "settle_us" in result.stderr
 
 
 def test_transient_missing_vector(tmp_path):
@@ -151,8 +267,10 @@ def test_transient_from_ngspice(tmp_path):
                 "vout1_v": 0.9, "vout2_v": 0.6, "vout3_v": 0.45, "vout4_v": 0.36}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-5), name
-    # output 2 is the slowest, 8 us of delay
+    # output 2 is the slowest, 8 us of delay, and output 3 the highest
     assert values["startup_us"] == pytest.approx(8 + 2 * np.log(10), abs=0.005)
+    assert values["settle_us"] == pytest.approx(8 + 2 * np.log(100), abs=0.005)
+    assert values["iout_peak_ua"] == pytest.approx(10.5, rel=1e-5)
 
 
 # HELD SUPPLY AND DEAD ZONE

@@ -18,6 +18,7 @@ RAMP_START = 0.0
 STARTUP_LEVEL = 0.9
 STARTUP_MIN_FINAL = 5e-6
 STARTUP_MAX_RIPPLE = 0.01
+SETTLE_BAND = 0.01
 
 TEMP_RANGE = (-40.0, 125.0)
 TEMP_STEP = 5.0
@@ -116,18 +117,13 @@ def settled_means(time, waveforms):
     return [window_mean(time, waveform) for waveform in _outputs(waveforms)]
 
 
-def startup_time(time, currents):
-    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
+def _started(time, currents):
+    """Each output's settled mean, once every output has ended as a started reference.
 
-    Each output's final value is its settled mean. No figure unless every final value
-    is at least STARTUP_MIN_FINAL, every output varies by less than STARTUP_MAX_RIPPLE
-    over the settled window, and every output crosses its level.
+    No figure unless every final value is at least STARTUP_MIN_FINAL and every output varies
+    by less than STARTUP_MAX_RIPPLE over the settled window.
     """
-    time = _check_time(time, SETTLED[1])
-    currents = _outputs(currents)
-    _finite("sink currents", currents)
-
-    crossings = []
+    finals = []
     for number, current in enumerate(currents, start=1):
         final = window_mean(time, current)
         if final < STARTUP_MIN_FINAL:
@@ -135,11 +131,58 @@ def startup_time(time, currents):
         ripple = window_ripple(time, current)
         if ripple >= STARTUP_MAX_RIPPLE:
             raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% over the settled window")
+        finals.append(final)
+    return finals
+
+
+def startup_time(time, currents):
+    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
+
+    Each output's final value is its settled mean, and the outputs must have started (_started).
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+
+    crossings = []
+    for number, (current, final) in enumerate(zip(currents, _started(time, currents)), start=1):
         crossing = last_crossing(time, current, STARTUP_LEVEL * final)
         if crossing is None:
             raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
         crossings.append(crossing)
     return max(crossings) - RAMP_START
+
+
+def settle_time(time, currents):
+    """Seconds from the start of the supply ramp until every output stays within SETTLE_BAND of its final value.
+
+    The final values and their guards are those of startup_time. Each output's time is its last
+    exit from the band, linearly interpolated.
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+
+    times = []
+    for current, final in zip(currents, _started(time, currents)):
+        deviation = current / final - 1
+        outside = np.flatnonzero(np.abs(deviation) > SETTLE_BAND)
+        if outside.size == 0:
+            times.append(RAMP_START)
+            continue
+        index = outside[-1]
+        level = np.copysign(SETTLE_BAND, deviation[index])
+        fraction = (level - deviation[index]) / (deviation[index + 1] - deviation[index])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return max(times) - RAMP_START
+
+
+def peak(time, currents):
+    """Highest value of any output from the start of the supply ramp on."""
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+    return _worst(currents[:, time >= RAMP_START].max(axis=1))
 
 
 def restart_time(time, currents, reference):

@@ -47,12 +47,16 @@ def transient(folder):
     for number, mean in enumerate(measure.settled_means(time, voltages), start=1):
         figures[f"vout{number}_v"] = mean
 
+    highest = measure.peak(time, currents)
+    figures["iout_peak_ua"] = highest.value * 1e6
+
     failures = []
-    try:
-        figures["startup_us"] = measure.startup_time(time, currents) * 1e6
-    except NoFigure as error:
-        failures.append(f"startup_us: {error}")
-    return figures, failures, ""
+    for name, timer in (("startup_us", measure.startup_time), ("settle_us", measure.settle_time)):
+        try:
+            figures[name] = timer(time, currents) * 1e6
+        except NoFigure as error:
+            failures.append(f"{name}: {error}")
+    return figures, failures, f"peak on output {highest.output}"
 
 
 def restart(folder, name):
