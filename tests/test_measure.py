@@ -208,3 +208,76 @@ def test_window_mean_weights_by_time():
     expected = (10e-6 * 4e-6 + 0.5 * (10e-6 + 20e-6) * 1e-9 + 20e-6 * 0.999e-6) / 5e-6
     assert measure.window_mean(time, current) == pytest.approx(expected, rel=1e-9)
     assert np.mean(current[time >= 75e-6]) > 19e-6
+
+
+# SUPPLY REJECTION OVER THE BAND
+
+# as ngspice's dec 10 from 1 kHz, whose last point lies a hair above 10 MHz
+BAND = np.logspace(3, 7, 41) * (1 + np.linspace(0, 2e-15, 41))
+
+
+def resonance(peak, at, frequency=BAND, floor=1e-9):
+    """|i| rising to peak at the frequency at, a factor of 10 a decade either side."""
+    return np.maximum(floor, peak * 10.0 ** -np.abs(np.log10(frequency / at))).astype(complex)
+
+
+def test_psrr_min_of_a_flat_curve():
+    # 1 nA a volt on 10 uA rejects by 80 dB
+    worst = measure.psrr_min_db(BAND, np.full((4, BAND.size), 1e-9 + 0j), np.full(4, 10e-6))
+    assert worst.value == pytest.approx(80, rel=1e-9)
+
+
+def test_psrr_min_finds_the_resonance():
+    ripple = np.array([resonance(1e-6, 1e6 * 10 ** (-0.1 * number)) for number in range(4)])
+    ripple[1] = resonance(2e-6, 10 ** 5.5)
+    worst = measure.psrr_min_db(BAND, ripple, np.full(4, 10e-6))
+    assert worst.value == pytest.approx(-20 * np.log10(2e-6 / 10e-6), rel=1e-9)
+    assert worst.output == 2
+    assert worst.frequency == pytest.approx(10 ** 5.5, rel=1e-9)
+    assert measure.psrr_db(BAND, ripple, np.full(4, 10e-6)).value > worst.value
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2)])
+@pytest.mark.parametrize("descending", [False, True])
+def test_psrr_min_takes_the_worst_output(order, descending):
+    # 40, 20, 30 and 60 dB at 10 kHz, 1 MHz, 100 kHz and flat
+    curves = [resonance(1e-7, 1e4), resonance(1e-6, 1e6), resonance(10 ** -6.5, 1e5),
+              np.full(BAND.size, 1e-8 + 0j)]
+    ripple = np.array([curves[index] for index in order])
+    frequency = BAND
+    if descending:
+        frequency, ripple = frequency[::-1], ripple[:, ::-1]
+    worst = measure.psrr_min_db(frequency, ripple, np.full(4, 10e-6))
+    assert worst.value == pytest.approx(20, rel=1e-9)
+    assert worst.output == order.index(1) + 1
+    assert worst.frequency == pytest.approx(1e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("outside, edge", [(1e2, 1e3), (1e8, 1e7)])
+def test_psrr_min_leaves_out_the_sweep_beyond_the_band(outside, edge):
+    # -20 dB a decade outside the band, 0 dB at its edge
+    frequency = np.logspace(2, 8, 61)
+    ripple = np.full((4, frequency.size), 1e-9 + 0j)
+    ripple[2] = resonance(1e-4, outside, frequency)
+    worst = measure.psrr_min_db(frequency, ripple, np.full(4, 10e-6))
+    assert worst.value == pytest.approx(0, abs=1e-9)
+    assert worst.frequency == pytest.approx(edge, rel=1e-9)
+    assert worst.output == 3
+
+
+def test_psrr_min_guards():
+    ripple = np.full((4, BAND.size), 1e-7 + 0j)
+    with pytest.raises(NoFigure, match="output 3"):
+        measure.psrr_min_db(BAND, ripple, [10e-6, 10e-6, 4e-6, 10e-6])
+    with pytest.raises(NoFigure, match="misses 1000 to 1e\\+07"):
+        measure.psrr_min_db(BAND[:-1], ripple[:, :-1], np.full(4, 10e-6))
+    with pytest.raises(NoFigure, match="misses"):
+        measure.psrr_min_db(BAND[1:], ripple[:, 1:], np.full(4, 10e-6))
+    with pytest.raises(NoFigure, match="3 AC outputs"):
+        measure.psrr_min_db(BAND, ripple[:3], np.full(4, 10e-6))
+    ripple[3, 7] = 0
+    with pytest.raises(NoFigure, match="output 4 has no AC current"):
+        measure.psrr_min_db(BAND, ripple, np.full(4, 10e-6))
+    ripple[3, 7] = np.nan
+    with pytest.raises(NoFigure, match="NaN"):
+        measure.psrr_min_db(BAND, ripple, np.full(4, 10e-6))

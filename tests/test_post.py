@@ -27,8 +27,8 @@ def copy(benches, tmp_path):
     ("line", {"line_pct_per_v": 0.8}),
     # sink 3 is the most curved: 0.5 V from its vertex at 1.4 V, 0.8 V at 1.7 V
     ("compliance", {"deviation_pct": 0.12 * 0.5 ** 2 * 100, "deviation_wide_pct": 0.12 * 0.8 ** 2 * 100}),
-    # output 2 sees 1e-7 A/V of ripple plus 4e-8 A/V from its supply slope
-    ("psrr", {"psrr_100k_db": -20 * np.log10(1.4e-7 / 10e-6)}),
+    # output 2 sees 1e-7 A/V of ripple plus 4e-8 A/V from its supply slope, at every frequency
+    ("psrr", {"psrr_100k_db": -20 * np.log10(1.4e-7 / 10e-6), "psrr_min_db": -20 * np.log10(1.4e-7 / 10e-6)}),
 ])
 def test_known_figure(benches, bench, expected):
     result = run_post(bench, benches)
@@ -85,6 +85,39 @@ def test_psrr_needs_operating_point(copy):
     result = run_post("psrr", copy)
     assert result.returncode == 1
     assert "expected one operating point" in result.stderr
+
+
+def psrr_files(folder, ripple, frequency=np.logspace(3, 7, 41)):
+    write_raw(folder / "psrr_op.raw", [("v(v-sweep)", [0.0])] +
+              [(f"i(isink{number})", [10e-6]) for number in range(1, 5)], plotname="Operating Point")
+    write_raw(folder / "psrr.raw", [("frequency", frequency.astype(complex))] +
+              [(f"i(isink{number})", row) for number, row in enumerate(ripple, start=1)], plotname="AC Analysis")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_psrr_worst_over_the_band(tmp_path, reverse):
+    # one output is worst at 100 kHz (1e-7, 40 dB), another at 3.16 MHz (1e-6, 20 dB)
+    frequency = np.logspace(3, 7, 41)
+    ripple = np.full((4, 41), 1e-8 + 0j)
+    ripple[1, 20] = 1e-7
+    ripple[3, 35] = -1e-6j
+    if reverse:
+        ripple = ripple[::-1]
+    psrr_files(tmp_path, ripple)
+    result = run_post("psrr", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"psrr_100k_db": pytest.approx(40, rel=1e-9),
+                                      "psrr_min_db": pytest.approx(20, rel=1e-9)}
+    at_100k, over_band = (3, 1) if reverse else (2, 4)
+    assert f"worst output {at_100k} at 100 kHz, {over_band} at 3.162 MHz" in result.stderr
+
+
+def test_psrr_sweep_short_of_the_band(tmp_path):
+    psrr_files(tmp_path, np.full((4, 31), 1e-8 + 0j), np.logspace(3, 6, 31))
+    result = run_post("psrr", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "misses 1000 to 1e+07 Hz" in result.stderr
 
 
 @pytest.mark.parametrize("arguments", [[], ["noise"], ["drift", "a", "b"]])

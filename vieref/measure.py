@@ -12,6 +12,12 @@ class Worst(NamedTuple):
     output: int  # 1 to 4, or the sweep's number for compliance
 
 
+class Rejection(NamedTuple):
+    value: float  # dB
+    output: int
+    frequency: float  # Hz
+
+
 OPERATING_RANGE = (5e-6, 20e-6)  # A, every output at the bench's operating point
 SETTLED = (75e-6, 80e-6)  # s, window of the final values
 RAMP_START = 0.0
@@ -29,6 +35,7 @@ SINK_RANGE = (0.4, 1.4)
 SINK_RANGE_WIDE = (0.4, 1.7)  # V, reached at a 1.98 V supply
 SINK_NOMINAL = 0.9
 PSRR_FREQUENCY = 100e3
+PSRR_BAND = (1e3, 10e6)  # Hz
 
 
 # CHECKS
@@ -284,8 +291,8 @@ def deviation_pct(sweeps, span=SINK_RANGE):
 
 # SUPPLY REJECTION
 
-def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
-    """-20 log10(|i_out| / I_out) for 1 V of supply ripple, for the output with the least rejection."""
+def _ripple(frequency, ripple_currents, dc_currents):
+    """Frequency ascending, the magnitude of each output's ripple current on it, and the DC currents."""
     check_operating(dc_currents, "the operating point")
     dc_currents = np.asarray(dc_currents, dtype=float)
     frequency = np.real(np.asarray(frequency)).astype(float)
@@ -295,8 +302,12 @@ def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
         raise NoFigure(f"{ripple.shape[0]} AC outputs for {dc_currents.size} DC outputs")
 
     order = np.argsort(frequency)
-    frequency = frequency[order]
-    magnitude = np.abs(ripple[:, order])
+    return frequency[order], np.abs(ripple[:, order]), dc_currents
+
+
+def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
+    """-20 log10(|i_out| / I_out) for 1 V of supply ripple, for the output with the least rejection."""
+    frequency, magnitude, dc_currents = _ripple(frequency, ripple_currents, dc_currents)
     exact = np.flatnonzero(np.abs(frequency - at) <= 1e-6 * at)
     if exact.size:
         amplitude = magnitude[:, exact[0]]
@@ -308,3 +319,22 @@ def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
     if np.any(amplitude <= 0):
         raise NoFigure(f"an output has no AC current at {at:g} Hz")
     return _worst(-20 * np.log10(amplitude / dc_currents), largest=False)
+
+
+def psrr_min_db(frequency, ripple_currents, dc_currents, band=PSRR_BAND):
+    """Least rejection, as psrr_db gives it, at any point of the sweep inside band and on any output."""
+    frequency, magnitude, dc_currents = _ripple(frequency, ripple_currents, dc_currents)
+    low, high = band
+    tolerance = 1e-6
+    if frequency[0] > low * (1 + tolerance) or frequency[-1] < high * (1 - tolerance):
+        raise NoFigure(f"AC sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - tolerance)) & (frequency <= high * (1 + tolerance))
+    frequency, magnitude = frequency[inside], magnitude[:, inside]
+    for number, row in enumerate(magnitude, start=1):
+        if np.any(row <= 0):
+            raise NoFigure(f"output {number} has no AC current at {frequency[np.argmax(row <= 0)]:.4g} Hz")
+
+    rejection = -20 * np.log10(magnitude / dc_currents[:, None])
+    output, point = np.unravel_index(np.argmin(rejection), rejection.shape)
+    return Rejection(float(rejection[output, point]), int(output) + 1, float(frequency[point]))
+

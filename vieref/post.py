@@ -104,7 +104,9 @@ def psrr(folder):
     plot = _ac(folder / "psrr.raw")
     dc = _operating_point(folder / "psrr_op.raw")
     worst = measure.psrr_db(plot.scale, _currents(plot), dc)
-    return {"psrr_100k_db": worst.value}, [], f"worst output {worst.output}"
+    least = measure.psrr_min_db(plot.scale, _currents(plot), dc)
+    return ({"psrr_100k_db": worst.value, "psrr_min_db": least.value}, [],
+            f"worst output {worst.output} at 100 kHz, {least.output} at {least.frequency / 1e6:.4g} MHz over the band")
 
 
 def loop_bench(folder):
