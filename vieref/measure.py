@@ -18,6 +18,12 @@ class Rejection(NamedTuple):
     frequency: float  # Hz
 
 
+class Step(NamedTuple):
+    value: float  # %
+    output: int
+    edge: str  # "up" or "down"
+
+
 OPERATING_RANGE = (5e-6, 20e-6)  # A, every output at the bench's operating point
 SETTLED = (75e-6, 80e-6)  # s, window of the final values
 RAMP_START = 0.0
@@ -36,6 +42,12 @@ SINK_RANGE_WIDE = (0.4, 1.7)  # V, reached at a 1.98 V supply
 SINK_NOMINAL = 0.9
 PSRR_FREQUENCY = 100e3
 PSRR_BAND = (1e3, 10e6)  # Hz
+
+STEP_EDGES = (40e-6, 60e-6)  # s, supply up by STEP_SIZE, then back down
+STEP_END = 80e-6
+STEP_SIZE = 0.05  # V
+STEP_BASELINE = (30e-6, 40e-6)  # s
+STEP_MAX_RIPPLE = 1e-3
 
 
 # CHECKS
@@ -338,3 +350,43 @@ def psrr_min_db(frequency, ripple_currents, dc_currents, band=PSRR_BAND):
     output, point = np.unravel_index(np.argmin(rejection), rejection.shape)
     return Rejection(float(rejection[output, point]), int(output) + 1, float(frequency[point]))
 
+
+# SUPPLY STEP
+
+def _check_supply_step(time, supply):
+    """The supply must rise by STEP_SIZE between the edges and come back to its level before them."""
+    before = window_mean(time, supply, *STEP_BASELINE)
+    held = np.interp(STEP_EDGES[1], time, supply) - before
+    after = np.interp(STEP_END, time, supply) - before
+    tolerance = 0.02 * STEP_SIZE
+    if abs(held - STEP_SIZE) > tolerance or abs(after) > tolerance:
+        raise NoFigure(f"the supply moves by {held * 1e3:.4g} mV and then ends {after * 1e3:.4g} mV from its "
+                       f"level, not {STEP_SIZE * 1e3:g} mV up and back")
+
+
+def step_pct(time, currents, supply):
+    """Largest |I / I(first edge) - 1| in percent after either supply edge, for the worst output and edge.
+
+    Each output must carry an operating current and be settled over STEP_BASELINE, within
+    STEP_MAX_RIPPLE, so that what is left of the start-up is not taken for the step's answer.
+    """
+    time = _check_time(time, STEP_END)
+    currents = _outputs(currents)
+    supply = np.asarray(supply, dtype=float)
+    _finite("supply step", currents, supply)
+    _check_supply_step(time, supply)
+
+    baseline = np.array([np.interp(STEP_EDGES[0], time, current) for current in currents])
+    check_operating(baseline, "the first supply edge")
+    for number, current in enumerate(currents, start=1):
+        ripple = window_ripple(time, current, *STEP_BASELINE)
+        if ripple >= STEP_MAX_RIPPLE:
+            raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% before the supply step")
+
+    edges = (("up", STEP_EDGES[0], STEP_EDGES[1]), ("down", STEP_EDGES[1], STEP_END))
+    steps = []
+    for number, (current, start) in enumerate(zip(currents, baseline), start=1):
+        for edge, begin, end in edges:
+            _, samples = _window(time, current, begin, end)
+            steps.append(Step(float(np.max(np.abs(samples / start - 1)) * 100), number, edge))
+    return max(steps, key=lambda step: step.value)

@@ -109,6 +109,12 @@ def psrr(folder):
             f"worst output {worst.output} at 100 kHz, {least.output} at {least.frequency / 1e6:.4g} MHz over the band")
 
 
+def step(folder):
+    plot = read_raw(folder / "step.raw")
+    worst = measure.step_pct(np.real(plot.scale), _currents(plot), plot["vsupply"])
+    return {"step_pct": worst.value}, [], f"worst output {worst.output} after the {worst.edge} edge"
+
+
 def loop_bench(folder):
     measure.check_operating(_operating_point(folder / "loop_op.raw"), "the loop operating point")
     voltage_run = _ac(folder / "loop_v.raw")
@@ -125,7 +131,7 @@ def loop_bench(folder):
 
 
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
-           "loop": loop_bench, "psrr": psrr,
+           "loop": loop_bench, "psrr": psrr, "step": step,
            "held": lambda folder: restart(folder, "held"),
            "deadzone": lambda folder: restart(folder, "deadzone")}
 
