@@ -12,12 +12,25 @@ class Worst(NamedTuple):
     output: int  # 1 to 4, or the sweep's number for compliance
 
 
+class Rejection(NamedTuple):
+    value: float  # dB
+    output: int
+    frequency: float  # Hz
+
+
+class Step(NamedTuple):
+    value: float  # %
+    output: int
+    edge: str  # "up" or "down"
+
+
 OPERATING_RANGE = (5e-6, 20e-6)  # A, every output at the bench's operating point
 SETTLED = (75e-6, 80e-6)  # s, window of the final values
 RAMP_START = 0.0
 STARTUP_LEVEL = 0.9
 STARTUP_MIN_FINAL = 5e-6
 STARTUP_MAX_RIPPLE = 0.01
+SETTLE_BAND = 0.01
 
 TEMP_RANGE = (-40.0, 125.0)
 TEMP_STEP = 5.0
@@ -28,6 +41,13 @@ SINK_RANGE = (0.4, 1.4)
 SINK_RANGE_WIDE = (0.4, 1.7)  # V, reached at a 1.98 V supply
 SINK_NOMINAL = 0.9
 PSRR_FREQUENCY = 100e3
+PSRR_BAND = (1e3, 10e6)  # Hz
+
+STEP_EDGES = (40e-6, 60e-6)  # s, supply up by STEP_SIZE, then back down
+STEP_END = 80e-6
+STEP_SIZE = 0.05  # V
+STEP_BASELINE = (30e-6, 40e-6)  # s
+STEP_MAX_RIPPLE = 1e-3
 
 
 # CHECKS
@@ -116,18 +136,13 @@ def settled_means(time, waveforms):
     return [window_mean(time, waveform) for waveform in _outputs(waveforms)]
 
 
-def startup_time(time, currents):
-    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
+def _started(time, currents):
+    """Each output's settled mean, once every output has ended as a started reference.
 
-    Each output's final value is its settled mean. No figure unless every final value
-    is at least STARTUP_MIN_FINAL, every output varies by less than STARTUP_MAX_RIPPLE
-    over the settled window, and every output crosses its level.
+    No figure unless every final value is at least STARTUP_MIN_FINAL and every output varies
+    by less than STARTUP_MAX_RIPPLE over the settled window.
     """
-    time = _check_time(time, SETTLED[1])
-    currents = _outputs(currents)
-    _finite("sink currents", currents)
-
-    crossings = []
+    finals = []
     for number, current in enumerate(currents, start=1):
         final = window_mean(time, current)
         if final < STARTUP_MIN_FINAL:
@@ -135,11 +150,58 @@ def startup_time(time, currents):
         ripple = window_ripple(time, current)
         if ripple >= STARTUP_MAX_RIPPLE:
             raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% over the settled window")
+        finals.append(final)
+    return finals
+
+
+def startup_time(time, currents):
+    """Seconds from the start of the supply ramp to the last 90% crossing of the slowest output.
+
+    Each output's final value is its settled mean, and the outputs must have started (_started).
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+
+    crossings = []
+    for number, (current, final) in enumerate(zip(currents, _started(time, currents)), start=1):
         crossing = last_crossing(time, current, STARTUP_LEVEL * final)
         if crossing is None:
             raise NoFigure(f"output {number} never crosses {STARTUP_LEVEL:.0%} of its final value")
         crossings.append(crossing)
     return max(crossings) - RAMP_START
+
+
+def settle_time(time, currents):
+    """Seconds from the start of the supply ramp until every output stays within SETTLE_BAND of its final value.
+
+    The final values and their guards are those of startup_time. Each output's time is its last
+    exit from the band, linearly interpolated.
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+
+    times = []
+    for current, final in zip(currents, _started(time, currents)):
+        deviation = current / final - 1
+        outside = np.flatnonzero(np.abs(deviation) > SETTLE_BAND)
+        if outside.size == 0:
+            times.append(RAMP_START)
+            continue
+        index = outside[-1]
+        level = np.copysign(SETTLE_BAND, deviation[index])
+        fraction = (level - deviation[index]) / (deviation[index + 1] - deviation[index])
+        times.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return max(times) - RAMP_START
+
+
+def peak(time, currents):
+    """Highest value of any output from the start of the supply ramp on."""
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+    return _worst(currents[:, time >= RAMP_START].max(axis=1))
 
 
 def restart_time(time, currents, reference):
@@ -241,8 +303,8 @@ def deviation_pct(sweeps, span=SINK_RANGE):
 
 # SUPPLY REJECTION
 
-def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
-    """-20 log10(|i_out| / I_out) for 1 V of supply ripple, for the output with the least rejection."""
+def _ripple(frequency, ripple_currents, dc_currents):
+    """Frequency ascending, the magnitude of each output's ripple current on it, and the DC currents."""
     check_operating(dc_currents, "the operating point")
     dc_currents = np.asarray(dc_currents, dtype=float)
     frequency = np.real(np.asarray(frequency)).astype(float)
@@ -252,8 +314,12 @@ def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
         raise NoFigure(f"{ripple.shape[0]} AC outputs for {dc_currents.size} DC outputs")
 
     order = np.argsort(frequency)
-    frequency = frequency[order]
-    magnitude = np.abs(ripple[:, order])
+    return frequency[order], np.abs(ripple[:, order]), dc_currents
+
+
+def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
+    """-20 log10(|i_out| / I_out) for 1 V of supply ripple, for the output with the least rejection."""
+    frequency, magnitude, dc_currents = _ripple(frequency, ripple_currents, dc_currents)
     exact = np.flatnonzero(np.abs(frequency - at) <= 1e-6 * at)
     if exact.size:
         amplitude = magnitude[:, exact[0]]
@@ -265,3 +331,62 @@ def psrr_db(frequency, ripple_currents, dc_currents, at=PSRR_FREQUENCY):
     if np.any(amplitude <= 0):
         raise NoFigure(f"an output has no AC current at {at:g} Hz")
     return _worst(-20 * np.log10(amplitude / dc_currents), largest=False)
+
+
+def psrr_min_db(frequency, ripple_currents, dc_currents, band=PSRR_BAND):
+    """Least rejection, as psrr_db gives it, at any point of the sweep inside band and on any output."""
+    frequency, magnitude, dc_currents = _ripple(frequency, ripple_currents, dc_currents)
+    low, high = band
+    tolerance = 1e-6
+    if frequency[0] > low * (1 + tolerance) or frequency[-1] < high * (1 - tolerance):
+        raise NoFigure(f"AC sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses {low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - tolerance)) & (frequency <= high * (1 + tolerance))
+    frequency, magnitude = frequency[inside], magnitude[:, inside]
+    for number, row in enumerate(magnitude, start=1):
+        if np.any(row <= 0):
+            raise NoFigure(f"output {number} has no AC current at {frequency[np.argmax(row <= 0)]:.4g} Hz")
+
+    rejection = -20 * np.log10(magnitude / dc_currents[:, None])
+    output, point = np.unravel_index(np.argmin(rejection), rejection.shape)
+    return Rejection(float(rejection[output, point]), int(output) + 1, float(frequency[point]))
+
+
+# SUPPLY STEP
+
+def _check_supply_step(time, supply):
+    """The supply must rise by STEP_SIZE between the edges and come back to its level before them."""
+    before = window_mean(time, supply, *STEP_BASELINE)
+    held = np.interp(STEP_EDGES[1], time, supply) - before
+    after = np.interp(STEP_END, time, supply) - before
+    tolerance = 0.02 * STEP_SIZE
+    if abs(held - STEP_SIZE) > tolerance or abs(after) > tolerance:
+        raise NoFigure(f"the supply moves by {held * 1e3:.4g} mV and then ends {after * 1e3:.4g} mV from its "
+                       f"level, not {STEP_SIZE * 1e3:g} mV up and back")
+
+
+def step_pct(time, currents, supply):
+    """Largest |I / I(first edge) - 1| in percent after either supply edge, for the worst output and edge.
+
+    Each output must carry an operating current and be settled over STEP_BASELINE, within
+    STEP_MAX_RIPPLE, so that what is left of the start-up is not taken for the step's answer.
+    """
+    time = _check_time(time, STEP_END)
+    currents = _outputs(currents)
+    supply = np.asarray(supply, dtype=float)
+    _finite("supply step", currents, supply)
+    _check_supply_step(time, supply)
+
+    baseline = np.array([np.interp(STEP_EDGES[0], time, current) for current in currents])
+    check_operating(baseline, "the first supply edge")
+    for number, current in enumerate(currents, start=1):
+        ripple = window_ripple(time, current, *STEP_BASELINE)
+        if ripple >= STEP_MAX_RIPPLE:
+            raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% before the supply step")
+
+    edges = (("up", STEP_EDGES[0], STEP_EDGES[1]), ("down", STEP_EDGES[1], STEP_END))
+    steps = []
+    for number, (current, start) in enumerate(zip(currents, baseline), start=1):
+        for edge, begin, end in edges:
+            _, samples = _window(time, current, begin, end)
+            steps.append(Step(float(np.max(np.abs(samples / start - 1)) * 100), number, edge))
+    return max(steps, key=lambda step: step.value)

@@ -47,12 +47,16 @@ def transient(folder):
     for number, mean in enumerate(measure.settled_means(time, voltages), start=1):
         figures[f"vout{number}_v"] = mean
 
+    highest = measure.peak(time, currents)
+    figures["iout_peak_ua"] = highest.value * 1e6
+
     failures = []
-    try:
-        figures["startup_us"] = measure.startup_time(time, currents) * 1e6
-    except NoFigure as error:
-        failures.append(f"startup_us: {error}")
-    return figures, failures, ""
+    for name, timer in (("startup_us", measure.startup_time), ("settle_us", measure.settle_time)):
+        try:
+            figures[name] = timer(time, currents) * 1e6
+        except NoFigure as error:
+            failures.append(f"{name}: {error}")
+    return figures, failures, f"peak on output {highest.output}"
 
 
 def restart(folder, name):
@@ -100,7 +104,15 @@ def psrr(folder):
     plot = _ac(folder / "psrr.raw")
     dc = _operating_point(folder / "psrr_op.raw")
     worst = measure.psrr_db(plot.scale, _currents(plot), dc)
-    return {"psrr_100k_db": worst.value}, [], f"worst output {worst.output}"
+    least = measure.psrr_min_db(plot.scale, _currents(plot), dc)
+    return ({"psrr_100k_db": worst.value, "psrr_min_db": least.value}, [],
+            f"worst output {worst.output} at 100 kHz, {least.output} at {least.frequency / 1e6:.4g} MHz over the band")
+
+
+def step(folder):
+    plot = read_raw(folder / "step.raw")
+    worst = measure.step_pct(np.real(plot.scale), _currents(plot), plot["vsupply"])
+    return {"step_pct": worst.value}, [], f"worst output {worst.output} after the {worst.edge} edge"
 
 
 def loop_bench(folder):
@@ -119,7 +131,7 @@ def loop_bench(folder):
 
 
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
-           "loop": loop_bench, "psrr": psrr,
+           "loop": loop_bench, "psrr": psrr, "step": step,
            "held": lambda folder: restart(folder, "held"),
            "deadzone": lambda folder: restart(folder, "deadzone")}
 
