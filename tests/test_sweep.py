@@ -6,7 +6,11 @@ import pytest
 from helpers import CASES, ROOT
 from vieref import document, limits, sweep
 from vieref.limits import ConfigError
-from vieref.sweep import Outcome, Point, SweepError
+from vieref.sweep import Mark, Outcome, Point, SweepError
+
+COLD = "ss_cold temp=-40.0 vdd=1.62"
+KNOWN = {"transient": ("iout_min_ua",), "drift": ("drift_ppm",), "compliance": ("deviation_pct",),
+         "ota_block": ("gain_min_db",)}
 
 
 @pytest.fixture(scope="module")
@@ -18,8 +22,14 @@ def cold(config):
     return Point("ss_cold_-40C_1.62V", config.corners["ss_cold"])
 
 
-def outcome(config, name, figures, vdd=None, temp=None):
-    return Outcome(Point(name, config.corners[name].at(vdd=vdd, temp=temp)), dict(figures))
+def outcome(config, name, figures, marks=(), vdd=None, temp=None):
+    found = Outcome(Point(name, config.corners[name].at(vdd=vdd, temp=temp)), dict(figures))
+    found.marks = {mark.row: mark for mark in marks}
+    return found
+
+
+def mark(row, state, text="", limit="at least 70"):
+    return Mark(row, state, text, limit)
 
 
 # POINTS AND COMMANDS
@@ -50,20 +60,27 @@ def test_command(config):
         "--samples", "0", "-j", "1", "--out", "build/x"]
 
 
-def test_other_missing_bench_fails(config):
+def test_select_skips_what_is_optional(config, monkeypatch):
+    monkeypatch.setitem(sweep.FIGURES, "transient", ("iout_min_ua", "settle_us"))
+    assert sweep.select(config, ("transient", "step", "drift")) == {"transient": ("iout_min_ua",),
+                                                                   "drift": ("drift_ppm",)}
+
+
+def test_select_needs_every_other_bench(config):
     with pytest.raises(ConfigError, match="line"):
-        sweep.check_benches(config, {"line": ("line_pct_per_v",)})
+        sweep.select(config, ("line",))
 
 
-def test_figure_without_row_fails(config):
+def test_select_needs_a_row_for_every_other_figure(config, monkeypatch):
+    monkeypatch.setitem(sweep.FIGURES, "drift", ("drift_ppm", "slope"))
     with pytest.raises(ConfigError, match="drift.slope"):
-        sweep.check_benches(config, {"drift": ("slope",)})
+        sweep.select(config, ("drift",))
 
 
 # VALUES
 
 def test_parse_where():
-    assert sweep.parse_where("ss_cold temp=-40.0 vdd=1.62") == ("ss_cold", {"temp": -40.0, "vdd": 1.62})
+    assert sweep.parse_where(COLD) == ("ss_cold", {"temp": -40.0, "vdd": 1.62})
     assert sweep.parse_where("tt") == ("tt", {})
 
 
@@ -78,11 +95,6 @@ def test_known_values(config):
     assert sweep.read_values(CASES / "values_known.csv", config, cold(config)) == {
         "transient.iout_min_ua": 8.7812, "drift.drift_ppm": 64.3, "compliance.deviation_pct": 0.098,
         "ota_block.gain_min_db": 72.9}
-
-
-def test_empty_values(config, tmp_path):
-    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
-    assert sweep.read_values(tmp_path / "values.csv", config, cold(config)) == {}
 
 
 @pytest.mark.parametrize("line, message", [
@@ -102,11 +114,6 @@ def test_garbled_values(config, tmp_path, line, message):
         sweep.read_values(path, config, cold(config))
 
 
-def test_missing_values(config, tmp_path):
-    with pytest.raises(SweepError, match="cannot read"):
-        sweep.read_values(tmp_path / "values.csv", config, cold(config))
-
-
 def test_values_without_columns(config, tmp_path):
     (tmp_path / "values.csv").write_text("name,value\noutput_min,8.7\n")
     with pytest.raises(SweepError, match="columns"):
@@ -120,33 +127,121 @@ def test_netlist_line():
         sweep.netlist_line("loop tt: phase_margin_deg=102.44\n")
 
 
+# ROW LINES
+
+@pytest.mark.parametrize("line, state, limit", [
+    (f"row output_min, met on the schematic: 8.77278 uA (at least 5) at {COLD}", "met", "at least 5"),
+    (f"row output_typical_min, missed: 8.77278 uA (at least 9.7, at most 10.3) at {COLD}", "missed",
+     "at least 9.7, at most 10.3"),
+    (f"row compliance, met: 0.0312 (at most 1) at {COLD}", "met", "at most 1"),
+    (f"row unity_record, measured on the schematic: 0.6554 MHz (no limit) at {COLD}", "measured", "no limit"),
+    ("row ota_gain, not measured: 1 of 1 runs gave no value: at ss_cold, gain_min_db has no value", "not measured", ""),
+], ids=["met", "both bounds", "no unit", "no limit", "not measured"])
+def test_row_line(config, line, state, limit):
+    found = sweep.parse_row_line(line, config, cold(config))
+    assert (found.row, found.state, found.limit) == (line.split()[1].rstrip(","), state, limit)
+    assert found.text == line.split(": ", 1)[1]
+
+
+@pytest.mark.parametrize("line", [
+    f"row output_min, passed: 8.77 uA (at least 5) at {COLD}",
+    f"row output_min, met on the layout: 8.77 uA (at least 5) at {COLD}",
+    f"row output_min met: 8.77 uA (at least 5) at {COLD}",
+    f"row output_min, met: 8.7x uA (at least 5) at {COLD}",
+    f"row output_min, met: nan uA (at least 5) at {COLD}",
+    f"row output_min, met: 8.77 uA at {COLD}",
+    f"row output_min, met: 8.77 uA (at least five) at {COLD}",
+    f"row output_min, met: 8.77 uA (at least 5) at {COLD}; 2 values from 8.77 to 8.8",
+    "row output_min, met: 8.77 uA (at least 5) at ss_cold temp=125.0 vdd=1.62",
+    "row output_min, met: 8.77 uA (at least 5) at tt",
+    "row output_min, met: ",
+], ids=["other state", "other netlist", "no comma", "garbled value", "nan", "no limit", "limit in words",
+        "two values", "other temperature", "other corner", "empty"])
+def test_garbled_row_line(config, line):
+    with pytest.raises(SweepError):
+        sweep.parse_row_line(line, config, cold(config))
+
+
+def test_row_printed_twice(config):
+    line = f"row output_min, met: 8.77 uA (at least 5) at {COLD}\n"
+    with pytest.raises(SweepError, match="twice"):
+        sweep.read_marks(line * 2, config, cold(config))
+
+
+# ONE POINT
+
+@pytest.fixture
+def point_run(tmp_path):
+    (tmp_path / "out" / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values_known.csv", tmp_path / "out" / "spec" / "values.csv")
+    shutil.copy(CASES / "point_known.log", tmp_path / "point.log")
+    return tmp_path / "out", tmp_path / "point.log"
+
+
+def test_read_point(config, point_run):
+    out, log = point_run
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, 1)
+    assert result.failures == []
+    assert result.figures == {"transient.iout_min_ua": 8.7812, "drift.drift_ppm": 64.3,
+                              "compliance.deviation_pct": 0.098, "ota_block.gain_min_db": 72.9}
+    assert {name: found.state for name, found in result.marks.items()} == {
+        "output_min": "met", "drift": "met", "compliance": "met", "ota_gain": "met"}
+    assert result.left_out == {"output_typical_min", "drift_typical"}
+    assert result.netlists == "Schematic of vieref_ota, vieref_startup, vieref_dist"
+
+
+def test_typical_row_missed_elsewhere_leaves_the_mark_alone(config, point_run):
+    out, log = point_run
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, 1)
+    assert sweep.cell(*sweep.marks_of(config, result, "transient.iout_min_ua")) == "8.781 met"
+
+
+def damage_log(log, old, new):
+    log.write_text(log.read_text().replace(old, new))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda out, log: log.write_text(log.read_text().replace("Not a sign-off.", "Stopped.")), "no closing line"),
+    (lambda out, log: damage_log(log, "row drift, met", "row drift, passed"), "unread row line"),
+    (lambda out, log: damage_log(log, "row drift, met on the schematic: 64.3 ppm/C (at most 200) at ss_cold "
+                                 "temp=-40.0 vdd=1.62\n", ""), "row drift printed no line"),
+    (lambda out, log: (out / "spec" / "values.csv").unlink(), "cannot read"),
+    (lambda out, log: (out / "spec" / "values.csv").write_text(
+        "\n".join(line for line in (CASES / "values_known.csv").read_text().splitlines()
+                  if not line.startswith("drift")) + "\n"), "drift.drift_ppm gave no value"),
+], ids=["no closing line", "unread row line", "row without a line", "no values", "figure without a value"])
+def test_read_point_fails(config, point_run, damage, message):
+    out, log = point_run
+    damage(out, log)
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, 1)
+    assert any(message in failure and str(log) in failure for failure in result.failures), result.failures
+    assert sweep.cell(*sweep.marks_of(config, result, "drift.drift_ppm")) != "64.3 met"
+
+
+def test_read_point_fails_on_its_exit_code(config, point_run):
+    out, log = point_run
+    result = sweep.read_point(config, KNOWN, cold(config), out, log, 2)
+    assert result.figures == {} and result.failures == [f"signoff sim exited 2; see {log}"]
+
+
 # MARKS
 
-def test_cell_marks(config):
-    output_min, typical = config.row("output_min"), config.row("output_typical_min")
-    drift_typical = config.row("drift_typical")
+def test_cell_marks():
     assert sweep.cell(None, []) == "no figure"
     assert sweep.cell(0.59592, []) == "0.5959"
-    assert sweep.cell(10.013, [(output_min, True), (typical, True)]) == "10.01 met"
-    assert sweep.cell(9.1, [(output_min, True), (typical, False)]) == "**9.1 missed**"
-    assert sweep.cell(90.0, [(config.row("drift"), True), (drift_typical, False)]) == "90 missed (stretch)"
+    assert sweep.cell(0.6554, [(mark("unity_record", "measured", limit="no limit"), True)]) == "0.6554"
+    assert sweep.cell(10.013, [(mark("a", "met"), False), (mark("b", "met"), False)]) == "10.01 met"
+    assert sweep.cell(9.1, [(mark("a", "met"), False), (mark("b", "missed"), False)]) == "**9.1 missed**"
+    assert sweep.cell(9.1, [(mark("a", "not measured", limit=""), False)]) == "**9.1 missed**"
+    assert sweep.cell(90.0, [(mark("a", "met"), False), (mark("b", "missed"), True)]) == "90 missed (stretch)"
 
 
-def test_misses_name_row_and_source(config):
-    outcomes = [outcome(config, "tt", {"transient.iout_min_ua": 9.5, "ota_block.gain_min_db": 60.5}),
-                outcome(config, "sf_cold", {"transient.iout_min_ua": 9.5, "ota_block.gain_min_db": 75.0})]
-    benches = {"transient": ("iout_min_ua",), "ota_block": ("gain_min_db",)}
-    assert sweep.misses(config, outcomes, benches) == [
-        "tt (typical), 1.8 V, 27 C: transient.iout_min_ua = 9.5 uA, row output_typical_min wants at least 9.7 uA "
-        "(specification)",
-        "tt (typical), 1.8 V, 27 C: ota_block.gain_min_db = 60.5 dB, row ota_gain wants at least 70 dB (project row)",
-    ]
-
-
-def test_unplaced_rows(config):
-    outcomes = [outcome(config, "sf_cold", {}), outcome(config, "ss_hot", {})]
-    benches = {"transient": ("iout_min_ua",), "compliance": ("deviation_pct",)}
-    assert [row.name for row in sweep.unplaced(config, outcomes, benches)] == ["output_typical_min"]
+def test_misses_quote_signoff(config):
+    text = "60.52 dB (at least 70) at ss_hot temp=125.0 vdd=1.62"
+    outcomes = [outcome(config, "ss_hot", {"ota_block.gain_min_db": 60.52}, [mark("ota_gain", "missed", text)]),
+                outcome(config, "sf_cold", {"ota_block.gain_min_db": 75.0}, [mark("ota_gain", "met")])]
+    assert sweep.misses(config, outcomes, {"ota_block": ("gain_min_db",)}) == [
+        f"ss (high), 1.62 V, 125 C: row ota_gain missed: {text} (project row)"]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -168,18 +263,45 @@ def test_shared_names_are_headed_by_bench():
         ["iout_min_ua", "transient.startup_us", "held.startup_us"]
 
 
-def test_results_table(config):
-    outcomes = [outcome(config, "tt", {"transient.iout_min_ua": 10.013, "compliance.deviation_pct": 0.08}),
-                outcome(config, "ss_cold", {"transient.iout_min_ua": 4.2}, vdd=1.98)]
-    outcomes[1].failures.append("compliance.deviation_pct gave no value")
-    benches = {"transient": ("iout_min_ua",), "compliance": ("deviation_pct",)}
-    lead = (["Point"], lambda point: [point.label])
-    assert sweep.results_table(config, outcomes, benches, lead).splitlines() == [
-        "| Point | iout_min_ua | deviation_pct |",
-        "|---|---|---|",
-        "| tt | 10.01 met | 0.08 |",
-        "| ss_cold | **4.2 missed** | no figure |",
-    ]
+# SECTIONS
+
+RUN = document.Run("make crossings", "abc1234", True, datetime.datetime(2000, 1, 2, 3, 4), 300.0, 3)
+
+
+def test_crossings_section(config):
+    missed = "60.52 dB (at least 70) at ss_hot temp=125.0 vdd=1.62"
+    outcomes = [outcome(config, "sf_cold", {"ota_block.gain_min_db": 77.25}, [mark("ota_gain", "met")]),
+                outcome(config, "ss_hot", {"ota_block.gain_min_db": 60.52}, [mark("ota_gain", "missed", missed)])]
+    outcomes[0].netlists = outcomes[1].netlists = "Schematic of vieref_ota"
+    outcomes[0].failures.append("drift.drift_ppm gave no value; see build/sf_cold.log")
+    outcomes[1].left_out.add("drift_typical")
+    benches = {"drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
+    text = sweep.crossings_section(config, outcomes, benches, RUN)
+    assert text.startswith("## Crossings\n")
+    assert ("Run: `make crossings` on commit abc1234, started 2000-01-02 03:04 UTC, took 5.0 min on 3 cores. "
+            "signoff reported for every point: \"Schematic of vieref_ota\".") in text
+    assert "| sf_cold | sf | typical | 1.62 | -40 | no figure | 77.25 met |" in text
+    assert "| ss_hot | ss | high | 1.62 | 125 | no figure | **60.52 missed** |" in text
+    assert "| ota_block.gain_min_db | ota_gain | at least 70 dB | project row |" in text
+    assert "points of those corners: drift_typical (tt)." in text
+    assert f"- ss (high), 1.62 V, 125 C: row ota_gain missed: {missed} (project row)" in text
+    assert "- sf_cold: drift.drift_ppm gave no value; see build/sf_cold.log" in text
+
+
+def test_run_text_says_when_the_tree_was_changed():
+    changed = document.Run("make corners", "abc1234", False, datetime.datetime(2000, 1, 2), 90.0, 3)
+    assert changed.text().startswith("`make corners` on commit abc1234 with uncommitted changes, started")
+
+
+def test_listing():
+    assert sweep.listing((-40, 27, 125), "C") == "-40, 27 and 125 C"
+    assert sweep.listing((1.62,), "V") == "1.62 V"
+    assert sweep.listing(["transient", "drift"], "") == "transient and drift"
+
+
+def test_processes_text(config, monkeypatch):
+    monkeypatch.setattr(sweep, "PROCESS_CORNERS", ("ss_cold", "tt"))
+    assert sweep.processes_text(config) == "ss (res and cap high) and tt"
 
 
 # DOCUMENT
@@ -217,81 +339,12 @@ def test_table_rejects_a_short_row():
         document.table(["a", "b"], [["1"]])
 
 
-# ONE POINT
-
-CLOSING = "Not a sign-off. Schematic of vieref_core, vieref_ota; runs in build/x/spec\n"
-KNOWN = {"transient": ("iout_min_ua",), "drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
-
-
-@pytest.fixture
-def point_run(tmp_path):
-    (tmp_path / "out" / "spec").mkdir(parents=True)
-    shutil.copy(CASES / "values_known.csv", tmp_path / "out" / "spec" / "values.csv")
-    (tmp_path / "point.log").write_text("drift ss_cold: drift_ppm=64.3\n" + CLOSING)
-    return tmp_path / "out", tmp_path / "point.log"
-
-
-def test_read_point(config, point_run):
-    out, log = point_run
-    result = sweep.read_point(config, KNOWN, cold(config), out, log, 1)
-    assert result.failures == []
-    assert result.figures == {"transient.iout_min_ua": 8.7812, "drift.drift_ppm": 64.3, "ota_block.gain_min_db": 72.9}
-    assert result.netlists == "Schematic of vieref_core, vieref_ota"
-
-
-def test_read_point_lists_a_missing_figure(config, point_run):
-    out, log = point_run
-    benches = dict(KNOWN, compliance=("deviation_pct",), loop=("unity_mhz",))
-    result = sweep.read_point(config, benches, cold(config), out, log, 1)
-    assert [failure.split(";")[0] for failure in result.failures] == ["loop.unity_mhz gave no value"]
-    assert "compliance.deviation_pct" in result.figures
-
-
-@pytest.mark.parametrize("damage", ["exit", "closing", "values"])
-def test_read_point_fails(config, point_run, damage):
-    out, log = point_run
-    code = 2 if damage == "exit" else 0
-    if damage == "closing":
-        log.write_text("drift ss_cold: drift_ppm=64.3\n")
-    if damage == "values":
-        (out / "spec" / "values.csv").unlink()
-    result = sweep.read_point(config, KNOWN, cold(config), out, log, code)
-    assert result.figures == {}
-    assert len(result.failures) == 1 and str(log) in result.failures[0]
-
-
-# SECTIONS
-
-RUN = document.Run("make crossings", "abc1234", True, datetime.datetime(2000, 1, 2, 3, 4), 300.0, 3)
-
-
-def test_crossings_section(config):
-    outcomes = [outcome(config, "sf_cold", {"ota_block.gain_min_db": 77.25}),
-                outcome(config, "ss_hot", {"ota_block.gain_min_db": 60.52})]
-    outcomes[0].netlists = outcomes[1].netlists = "Schematic of vieref_ota"
-    outcomes[0].failures.append("drift.drift_ppm gave no value; see build/sf_cold.log")
-    benches = {"drift": ("drift_ppm",), "ota_block": ("gain_min_db",)}
-    text = sweep.crossings_section(config, outcomes, benches, RUN)
-    assert text.startswith("## Crossings\n")
-    assert ("Run: `make crossings` on commit abc1234, started 2000-01-02 03:04 UTC, took 5.0 min on 3 cores. "
-            "signoff reported for every point: \"Schematic of vieref_ota\".") in text
-    assert "| sf_cold | sf | typical | 1.62 | -40 | no figure | 77.25 met |" in text
-    assert "| ss_hot | ss | high | 1.62 | 125 | no figure | **60.52 missed** |" in text
-    assert "- ss (high), 1.62 V, 125 C: ota_block.gain_min_db = 60.52 dB, row ota_gain wants at least 70 dB" in text
-    assert "- sf_cold: drift.drift_ppm gave no value; see build/sf_cold.log" in text
-
-
-def test_run_text_says_when_the_tree_was_changed():
-    changed = document.Run("make corners", "abc1234", False, datetime.datetime(2000, 1, 2), 90.0, 3)
-    assert changed.text().startswith("`make corners` on commit abc1234 with uncommitted changes, started")
-
-
 # PROJECT CONFIGURATION
 
 def test_project_sweeps_can_run():
     project = limits.load(sweep.CONFIG, root=ROOT)
     for names, _, _ in sweep.TARGETS.values():
-        sweep.check_benches(project, {name: sweep.FIGURES[name] for name in names})
+        sweep.select(project, names)
     assert len(sweep.corner_points(project)) == 18
     crossings = {(point.corner.process, point.corner.passives, point.corner.vdd, point.corner.temp)
                  for point in sweep.crossing_points(project)}
@@ -299,17 +352,6 @@ def test_project_sweeps_can_run():
                          ("ff", "high", 1.98, -40), ("ff", "high", 1.98, 125), ("ss", "low", 1.62, -40),
                          ("sf", "typical", 1.62, -40), ("sf", "typical", 1.62, 125),
                          ("fs", "typical", 1.62, -40), ("fs", "typical", 1.62, 125)}
-
-
-def test_listing():
-    assert sweep.listing((-40, 27, 125), "C") == "-40, 27 and 125 C"
-    assert sweep.listing((1.62,), "V") == "1.62 V"
-    assert sweep.listing(["transient", "drift"], "") == "transient and drift"
-
-
-def test_processes_text(config, monkeypatch):
-    monkeypatch.setattr(sweep, "PROCESS_CORNERS", ("ss_cold", "tt"))
-    assert sweep.processes_text(config) == "ss (res and cap high) and tt"
 
 
 def test_missing_signoff_writes_nothing(tmp_path, monkeypatch):

@@ -3,12 +3,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-CONDITIONS = ("vdd", "temp")
-CLOSE = 1e-6  # V or C, for conditions written in different forms (1.8 and 1.80)
-
 
 class ConfigError(Exception):
-    """A configuration cannot be read, or holds a row that the tables cannot place."""
+    """A configuration cannot be read, or lacks a corner, bench or row that a table needs."""
 
 
 @dataclass(frozen=True)
@@ -31,42 +28,25 @@ class Corner:
                       self.temp if temp is None else float(temp), self.res, self.cap, self.source)
 
 
+# The bounds of a row are left to signoff, so a row is read only for its name, figure and labels.
 @dataclass(frozen=True)
 class Row:
     name: str
     figure: str
-    minimum: float = None
-    maximum: float = None
     unit: str = ""
+    about: str = ""
     corners: tuple = ()
-    at: tuple = ()  # (condition, (low, high)); a listed condition holds over the span of its values
     samples: int = 0
     stretch: bool = False
     source: str = ""
 
     @property
-    def limited(self):
-        return self.minimum is not None or self.maximum is not None
+    def bench(self):
+        return self.figure.rpartition(".")[0]
 
     @property
     def from_specification(self):
         return self.source.endswith(".limits.toml")
-
-    def limit_text(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.minimum is not None and self.maximum is not None:
-            return f"{self.minimum:g} to {self.maximum:g}{unit}"
-        if self.minimum is not None:
-            return f"at least {self.minimum:g}{unit}"
-        if self.maximum is not None:
-            return f"at most {self.maximum:g}{unit}"
-        return "no limit"
-
-    def met(self, value):
-        if not math.isfinite(value):
-            return False
-        return ((self.minimum is None or value >= self.minimum)
-                and (self.maximum is None or value <= self.maximum))
 
 
 @dataclass
@@ -161,65 +141,13 @@ def _corner(source, entry):
 def _row(source, entry):
     name = entry.get("name")
     figure = entry.get("figure", "")
+    corners = entry.get("corners", [])
     if not isinstance(name, str) or not isinstance(figure, str):
         raise ConfigError(f"{source}: a [[spec]] row lacks its name or figure")
-    bounds = {key: _number(source, f"row {name} {key}", entry[key]) for key in ("min", "max") if key in entry}
-
-    at = []
-    for condition, values in sorted(entry.get("at", {}).items()):
-        values = values if isinstance(values, list) else [values]
-        if condition in CONDITIONS:
-            numbers = [_number(source, f"row {name} at.{condition}", value) for value in values]
-            if not numbers:
-                raise ConfigError(f"{source}: row {name} has an empty at.{condition}")
-            at.append((condition, (min(numbers), max(numbers))))
-        else:
-            at.append((condition, tuple(values)))
-    return Row(name, figure, bounds.get("min"), bounds.get("max"), str(entry.get("unit", "")),
-               tuple(entry.get("corners", ())), tuple(at), int(entry.get("samples", 0)),
+    if not isinstance(corners, list) or not all(isinstance(corner, str) for corner in corners):
+        raise ConfigError(f"{source}: row {name} has corners that are not a list of names")
+    samples = entry.get("samples", 0)
+    if isinstance(samples, bool) or not isinstance(samples, int):
+        raise ConfigError(f"{source}: row {name} has samples = {samples!r}")
+    return Row(name, figure, str(entry.get("unit", "")), str(entry.get("about", "")), tuple(corners), samples,
                bool(entry.get("stretch", False)), source)
-
-
-# WHERE A ROW HOLDS
-
-def _inside(value, span):
-    low, high = span
-    return low - CLOSE <= value <= high + CLOSE
-
-
-def _matches(corner, point, spans):
-    if (corner.process, corner.res, corner.cap) != (point.process, point.res, point.cap):
-        return False
-    for condition in CONDITIONS:
-        value = getattr(point, condition)
-        if condition in spans:
-            if not _inside(value, spans[condition]):
-                return False
-        elif abs(value - getattr(corner, condition)) > CLOSE:
-            return False
-    return True
-
-
-def applies(row, point, corners):
-    """Whether the row's limit holds at this point of one plain run.
-
-    A row over mismatch samples never holds at a plain run, and a row that names
-    corners holds only where the point is one of them.
-    """
-    if row.samples or not row.limited:
-        return False
-    unknown = [condition for condition, _ in row.at if condition not in CONDITIONS]
-    if unknown:
-        raise ConfigError(f"row {row.name} sets at.{unknown[0]}, which a corner table cannot place")
-    spans = dict(row.at)
-    if row.corners:
-        missing = [name for name in row.corners if name not in corners]
-        if missing:
-            raise ConfigError(f"row {row.name} names corner {missing[0]}, which the configuration lacks")
-        return any(_matches(corners[name], point, spans) for name in row.corners)
-    return all(_inside(getattr(point, condition), span) for condition, span in spans.items())
-
-
-def judge(value, rows, point, corners):
-    """(row, met) for every row of the figure that holds at the point."""
-    return [(row, row.met(value)) for row in rows if applies(row, point, corners)]

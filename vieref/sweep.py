@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -20,18 +21,23 @@ MINUTES = 60  # a point, all its benches
 # BENCHES
 
 FIGURES = {
-    "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "isupply_ua"),
+    "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "settle_us", "iout_peak_ua", "isupply_ua"),
     "drift": ("drift_ppm",),
     "line": ("line_pct_per_v",),
     "loop": ("phase_margin_deg", "unity_mhz"),
     "compliance": ("deviation_pct", "deviation_wide_pct"),
+    "psrr": ("psrr_100k_db", "psrr_min_db"),
+    "step": ("step_pct",),
     "ota_block": ("gain_min_db", "margin_min_mv"),
     "startup_block": ("margin_mv",),
     "held": ("startup_us",),
     "deadzone": ("startup_us",),
 }
 
-CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "held", "deadzone")
+# Tabulated where the configuration has them, and skipped quietly where it does not yet
+OPTIONAL = {"step", "transient.settle_us", "transient.iout_peak_ua", "psrr.psrr_min_db", "step.step_pct"}
+
+CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "psrr", "step", "held", "deadzone")
 
 BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
@@ -47,10 +53,12 @@ BLOCKS = {  # each block's shortest benches, for the crossings
 PROCESS_CORNERS = ("ss_cold", "tt", "ff_hot")
 TEMPERATURES = (-40, 27, 125)
 SUPPLIES = (1.62, 1.98)
+CONDITIONS = ("vdd", "temp")
+CLOSE = 1e-6  # V or C, for conditions written in different forms (1.8 and 1.80)
 
 
 class SweepError(Exception):
-    """A run's values are missing or garbled."""
+    """A run's values or row lines are missing or garbled."""
 
 
 @dataclass(frozen=True)
@@ -59,10 +67,20 @@ class Point:
     corner: limits.Corner  # at the point's own supply and temperature
 
 
+@dataclass(frozen=True)
+class Mark:
+    row: str
+    state: str  # met, missed, measured or not measured, as signoff sim printed it
+    text: str  # what follows the state
+    limit: str = ""
+
+
 @dataclass
 class Outcome:
     point: Point
     figures: dict = field(default_factory=dict)  # BENCH.NAME to value
+    marks: dict = field(default_factory=dict)  # row name to Mark
+    left_out: set = field(default_factory=set)  # rows bound to other corners
     failures: list = field(default_factory=list)
     netlists: str = ""
 
@@ -89,15 +107,27 @@ def crossing_points(config):
     return [Point(corner.name, corner) for corner in own]
 
 
-def check_benches(config, benches):
-    """Every bench must be defined, and every figure named by a row, or signoff keeps no value of it."""
-    missing = [name for name in benches if name not in config.benches]
-    if missing:
-        raise ConfigError(f"{config.path}: no [[bench]] {', '.join(missing)}")
-    for name in benches:
-        for figure in benches[name]:
-            if not config.rows_of(f"{name}.{figure}"):
+def select(config, names):
+    """{bench: figures} to run and tabulate.
+
+    signoff keeps a value only for a figure that a row names, so a figure without a row fails
+    unless it is optional.
+    """
+    chosen = {}
+    for name in names:
+        if name not in config.benches:
+            if name in OPTIONAL:
+                continue
+            raise ConfigError(f"{config.path}: no [[bench]] {name}")
+        figures = []
+        for figure in FIGURES[name]:
+            if config.rows_of(f"{name}.{figure}"):
+                figures.append(figure)
+            elif f"{name}.{figure}" not in OPTIONAL:
                 raise ConfigError(f"{config.path}: no row names {name}.{figure}, so signoff keeps no value of it")
+        if figures:
+            chosen[name] = tuple(figures)
+    return chosen
 
 
 def command(config_path, benches, point, out):
@@ -107,23 +137,35 @@ def command(config_path, benches, point, out):
             "--samples", "0", "-j", "1", "--out", str(out)]
 
 
-# READING
+# VALUES
 
 def parse_where(text):
-    """(corner, {condition: value}) from the place of a plain run in values.csv, as "ss_cold temp=-40.0 vdd=1.62"."""
+    """(corner, {condition: value}) from the place of a plain run, as "ss_cold temp=-40.0 vdd=1.62"."""
     words = text.split()
     if not words:
         raise SweepError("empty place")
     changes = {}
     for word in words[1:]:
         name, equals, value = word.partition("=")
-        if not equals or name not in limits.CONDITIONS or name in changes:
+        if not equals or name not in CONDITIONS or name in changes:
             raise SweepError(f"unexpected place {text!r}")
         try:
             changes[name] = float(value)
         except ValueError:
             raise SweepError(f"unexpected place {text!r}") from None
     return words[0], changes
+
+
+def check_where(text, config, point):
+    name, changes = parse_where(text)
+    corner = config.corners.get(name)
+    if corner is None or name != point.corner.name:
+        raise SweepError(f"a value at {text!r}, not at {point.corner.name}")
+    for condition in CONDITIONS:
+        found = changes.get(condition, getattr(corner, condition))
+        wanted = getattr(point.corner, condition)
+        if abs(found - wanted) > CLOSE:
+            raise SweepError(f"a value at {text!r}, not at {condition} {wanted:g}")
 
 
 def read_values(path, config, point):
@@ -144,17 +186,9 @@ def read_values(path, config, point):
     for number, entry in enumerate(entries, start=2):
         try:
             row = config.row(entry["row"])
-        except ConfigError as error:
+            check_where(entry["where"] or "", config, point)
+        except (ConfigError, SweepError) as error:
             raise SweepError(f"{path}:{number}: {error}") from None
-        name, changes = parse_where(entry["where"] or "")
-        corner = config.corners.get(name)
-        if corner is None or name != point.corner.name:
-            raise SweepError(f"{path}:{number}: a value at {entry['where']!r}, not at {point.corner.name}")
-        for condition in limits.CONDITIONS:
-            found = changes.get(condition, getattr(corner, condition))
-            if abs(found - getattr(point.corner, condition)) > limits.CLOSE:
-                raise SweepError(f"{path}:{number}: a value at {entry['where']!r}, not at "
-                                 f"{condition} {getattr(point.corner, condition):g}")
         try:
             value = float(entry["value"])
         except (TypeError, ValueError):
@@ -165,6 +199,55 @@ def read_values(path, config, point):
             raise SweepError(f"{path}:{number}: {row.figure} has two values, {figures[row.figure]:g} and {value:g}")
         figures[row.figure] = value
     return figures
+
+
+# ROW LINES
+# signoff sim prints "row NAME, STATE: VALUE UNIT (LIMIT) at PLACE" for every row of the benches it ran,
+# or "row NAME, not measured: REASON".
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?"
+ROW_LINE = re.compile(r"row (?P<row>\w[\w.+-]*), (?P<state>not measured|measured|met|missed)(?: on the schematic)?: "
+                      r"(?P<text>.+)")
+RESULT = re.compile(rf"(?P<value>\S+)(?: [^()]+?)? \((?P<limit>no limit|at least {NUMBER}(?:, at most {NUMBER})?|"
+                    rf"at most {NUMBER})\) at (?P<where>[^;]+)(?P<spread>;.*)?")
+
+
+def parse_row_line(line, config, point):
+    match = ROW_LINE.fullmatch(line.rstrip())
+    if not match:
+        raise SweepError(f"unread row line {line.rstrip()!r}")
+    name, state, text = match["row"], match["state"], match["text"]
+    if state == "not measured":
+        return Mark(name, state, text)
+
+    result = RESULT.fullmatch(text)
+    if not result:
+        raise SweepError(f"unread row line {line.rstrip()!r}")
+    if result["spread"]:
+        raise SweepError(f"row {name} has more than one value at one point: {line.rstrip()!r}")
+    try:
+        value = float(result["value"])
+    except ValueError:
+        raise SweepError(f"row {name}: {result['value']!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SweepError(f"row {name} is {result['value']}")
+    try:
+        check_where(result["where"], config, point)
+    except SweepError as error:
+        raise SweepError(f"row {name}: {error}") from None
+    return Mark(name, state, text, result["limit"])
+
+
+def read_marks(text, config, point):
+    marks = {}
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        mark = parse_row_line(line, config, point)
+        if mark.row in marks:
+            raise SweepError(f"row {mark.row} is printed twice")
+        marks[mark.row] = mark
+    return marks
 
 
 def netlist_line(log_text):
@@ -178,20 +261,38 @@ def netlist_line(log_text):
 # RUNNING
 
 def read_point(config, benches, point, out, log, returncode):
-    """The outcome of one point from signoff's exit code, its closing line and its values.csv."""
+    """The outcome of one point from signoff's exit code, its printed lines and its values.csv."""
     outcome = Outcome(point)
     if returncode not in (0, 1):
         outcome.failures.append(f"signoff sim exited {returncode}; see {log}")
         return outcome
-    wanted = [f"{bench}.{figure}" for bench in benches for figure in benches[bench]]
     try:
-        outcome.netlists = netlist_line(Path(log).read_text())
+        text = Path(log).read_text()
+        outcome.netlists = netlist_line(text)
+        marks = read_marks(text, config, point)
         figures = read_values(Path(out) / "spec" / "values.csv", config, point)
     except (OSError, SweepError) as error:
         outcome.failures.append(f"{error}; see {log}")
         return outcome
-    outcome.figures = {figure: figures[figure] for figure in wanted if figure in figures}
-    outcome.failures += [f"{figure} gave no value; see {log}" for figure in wanted if figure not in figures]
+
+    for bench, names in benches.items():
+        for name in names:
+            figure = f"{bench}.{name}"
+            if figure in figures:
+                outcome.figures[figure] = figures[figure]
+            else:
+                outcome.failures.append(f"{figure} gave no value; see {log}")
+
+            # signoff sim prints a row bound to other corners at this one too
+            for row in config.rows_of(figure):
+                if row.samples:
+                    continue
+                if row.corners and point.corner.name not in row.corners:
+                    outcome.left_out.add(row.name)
+                elif row.name in marks:
+                    outcome.marks[row.name] = marks[row.name]
+                else:
+                    outcome.failures.append(f"row {row.name} printed no line; see {log}")
     return outcome
 
 
@@ -237,38 +338,23 @@ def number(value):
 
 
 def cell(value, marks):
-    """A figure with its mark against every row that holds at its point."""
+    """A figure with signoff's marks for the rows that name it, given as (mark, stretch) pairs."""
     if value is None:
         return "no figure"
     text = number(value)
-    if not marks:
-        return text
-    if any(not met and not row.stretch for row, met in marks):
+    failed = [stretch for mark, stretch in marks if mark.state in ("missed", "not measured")]
+    if failed and not all(failed):
         return f"**{text} missed**"
-    if any(not met for row, met in marks):
+    if failed:
         return f"{text} missed (stretch)"
-    return f"{text} met"
+    if any(mark.state == "met" for mark, _ in marks):
+        return f"{text} met"
+    return text
 
 
 def marks_of(config, outcome, figure):
-    value = outcome.figures.get(figure)
-    if value is None:
-        return None, []
-    return value, limits.judge(value, config.rows_of(figure), outcome.point.corner, config.corners)
-
-
-def misses(config, outcomes, benches):
-    """One line for each figure that misses a row, stretch rows included and said so."""
-    lines = []
-    for outcome in outcomes:
-        for bench, figure, _ in columns(benches):
-            value, marks = marks_of(config, outcome, f"{bench}.{figure}")
-            for row, met in marks:
-                if not met:
-                    kind = "stretch row" if row.stretch else "row"
-                    lines.append(f"{place(outcome.point)}: {bench}.{figure} = {number(value)} {row.unit}".rstrip()
-                                 + f", {kind} {row.name} wants {row.limit_text()} ({source(row)})")
-    return lines
+    marks = [(outcome.marks[row.name], row.stretch) for row in config.rows_of(figure) if row.name in outcome.marks]
+    return outcome.figures.get(figure), marks
 
 
 def source(row):
@@ -278,6 +364,20 @@ def source(row):
 def place(point):
     corner = point.corner
     return f"{corner.process} ({corner.passives}), {corner.vdd:g} V, {corner.temp:g} C"
+
+
+def misses(config, outcomes, benches):
+    """One line for each row that signoff sim printed as missed or not measured, stretch rows too."""
+    lines = []
+    for outcome in outcomes:
+        for bench, figure, _ in columns(benches):
+            for row in config.rows_of(f"{bench}.{figure}"):
+                mark = outcome.marks.get(row.name)
+                if mark is None or mark.state not in ("missed", "not measured"):
+                    continue
+                kind = "stretch row" if row.stretch else "row"
+                lines.append(f"{place(outcome.point)}: {kind} {row.name} {mark.state}: {mark.text} ({source(row)})")
+    return lines
 
 
 def extremes(outcomes, figure):
@@ -309,14 +409,17 @@ def results_table(config, outcomes, benches, lead):
 
 
 def limits_table(config, outcomes, benches):
-    used = {}
+    """Each marked row with its limit in signoff's words."""
+    found = {}
     for outcome in outcomes:
-        for bench, figure, _ in columns(benches):
-            _, marks = marks_of(config, outcome, f"{bench}.{figure}")
-            for row, _ in marks:
-                used.setdefault(row.name, row)
-    lines = [[f"{row.figure}", row.name + " (stretch)" * row.stretch, row.limit_text(), source(row)]
-             for row in sorted(used.values(), key=lambda row: (row.figure, row.name))]
+        for row_name, mark in outcome.marks.items():
+            if mark.limit and mark.limit != "no limit":
+                found.setdefault(row_name, mark.limit)
+    figures = [f"{bench}.{figure}" for bench, figure, _ in columns(benches)]
+    rows = sorted((row for row in config.rows if row.name in found and row.figure in figures),
+                  key=lambda row: (row.figure, row.name))
+    lines = [[row.figure, row.name + " (stretch)" * row.stretch, f"{found[row.name]} {row.unit}".rstrip(), source(row)]
+             for row in rows]
     return document.table(["Figure", "Row", "Limit", "From"], lines)
 
 
@@ -340,12 +443,19 @@ Generated by `make corners` and `make crossings` (vieref/sweep.py) from `signoff
 by hand. Each section names the run that made every figure in it."""
 PLACEHOLDER = "Not run yet."
 
+MARKS_NOTE = (
+    "- Each figure is taken from the point's spec/values.csv and marked met or missed as signoff sim printed "
+    "the row lines of that figure. signoff sim applies the point's supply and temperature to every row, so a "
+    "row that the configuration holds at one supply or temperature is marked at every point."
+)
+
 
 def failures_text(outcomes):
     lines = [f"- {outcome.point.label}: {failure}" for outcome in outcomes for failure in outcome.failures]
     if not lines:
         return ""
-    return "\n".join(["These runs gave no figure, and the make target failed because of them:", "", *lines, ""])
+    return "\n".join(["These runs gave no figure or no mark, and the make target failed because of them:", "",
+                      *lines, ""])
 
 
 def netlists_text(outcomes):
@@ -355,24 +465,13 @@ def netlists_text(outcomes):
     return "signoff reported for every point: " + "; ".join(f"\"{line}\"" for line in found) + "."
 
 
-def unplaced(config, outcomes, benches):
-    """Rows with a limit on a tabulated figure that hold at none of the points."""
-    found = []
-    for bench, figure, _ in columns(benches):
-        for row in config.rows_of(f"{bench}.{figure}"):
-            if row.samples or not row.limited:
-                continue
-            if not any(limits.applies(row, outcome.point.corner, config.corners) for outcome in outcomes):
-                found.append(row)
-    return found
-
-
-def unplaced_text(config, outcomes, benches):
-    rows = unplaced(config, outcomes, benches)
-    if not rows:
-        return "- Every row with a limit on a tabulated figure holds at one point or more."
-    names = ", ".join(f"{row.name} ({row.limit_text()})" for row in rows)
-    return f"- These rows hold at none of the points, because their corners or conditions are not among them: {names}."
+def left_out_text(config, outcomes):
+    names = sorted({name for outcome in outcomes for name in outcome.left_out})
+    if not names:
+        return "- No row is bound to corners other than those of the points."
+    rows = ", ".join(f"{name} ({', '.join(config.row(name).corners)})" for name in names)
+    return ("- signoff sim prints every row at the corner that it is given. Rows that the configuration binds to "
+            f"other corners are left out of the marks at the points of those corners: {rows}.")
 
 
 def listing(items, unit):
@@ -394,16 +493,23 @@ def processes_text(config):
     return listing(parts, "")
 
 
+def closing(config, outcomes, benches):
+    parts = ["### Limits", "", limits_table(config, outcomes, benches), "", "### Misses", ""]
+    parts += [f"- {line}" for line in misses(config, outcomes, benches)] or ["signoff sim printed no row as missed."]
+    parts.append("")
+    if failed := failures_text(outcomes):
+        parts.append(failed)
+    return parts
+
+
 def corners_section(config, outcomes, benches, run):
     lead = (["Process", "Res, cap", "Supply (V)", "Temp (C)"],
             lambda point: [point.corner.process, point.corner.passives, f"{point.corner.vdd:g}", f"{point.corner.temp:g}"])
-    missed = misses(config, outcomes, benches)
     parts = [
         "## Whole reference over process, supply and temperature",
         "",
         f"We run the whole reference at {processes_text(config)}, each at {listing(TEMPERATURES, 'C')} and at "
-        f"{listing(SUPPLIES, 'V')}, with the {listing(list(benches), '')} benches. "
-        "Every figure is marked against each row that holds at its point.",
+        f"{listing(SUPPLIES, 'V')}, with the {listing(list(benches), '')} benches.",
         "",
         f"Run: {run.text()}. {netlists_text(outcomes)}",
         "",
@@ -411,23 +517,19 @@ def corners_section(config, outcomes, benches, run):
         "",
         "Notes on reading the table:",
         "",
+        MARKS_NOTE,
+        left_out_text(config, outcomes),
         "- The drift bench sweeps the temperature itself, so its figure does not depend on the temperature "
         "of the point and repeats down the three rows of one supply.",
         "- The line bench sweeps the IP's supply from 1.62 to 1.98 V itself. Only the radio-stage loads stay at "
         "the supply of the point, so the two supplies differ slightly through the sink output voltages.",
-        "- A row that lists supplies or temperatures holds over the span between them, and a figure without "
-        "a mark has no row that holds at its point.",
-        unplaced_text(config, outcomes, benches),
+        "",
+        "### Extremes",
+        "",
+        extremes_table(config, outcomes, benches),
         "",
     ]
-    parts += ["### Limits", "", limits_table(config, outcomes, benches), "",
-              "### Extremes", "", extremes_table(config, outcomes, benches), "",
-              "### Misses", ""]
-    parts += [f"- {line}" for line in missed] or ["No figure misses its row."]
-    parts.append("")
-    if failed := failures_text(outcomes):
-        parts += [failed]
-    return "\n".join(parts)
+    return "\n".join(parts + closing(config, outcomes, benches))
 
 
 def crossings_section(config, outcomes, benches, run):
@@ -435,7 +537,6 @@ def crossings_section(config, outcomes, benches, run):
             lambda point: [point.label, point.corner.process, point.corner.passives, f"{point.corner.vdd:g}",
                            f"{point.corner.temp:g}"])
     blocks = [[block, ", ".join(name for name in names if name in benches)] for block, names in BLOCKS.items()]
-    missed = misses(config, outcomes, benches)
     parts = [
         "## Crossings",
         "",
@@ -450,19 +551,11 @@ def crossings_section(config, outcomes, benches, run):
         "",
         results_table(config, outcomes, benches, lead),
         "",
-        "- The project rows (OTA gain and saturation margin, start-up turn-off margin) are marked as well as "
-        "the specification's.",
-        "- A row that lists supplies or temperatures holds over the span between them, and a figure without "
-        "a mark has no row that holds at its point.",
-        unplaced_text(config, outcomes, benches),
+        MARKS_NOTE,
+        left_out_text(config, outcomes),
         "",
     ]
-    parts += ["### Limits", "", limits_table(config, outcomes, benches), "", "### Misses", ""]
-    parts += [f"- {line}" for line in missed] or ["No figure misses its row."]
-    parts.append("")
-    if failed := failures_text(outcomes):
-        parts += [failed]
-    return "\n".join(parts)
+    return "\n".join(parts + closing(config, outcomes, benches))
 
 
 TARGETS = {
@@ -484,17 +577,15 @@ def main(arguments=None):
         print("sweep: signoff is not on PATH, so nothing was run", file=sys.stderr)
         return 2
 
-    bench_names, make_points, section = TARGETS[options.target]
-    bench_list = {name: FIGURES[name] for name in bench_names}
+    names, make_points, section = TARGETS[options.target]
     try:
         config = limits.load(options.config)
-        check_benches(config, bench_list)
+        benches = select(config, names)
         points = make_points(config)
         head, clean = document.commit()
     except (ConfigError, document.DocumentError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 2
-    benches = bench_list
 
     started, clock = document.now(), time.monotonic()
     outcomes = run_points(config, benches, points, options.out or f"build/{options.target}", options.jobs)

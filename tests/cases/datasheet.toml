@@ -28,6 +28,10 @@ name = "loop"
 deck = "benches/loop.sp"
 
 [[bench]]
+name = "psrr"
+deck = "benches/psrr.sp"
+
+[[bench]]
 name = "model"
 command = "true"
 
@@ -36,6 +40,7 @@ name = "startup"
 figure = "transient.startup_us"
 max = 20
 unit = "us"
+about = "Start-up after a 10 us ramp | to 90%"
 
 [[spec]]
 name = "startup_quick"
@@ -49,6 +54,7 @@ name = "line_sensitivity"
 figure = "line.line_pct_per_v"
 max = 1.0
 unit = "%/V"
+about = "Line sensitivity from 1.62 to 1.98 V"
 
 [[spec]]
 name = "phase_margin"
@@ -97,6 +103,13 @@ name = "model_agreement"
 figure = "model.error_pct"
 max = 1.5
 unit = "%"
+
+[[spec]]
+name = "supply_rejection"
+figure = "psrr.psrr_100k_db"
+min = 40
+unit = "dB"
+stretch = true
 
 [[spec]]
 name = "compliance"
