@@ -142,9 +142,14 @@ R1 units from the extraction and predicted 11.79 uA at tt, which fails the model
 while it still agreed with the transistors within 0.044%.
 
 `make corners`, `make crossings` and `make mc SEED=1` record their runs in doc/corners.md and
-doc/mismatch.md, each naming its commit. On commit 3ec87ff every figure of the 18 corner points
-and the 10 crossings met each row that holds there, and the mismatch count was 40 of 40 inside
-+/-8% at -40 C and at 125 C.
+doc/mismatch.md, each naming its commit. The sweeps take each figure from the point's
+spec/values.csv and mark it met or missed as `signoff sim` printed the row lines of that figure.
+`signoff sim --corner X` also prints the rows bound to other corners, so those rows are left out
+of the marks at the points of other corners, and the document lists them under its table. The
+corner and crossing sections now in doc/corners.md were made on commit 3ec87ff by the sweeps of
+that time, which marked each figure by the project's own reading of the limits. They found that
+every figure of the 18 corner points and the 10 crossings met each row that holds there. The
+mismatch count on that commit was 40 of 40 inside +/-8% at -40 C and at 125 C.
 
 ## Use
 
