@@ -92,9 +92,9 @@ def run_text(report, folder, config_path, root="."):
     head, clean = document.commit(root)
     when = datetime.datetime.fromtimestamp(started, datetime.timezone.utc)
     state = "" if clean else " with uncommitted changes"
-    return (f"`signoff run {config_path}` (signoff {report.get('version', 'of unknown version')}) on commit "
-            f"{head}{state}, started {when:%Y-%m-%d %H:%M} UTC, took {(ended - started) / 60:.1f} min, verdict "
-            f"SIGNOFF {report['verdict']}, in {folder}")
+    return (f"`signoff run {config_path}` (signoff {report.get('version', 'of unknown version')}), whose hashed "
+            f"inputs match commit {head}{state}, started {when:%Y-%m-%d %H:%M} UTC, took {(ended - started) / 60:.1f} "
+            f"min, verdict SIGNOFF {report['verdict']}, in {folder}")
 
 
 PLACE = re.compile(r"(?P<corner>\w+)(?P<conditions>(?: \w+=[^\s,]+)*)(?:, (?P<statistic>\S+) of \d+ samples)?"
@@ -451,6 +451,13 @@ The findings are recorded with their failing cases in doc/design_review.rst.
 """
 
 
+def hertz(value):
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= scale:
+            return f"{value / scale:g} {prefix}Hz"
+    return f"{value:g} Hz"
+
+
 def span(pair, unit):
     return f"{pair[0]:g} to {pair[1]:g} {unit}"
 
@@ -500,8 +507,8 @@ def open_items(report):
     for check, result in report["checks"].items():
         for item in result.get("items", []):
             if item.get("status") != "pass":
-                text = f"- {check} {item.get('name')}: {item.get('status')}, {item.get('text')}"
-                lines.append(text + (f" Open: {item['pending']}" if item.get("pending") else ""))
+                text = f"- {check} {item.get('name')} ({item.get('status')}): {item.get('text')}"
+                lines.append(text + (f"; open: {item['pending']}" if item.get("pending") else ""))
     return lines or ["No item of the run failed."]
 
 
@@ -523,10 +530,10 @@ def model_sections(path, report, values, config):
     yields = [[f"{float(entry['temp_c']):g}", f"{int(entry['samples']):,}", f"{float(entry['inside_fraction']):.2%}",
                f"{int(entry['draws_passing'])} of {int(entry['draws_of_40'])}"] for entry in report["yield"]]
     noise = report["noise"]
-    spots = [[f"{float(frequency):g} Hz", f"{float(value):.3g} A/rtHz"]
+    spots = [[hertz(float(frequency)), f"{float(value):.3g} A/rtHz"]
              for frequency, value in sorted(noise["spot_a_per_rthz"].items(), key=lambda pair: float(pair[0]))]
     low, high = (float(value) for value in noise["band_hz"])
-    spots.append([f"{low:g} to {high:g} Hz", f"{float(noise['rms_a']):.3g} A rms"])
+    spots.append([f"{hertz(low)} to {hertz(high)}", f"{float(noise['rms_a']):.3g} A rms"])
     return [
         "### Model against transistors",
         "",
@@ -602,6 +609,10 @@ def render(sheet):
         "### Items that did not pass",
         "",
         *open_items(sheet["report"]),
+        "",
+        "signoff noted on the specification table:",
+        "",
+        *[f"- {note}" for note in sheet["report"]["checks"]["spec"].get("notes", [])],
         "",
         *sheet["model"],
         "## Plots",
