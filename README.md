@@ -97,8 +97,9 @@ high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff, 1.98 V, -40 C, 
 Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C. Both configurations ended SIGNOFF
 PASS. In the Source column, "extracted core" means the core from its layout and the other three
 cells from their schematics; "OTA schematic" means the OTA's own bench; "model" means the model
-bench, whose transistor half is the extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), has the
-same run with its plots and the model's report.
+bench, whose transistor half is the extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md), renders a
+later `signoff run signoff/vieref.toml` of the same circuit (inputs of commit c087b4f), whose figures are those of
+the table, with signoff's own table and statuses, the source of each figure, its plots and the model's report.
 
 signoff's own notes and spec/values.csv call every figure of signoff/vieref.toml "schematic",
 although the core in each of its runs is the extraction (the run folders' cells.spice say
