@@ -137,6 +137,18 @@ def test_values(config, tmp_path):
     assert datasheet.figure_values(values, config, "transient.iout2_ua", "ss_cold", "sigma/mean", temp=125) == []
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_sigma_in_both_orders(config, tmp_path, reverse):
+    lines = [f"mismatch_iout{number},\"ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples\",{value},,schematic"
+             for number, value in ((1, 0.0195), (2, 0.0220), (3, 0.0201))]
+    lines.append("mismatch_iout4,\"ss_cold temp=125 vdd=1.62, sigma/mean of 40 samples\",0.0301,,schematic")
+    (tmp_path / "values.csv").write_text("\n".join(["row,where,value,unit,netlist", *(lines[::-1] if reverse else lines)]))
+    values = datasheet.read_values(tmp_path / "values.csv")
+    assert datasheet.worst_sigma_pct(values, config, "ss_cold", -40) == pytest.approx(2.20)
+    assert datasheet.worst_sigma_pct(values, config, "ss_cold", 125) == pytest.approx(3.01)
+    assert datasheet.worst_sigma_pct(values, config, "ss_cold", 27) is None
+
+
 @pytest.mark.parametrize("line", ["line_sensitivity,tt,0.2x,%/V,schematic", "line_sensitivity,tt,nan,%/V,schematic",
                                   "line_sensitivity,tt temp=cold,0.2,%/V,schematic", "line_sensitivity"],
                          ids=["garbled value", "nan", "garbled place", "short line"])

@@ -236,6 +236,13 @@ def test_cell_marks():
     assert sweep.cell(90.0, [(mark("a", "met"), False), (mark("b", "missed"), True)]) == "90 missed (stretch)"
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_cell_takes_the_worst_mark_in_both_orders(reverse):
+    marks = [(mark("a", "met"), False), (mark("b", "missed"), True), (mark("c", "missed"), False)]
+    assert sweep.cell(9.1, marks[::-1] if reverse else marks) == "**9.1 missed**"
+    assert sweep.cell(9.1, marks[1::-1] if reverse else marks[:2]) == "9.1 missed (stretch)"
+
+
 def test_misses_quote_signoff(config):
     text = "60.52 dB (at least 70) at ss_hot temp=125.0 vdd=1.62"
     outcomes = [outcome(config, "ss_hot", {"ota_block.gain_min_db": 60.52}, [mark("ota_gain", "missed", text)]),

@@ -493,8 +493,11 @@ def processes_text(config):
     return listing(parts, "")
 
 
-def closing(config, outcomes, benches):
-    parts = ["### Limits", "", limits_table(config, outcomes, benches), "", "### Misses", ""]
+def closing(config, outcomes, benches, with_extremes=False):
+    parts = ["### Limits", "", limits_table(config, outcomes, benches), ""]
+    if with_extremes:
+        parts += ["### Extremes", "", extremes_table(config, outcomes, benches), ""]
+    parts += ["### Misses", ""]
     parts += [f"- {line}" for line in misses(config, outcomes, benches)] or ["signoff sim printed no row as missed."]
     parts.append("")
     if failed := failures_text(outcomes):
@@ -524,12 +527,8 @@ def corners_section(config, outcomes, benches, run):
         "- The line bench sweeps the IP's supply from 1.62 to 1.98 V itself. Only the radio-stage loads stay at "
         "the supply of the point, so the two supplies differ slightly through the sink output voltages.",
         "",
-        "### Extremes",
-        "",
-        extremes_table(config, outcomes, benches),
-        "",
     ]
-    return "\n".join(parts + closing(config, outcomes, benches))
+    return "\n".join(parts + closing(config, outcomes, benches, with_extremes=True))
 
 
 def crossings_section(config, outcomes, benches, run):
