@@ -197,3 +197,145 @@ Found sound by the reviewer: the input range at ss, 1.62 V, -40 C (116.9 mV of m
 fs and sf at both supplies, starved OTA bias at fs, 125 C, dead-zone starts at four corners,
 phase margin (92.8 degrees at ff_cold against 98.0 before), supply rejection (no harm), offset
 (0.77 mV sigma against 0.89 mV).
+
+Review of the corners, layout, model and datasheet
+--------------------------------------------------
+
+The landing with the drawn core, the model and the datasheet was read and run outside CI: a
+clean clone's CI run, ``make tt``, the netlists, the layout script and its picture, the datasheet
+and the project's benches at eleven corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - vieref/limits.py judged which rows hold at a point and whether a figure meets them; the
+       corner tables and the datasheet were marked by that judgement, and the datasheet
+       re-judged signoff's verdicts
+     - serious
+     - limits.py only reads corners, benches and row names; the sweeps take met and missed from
+       the row lines that ``signoff sim`` prints; the datasheet renders signoff's own table and
+       report and the model's report
+     - ``tests/test_sweep.py`` (row-line parser: unread, missing and doubled lines fail);
+       ``make corners`` and ``make crossings`` regenerated; ``make datasheet``
+   * - R15
+     - one planted fault in a circuit where two are asked for, one of them moving the model
+     - minor
+     - new fault ``m3_unit_on_vcas``: the fourth M3 unit's drain labelled vcas in the
+       distribution's schematic, so the copy is three quarters
+     - ``[[fault]] m3_unit_on_vcas`` caught by ``model_output_typical`` in ``signoff run``
+   * - R16
+     - nothing bounded the overshoot after the ramp (near 15 uA at ss_cold) or the final settling
+     - minor
+     - the transient bench prints ``iout_peak_ua`` and ``settle_us``, the time until every
+       output stays within 1% of its final value
+     - project rows ``settling`` (every corner) and ``settling_mismatch`` (40 samples at ss_cold,
+       -40 and 125 C)
+   * - R17
+     - a 50 mV supply step in 1 us moved the outputs by 6 to 11%
+     - minor
+     - the vdd-referenced OTA (below)
+     - ``step`` bench, project row ``supply_step`` (1% at every corner)
+
+Review of the supply-rejection plan
+-----------------------------------
+
+Of the plan review's findings P1 to P5, P1 belongs to the supply-rejection work. P2 to P5
+belong to the curvature correction and the trim, and are taken up with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - a cascode on M3 alone breaks the cancellation of M1, M2 and M3's channel-length
+       modulation: line -0.84 to -1.52 %/V
+     - serious
+     - none of M1, M2 and M3 is cascoded
+     - ``line_sensitivity`` and ``supply_rejection_project`` at every corner; ``make crossings``
+
+Review of the folded-cascode OTA
+--------------------------------
+
+Before design, the proposed OTA (the lvt pair folding into NMOS cascodes under a low-voltage
+PMOS cascode mirror, a PMOS common-source second stage with an NMOS sink load and the 2 pF
+Miller capacitor, hand-estimated sizes) went to one fresh reviewer with the specification and the
+plan. The reviewer simulated it on a scratch copy of the project with ``signoff sim`` and its
+own decks, at the four locked corners and ff, 1.62 V, 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - psrr_100k_db 18 to 27 dB at the four corners: the pair's n-well on vdd couples the ripple
+       into va and vb unequally, while pg follows vdd to 0.1% with the inputs held
+     - serious
+     - the pair's well on its tail, and two further mends found in design: the second stage's
+       sink cascoded on vcn, and the nulling resistor's body on vdd (doc/failures.md)
+     - project row ``supply_rejection_project`` (40 dB at every corner); ``make crossings``
+   * - F2
+     - at ff_hot an lvt MP2 at VSG 0.21 V puts first above the cascode mirror's room: MPCP
+       350 mV into triode, 13 mV of offset, drift about 860 ppm/C, line 3.5 %/V
+     - serious
+     - MP2 as pfet_01v8 (first about 1.1 V below vdd); later the mirror as pfet_01v8 W/L
+       16/4, since the lvt mirror left MPCN in triode at ff, 1.62 V, 125 C
+     - ``ota_saturation`` and ``ota_gain`` with the new device list; ``drift`` and
+       ``line_sensitivity`` at every corner
+   * - F3
+     - the DC operating point fell back to a transient one at tt, ff_hot and ff_cold, with the
+       start-up partly on; the line bench then read 303 %/V at tt
+     - serious
+     - gone with F2's fix: every DC and AC bench's operating-current guard passes at the four
+       corners
+     - ``line``, ``psrr``, ``loop`` and ``drift`` at every corner
+   * - F4
+     - with nb at 0 V and the first stage's output low, MP2 holds pg at vdd against the 0.42/8
+       pull-down, and the dead-zone bench (first at 0 V) never starts at any corner
+     - serious
+     - the start-up drives a new port, hold (pdg inverted), and MXU pulls first to vdd while the
+       pull-down acts. A follower pulling first up while nb was low was tried first and made
+       false DC states (doc/failures.md)
+     - ``deadzone`` bench, which starts with first at 0 V, the second stage fully on; rows
+       ``startup_deadzone`` and ``startup_deadzone_mismatch``
+   * - F5
+     - the 10 us ramp took 24 us to start at tt, ss_cold and ff_hot
+     - serious
+     - F2's pfet_01v8 MP2 and F4's hold
+     - ``startup`` and ``startup_mismatch``
+   * - F6
+     - phase margin 50.1 degrees at ss_cold and 52.6 at ff_cold
+     - serious
+     - six-unit nulling resistor (about 35 kohm) and the cascoded sink
+     - ``phase_margin`` at every corner; ``make crossings``
+   * - F7
+     - the proposal had no junction areas, so its AC figures were optimistic
+     - minor
+     - the schematic is typed out by xschem/draw_ota.py with ad, as, pd and ps on every device
+     - every AC and step bench
+   * - F8
+     - a 50 mV step moved the output by 0.25 to 0.82%, inside 1% but thin at ss_cold
+     - minor
+     - none beyond F1
+     - ``supply_step`` at every corner
+
+Found sound by the reviewer: loop polarity (pg rises with vb - va), headroom at ss_cold (67 mV or
+more over Vdsat on every device), the cascode biases at every corner tried, a brown-out to 0 V and
+back at the four corners, supply current (37.8 uA at tt against a 50 uA budget) and line
+sensitivity in the settled state (0.10 to 0.17 %/V).

@@ -403,14 +403,19 @@ A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, w
 sink. The OTA takes its bias from the distribution's gate line nb, so it comes up with the core. The start-up
 compares va with the VBE of its own weakly biased pnps. While va is below it, the start-up pulls pg down and
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
-dead zone.
+dead zone. Meanwhile its hold output turns the OTA's second stage off, which would pull pg up against it.
+
+The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
+followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop
+bandwidth the capacitor closes that stage into a diode to vdd, so pg follows the supply and ripple stays off the
+VSG of M1, M2 and M3.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | vieref | the four cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
 | vieref_core | M1, M2, Q1, Q2 (eight units), R1, R2a, R2b | vdd vss pg va vb |
-| vieref_ota | two-stage Miller OTA, inp = vb, inn = va, out = pg | vdd vss inp inn out nb |
-| vieref_startup | VBE comparison, pg pull-down, vb sink | vdd vss pg va vb |
+| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb hold |
+| vieref_startup | VBE comparison, pg pull-down, vb sink, OTA hold | vdd vss pg va vb hold |
 | vieref_dist | M3, cascode bias, four cascoded sinks | vdd vss pg nb iout1 iout2 iout3 iout4 |
 
 The core is drawn (below). The nine active pnps form a 3 x 3 common centroid with Q1 in the centre, ringed by
@@ -442,10 +447,12 @@ CHANGES = """\
 | A two-stage Miller OTA forces va and vb equal, with an lvt input pair at L of 0.35 um or more | its input range must cover VBE from cold to hot | specification |
 | A PMOS copy feeds a wide-swing cascode distribution with four NMOS sinks | four outputs with 1% compliance down to 0.4 V | specification |
 | Unity gain of 1 MHz or less at the fastest corner, and the corner ff_cold added to the lock | a pair sized for less offset loads va, vb and pg with picofarads, and phase margin fell to 35 to 45 degrees | review R1, R2 |
-| Input pair at L of 2 um or more, first-stage mirror sized for a low VGS at ff_hot | at ff_hot with va near 0.45 V a short lvt pair leaves its drains in triode | review R3 |
+| Input pair at L of 2 um or more | at ff_hot with va near 0.45 V a short lvt pair leaves its drains in triode | review R3 |
 | R2/R1 set in half units and centred with the drift bench on the whole reference | 28 units against 2 gave 80 ppm/C at 14.0 in hand analysis | review R6 |
 | The start-up sinks current from vb while Q1 is starved, with two threshold pnps and a weak pull-down | with mismatch, the OTA's offset held the core at 4.4 uA against a pull-down that was only partly on | review R10, S1 |
-| The input pair's n-well on vdd, and a wider pair | the pair lost saturation at sf, 1.62 V, -40 C and gain at fs, 1.62 V, 125 C | review R11, O1 |
+| A wider input pair (400 um2 a side) | the pair lost saturation at sf, 1.62 V, -40 C | review R11, O1 |
+| A folded-cascode first stage and a PMOS second stage referenced to vdd, with the pair's well on its tail and M1, M2 and M3 left without cascodes | with an NMOS output stage pg followed vss above the loop bandwidth, and supply rejection at 100 kHz was near 0 dB | review R5, P1, F1 to F8 |
+| The start-up holds the OTA's second stage off while it pulls pg down | without bias the second stage pulled pg up against the start-up | review F4 |
 
 The findings are recorded with their failing cases in doc/design_review.rst.
 """

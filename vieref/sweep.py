@@ -41,7 +41,7 @@ CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "psrr", "s
 
 BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
-    "OTA": ("ota_block", "loop"),
+    "OTA": ("ota_block", "loop", "psrr", "step"),
     "start-up": ("startup_block", "held", "deadzone"),
     "distribution": ("compliance",),
 }

@@ -6,7 +6,7 @@ from schematic_writer import Sch
 
 p = dict(well="tail", m2="pfet_01v8", mpm="pfet_01v8", Wf=8, Lf=8, Wcn=4, Lcn=2, Wpm=16, Lpm=4, Wpc=4, Lpc=1,
          Wnb=4, Lnb=2, Wnt=0.42, Lnt=4, Wpb=4, Lpb=1, Wpt=0.42, Lpt=4, Wvp=4, Lvp=8,
-         W2=20, L2=1, N2=4, Wsk=24, Lsk=4, Wskc=48, Lskc=2, Nrz=6, rbody="vdd", Wxu=1, Lxu=1)
+         W2=20, L2=1, N2=4, Wsk=24, Lsk=4, Wskc=48, Lskc=2, Nrz=6, rbody="vdd", Wxu=0.6, Lxu=20, Nxu=4)
 if len(sys.argv) > 1:
     p.update(json.loads(sys.argv[1]))
 out = sys.argv[2] if len(sys.argv) > 2 else Path(__file__).with_name("vieref_ota.sch")
@@ -76,8 +76,12 @@ s.mos(n, "MSK", 4100, -300, p["Wsk"], p["Lsk"], "sk", "nb", "vss", "vss",
 s.text(4100, -200, "Above the loop bandwidth the Miller capacitor closes MP2 into a diode to vdd, so pg follows vdd.")
 
 # HOLD
-s.mos(reg, "MXU", 4900, -1000, p["Wxu"], p["Lxu"], "first", "hold", "vdd", "vdd",
-      f"W/L {p['Wxu']}/{p['Lxu']}: first to vdd while the start-up pulls pg down (hold low)")
+chain = ["vdd"] + [f"hx{i}" for i in range(p["Nxu"] - 1)] + ["first"]
+for i in range(p["Nxu"]):
+    s.mos(lvt, f"MXU{i + 1}", 4100 + 200 * i, -1300, p["Wxu"], p["Lxu"], chain[i + 1], "hold", chain[i], "vdd",
+          f"lvt {p['Nxu']} x {p['Wxu']}/{p['Lxu']} in series: lifts first while the start-up acts (hold low)" if i == 0 else None)
+s.text(4150, -1225, "Kept weaker than the first stage's cascode current, so that once nb is up the OTA overrides it")
+s.text(4150, -1210, "while pdg fades; a full-strength pull-up held MP2 off then, and the outputs peaked at 186 uA.")
 
 # MILLER COMPENSATION
 s.text(5000, -1100, "Miller compensation", 0.3)

@@ -32,7 +32,7 @@ save vcore#branch vs1#branch vs2#branch vs3#branch vs4#branch va vb pg inp
 + @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[gm] @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[id]
 + @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[gm] @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[id]
 + @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xota.xmfp.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xota.xmpmp.msky130_fd_pr__pfet_01v8_lvt[gm]
++ @m.xota.xmpmp.msky130_fd_pr__pfet_01v8[gm]
 dc temp -40 125 5
 let ibranch = i(vcore) / 2
 let isink1 = i(vs1)
@@ -45,7 +45,7 @@ let gmid_ref = @m.xdist.xmbra.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xdist.xmbra.
 let gmid_sink = @m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xdist.xmb1a.msky130_fd_pr__nfet_01v8[id])
 let gm_pair = @m.xota.xminp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gm_fold = @m.xota.xmfp.msky130_fd_pr__nfet_01v8[gm]
-let gm_mirror = @m.xota.xmpmp.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_mirror = @m.xota.xmpmp.msky130_fd_pr__pfet_01v8[gm]
 write bias_temp.raw ibranch isink1 isink2 isink3 isink4 offset va pg gmid_m3 gmid_ref gmid_sink gm_pair gm_fold gm_mirror
 dc vsup 1.62 1.98 0.01
 let ibranch = i(vcore) / 2

@@ -92,3 +92,33 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with the start-up in, the bias bench's operating point at 27 C failed gmin and source stepping, and its transient fallback stopped on "timestep too small", so the supply sweep gave no data (tt and ss_cold).
 - Cause: the OTA's own servo (its inp set to va plus pg minus its output, through an unbounded E source) let Newton steps throw the OTA's input hundreds of millivolts away, where its 75 dB loop could not come back in the allowed iterations.
 - Fix: that servo is bounded to +/-50 mV (tanh). The bench then converged at every locked corner and under the R1 fault.
+
+## Supply ripple reached va and vb through the OTA's input pair
+
+- Seen: with the first folded-cascode OTA (pair well on vdd), psrr_100k_db read 23 dB at tt, although pg followed vdd to 0.1% with the OTA's inputs held (scratch AC runs at tt and ss_cold).
+- Cause: with the well on vdd, body effect moved the pair's tail by 17% of the supply ripple. The pair's gate capacitance (400 um2 a side) carried that into va (about 10 kohm) and vb (about 28 kohm) unequally, so the OTA saw 0.9 mV of vb - va a volt at 100 kHz and drove pg with it.
+- Fix: the pair's well is on the tail again. The folded cascode holds the pair's drains near 0.2 V, so the pair keeps its room at 0.40 V in without the body effect that R11 needed with the old NMOS mirror.
+
+## An lvt second stage held pg up against the start-up
+
+- Seen: with MP2 as pfet_01v8_lvt, the 10 us ramp took 24 to 30 us to start at tt, and with the pair's well on the tail the operating point fell into a 1 uA state.
+- Cause: without bias, the first stage leaves its output about 0.4 V below vdd, where an lvt device conducts. MP2 then held pg up against the weak pg pull-down.
+- Fix: MP2 is pfet_01v8, whose threshold leaves it off there. The ramp start took 7 to 10 us at the four corners.
+
+## A hold-off follower made false operating points
+
+- Seen: the first hold-off (an NMOS follower pulling the first stage's output up while nb was low) broke the drift sweep at ss_cold, 1.62 V, where above 40 C the DC solution jumped between 9 uA and states of 0.6 to 2 uA (drift_ppm 6,497).
+- Cause: a follower only lifts the node to a threshold below its gate, about 0.75 V at 1.62 V. That left MP2 partly on, so the follower itself held pg up against the start-up's pull-down with va starved.
+- Fix: the start-up gives the OTA a hold signal (pdg inverted), and a PMOS pulls the first stage's output fully to vdd while the pull-down acts. The drift sweep then gave 63.8 ppm/C at ss_cold, and the dead-zone bench with the output stage fully on started in 0.6 to 2.8 us.
+
+## The nulling resistor's body capacitance cost supply rejection
+
+- Seen: raising the nulling resistor from three to eight half units moved phase margin from 55 to 68 degrees at tt, but psrr_100k_db at ss_cold fell from 53 dB to 37 dB, about 3 dB a unit.
+- Cause: res_high_po carries its parasitic capacitance to its body terminal, which was vss. Between the first stage's output and the Miller capacitor that capacitance lets vss-referenced current into the path that keeps pg on vdd.
+- Fix: the resistor's body is vdd (the units sit on an n-well on vdd). Rejection then no longer depended on the unit count (45.2 dB at ss_cold with three, six or eight units), and six units give 61 to 65 degrees.
+
+## The lvt mirror's cascode left saturation at ff_hot
+
+- Seen: the OTA block bench read a saturation margin of -55 mV at ff, 1.62 V, 125 C, in MPCN, the cascode on the diode side of the PMOS mirror.
+- Cause: in a low-voltage cascode the diode-side cascode keeps only the mirror device's threshold less its own VSD, and the lvt threshold at ff and 125 C is near 0.2 V.
+- Fix: the mirror is pfet_01v8 W/L 16/4, whose higher threshold gives the cascode room, wide enough that dn stays near 0.55 V at ss_cold. A narrow pfet_01v8 (4/8) pushed dn to 0.37 V at ss_cold, where the NMOS cascode's output conductance cut rejection to 39.5 dB.
