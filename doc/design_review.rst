@@ -339,3 +339,24 @@ Found sound by the reviewer: loop polarity (pg rises with vb - va), headroom at 
 more over Vdsat on every device), the cascode biases at every corner tried, a brown-out to 0 V and
 back at the four corners, supply current (37.8 uA at tt against a 50 uA budget) and line
 sensitivity in the settled state (0.10 to 0.17 %/V).
+
+Open after design
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - with the PMOS second stage the outputs peak at 52 to 152 uA for under a microsecond after
+       the 10 us ramp (13 to 16 uA with the NMOS stage), because the first stage's output must
+       slew through MP2's 1.1 V VSG while the nb-biased sink keeps pulling pg down
+     - minor
+     - none yet; the attempts and their figures are in doc/failures.md. The settling rows are
+       met, and the peak is printed at every corner
+     - ``transient.iout_peak_ua`` at every corner; listed in ``signoff/pending``

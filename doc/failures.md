@@ -122,3 +122,10 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: the OTA block bench read a saturation margin of -55 mV at ff, 1.62 V, 125 C, in MPCN, the cascode on the diode side of the PMOS mirror.
 - Cause: in a low-voltage cascode the diode-side cascode keeps only the mirror device's threshold less its own VSD, and the lvt threshold at ff and 125 C is near 0.2 V.
 - Fix: the mirror is pfet_01v8 W/L 16/4, whose higher threshold gives the cascode room, wide enough that dn stays near 0.55 V at ss_cold. A narrow pfet_01v8 (4/8) pushed dn to 0.37 V at ss_cold, where the NMOS cascode's output conductance cut rejection to 39.5 dB.
+
+## Start-up overshoot with the PMOS second stage (open)
+
+- Seen: after the 10 us ramp the outputs peak at 52 to 152 uA for under a microsecond before settling within 1% in 10 to 16 us (transient bench, iout_peak_ua, at the four corners). The NMOS output stage peaked at 13 to 16 uA.
+- Cause: while the start-up acts, its vb sink makes the OTA lower pg, so the first stage drives its output to vdd and MP2 turns off. Once the core conducts, that output must fall by MP2's VSG (about 1.1 V for pfet_01v8) through 2.6 pF at the first stage's current before MP2 pulls pg back up. Meanwhile the second stage's sink, biased from nb, grows with the surge and keeps pulling pg down.
+- Tried, each at ff_cold and ss_cold with the transient bench: the hold pull-up cut to a current-limited stack (186 to 152 uA at ff_cold); eight devices in that stack (98 and 66 uA, settling 17.7 us at ss_cold); a switch that turned the sink off while the start-up acts (212 uA, and ss_cold no longer settled); a narrow lvt MP2 (18 to 38 uA, but phase margin 34 to 39 degrees); a wide lvt MP2 with nine resistor units (17 to 24 uA, 64 to 69 degrees, but the OTA block bench read -266 mV of saturation margin at ff, 1.62 V, 125 C, the cascode mirror's output side in triode); the folding sinks doubled (45 to 65 uA).
+- Status: open. No row bounds the peak, and the settling rows are met. A lower-swing second stage (an lvt MP2 with a first stage that keeps its mirror saturated at ff_hot) is the next step.
