@@ -5,7 +5,7 @@ from pathlib import Path
 from schematic_writer import Sch
 
 p = dict(weak="pfet_01v8_lvt", Ns=8, Nq=2, Nt=8, Nl=13, Wk=10, Nk=2, Ww=0.6, Lw=20,
-         Wp=2, Lp=1, Wm=1, Lm=2, Wd=0.42, Ld=8, Nv=4, Wv=0.42, Lv=8, mip="pfet_01v8_lvt", Wip=2, Lip=1, Win=0.42, Lin=8)
+         Wp=2, Lp=1, Wm=1, Lm=2, Wd=0.42, Ld=8, Nv=4, Wv=0.42, Lv=8, mip="pfet_01v8_lvt", Wip=1, Lip=1, Win=0.42, Lin=4)
 if len(sys.argv) > 1:
     p.update(json.loads(sys.argv[1]))
 out = sys.argv[2] if len(sys.argv) > 2 else Path(__file__).with_name("vieref_startup.sch")
