@@ -5,7 +5,7 @@ from pathlib import Path
 from schematic_writer import Sch
 
 p = dict(weak="pfet_01v8_lvt", Ns=8, Nq=2, Nt=8, Nl=13, Wk=10, Nk=2, Ww=0.6, Lw=20,
-         Wp=2, Lp=1, Wm=1, Lm=2, Wd=0.42, Ld=8, Nv=4, Wv=0.42, Lv=8, mip="pfet_01v8_lvt", Wip=1, Lip=1, Win=0.42, Lin=4)
+         Wp=2, Lp=1, Wm=1, Lm=2, Wd=0.42, Ld=8, Nv=4, Wv=0.42, Lv=8, mip="pfet_01v8_lvt", Wip=0.42, Lip=0.35, Win=0.42, Lin=4)
 if len(sys.argv) > 1:
     p.update(json.loads(sys.argv[1]))
 out = sys.argv[2] if len(sys.argv) > 2 else Path(__file__).with_name("vieref_startup.sch")
@@ -65,7 +65,8 @@ s.text(2530, -265, "is on before the weak sources conduct.")
 s.text(2900, -560, "OTA hold", 0.3)
 s.mos(p["mip"], "MIP", 3000, -420, p["Wip"], p["Lip"], "hold", "pdg", "vdd", "vdd",
       f"lvt W/L {p['Wip']}/{p['Lip']} over a weak NMOS: hold is low while the pull-down acts, and rises")
-s.text(3050, -400, "early in pdg's fade, near 1 V; a pfet_01v8 inverter held it low until pdg fell under 0.5 V at ss_cold")
+s.text(3050, -400, "early in pdg's fade, near 1 V; a pfet_01v8 inverter held it low until pdg fell under 0.5 V at ss_cold.")
+s.text(3050, -385, "Minimum gate area: a 1/1 lvt gate's leakage moved the picoampere node pdg at -40 C.")
 s.mos("nfet_01v8", "MIN", 3000, -240, p["Win"], p["Lin"], "hold", "pdg", "vss", "vss",
       f"W/L {p['Win']}/{p['Lin']}")
 s.text(3050, -200, "Low hold turns the OTA's second stage off, which otherwise pulls pg up")

@@ -129,3 +129,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: while the start-up acts, its vb sink makes the OTA lower pg, so the first stage drives its output to vdd and MP2 turns off. Once the core conducts, that output must fall by MP2's VSG (about 1.1 V for pfet_01v8) through 2.6 pF at the first stage's current before MP2 pulls pg back up. Meanwhile the second stage's sink, biased from nb, grows with the surge and keeps pulling pg down.
 - Tried, each at ff_cold and ss_cold with the transient bench: the hold pull-up cut to a current-limited stack (186 to 152 uA at ff_cold); eight devices in that stack (98 and 66 uA, settling 17.7 us at ss_cold); a switch that turned the sink off while the start-up acts (212 uA, and ss_cold no longer settled); a narrow lvt MP2 (18 to 38 uA, but phase margin 34 to 39 degrees); a wide lvt MP2 with nine resistor units (17 to 24 uA, 64 to 69 degrees, but the OTA block bench read -266 mV of saturation margin at ff, 1.62 V, 125 C, the cascode mirror's output side in triode); the folding sinks doubled (45 to 65 uA).
 - Status: open. No row bounds the peak, and the settling rows are met. A lower-swing second stage (an lvt MP2 with a first stage that keeps its mirror saturated at ff_hot) is the next step.
+
+## The start-up's hold inverter moved the comparator at -40 C
+
+- Seen: with the hold inverter as pfet_01v8 W/L 0.42/2 over nfet 0.42/2, the slowest of 40 samples at ss, 1.62 V, -40 C took 21.3 us to settle (`signoff run` of commit ca5c5fb). With an lvt 2/1 PMOS over 0.42/8 the compliance bench fell into a false state at ss_cold (18.3%). With lvt 1/1 over 0.42/4 the start-up block bench found no threshold at fs and at ss with res low, -40 C (`make crossings` of commit 2461740).
+- Cause: a pfet_01v8 inverter only releases hold once pdg falls under vdd less its threshold, about 0.5 V at ss_cold, so the OTA stayed held through most of pdg's fade. The lvt inverters release near 1 V, but a 1 um2 lvt gate's leakage loads pdg, which carries picoamperes at -40 C.
+- Fix: lvt W/L 0.42/0.35 over nfet 0.42/4. The slowest sample settled in 16.1 us, the compliance bench held its operating point at the four corners, and the start-up block bench read 78.1 and 70.3 mV at the two crossings.
