@@ -15,6 +15,9 @@ xprobe vip 0 pgprobe vaprobe vbprobe holdprobe vieref_startup
 vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
 vvbprobe vbprobe 0 0.5
+* Every sweep here starts below the threshold, where the pull-down is on, so the solver starts
+* there too.
+.nodeset v(xprobe.pdg)={vdd}
 
 .control
 set num_threads=1
@@ -45,7 +48,10 @@ set pulldown = $&pulldown
 
 * THRESHOLD
 * A 10 mV sweep brackets the last crossing, then a 0.5 mV sweep inside the bracket
-* places it. Finer whole-range sweeps take minutes at the ff corners.
+* places it. Finer whole-range sweeps take minutes at the ff corners. The fine sweep's first
+* point is solved afresh, and at -40 C it can settle on the released state, whose pull-down
+* carries under 1 pA, so the fine sweep needs the pull-down on somewhere before its last
+* crossing rather than at its first point.
 alter vpgprobe dc = $&pgop
 alter vvbprobe dc = $&vaop
 dc vvaprobe $&vastart $&vastop 10m
@@ -69,7 +75,8 @@ set brackethigh = $&brackethigh
 dc vvaprobe $bracketlow $brackethigh 0.5m
 let ipd = -i(vpgprobe)
 let npoint = length(ipd)
-if ipd[0] < 1e-7 or ipd[npoint - 1] > 1e-7
+let ipdmax = vecmax(ipd)
+if ipdmax < 1e-7 or ipd[npoint - 1] > 1e-7
   echo "startup block: pull-down current does not cross 100 nA in the fine sweep"
   quit
 end
