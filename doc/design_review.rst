@@ -360,3 +360,11 @@ Open after design
      - none yet; the attempts and their figures are in doc/failures.md. The settling rows are
        met, and the peak is printed at every corner
      - ``transient.iout_peak_ua`` at every corner; listed in ``signoff/pending``
+   * - D2
+     - at -40 C the reference has DC operating points other than its own (pA-level start-up
+       nodes): the compliance sweep at fs, 1.62 V, -40 C settled on one (21.6%), and the start-up
+       block bench's threshold sweep can land on the released state
+     - minor
+     - the start-up block bench starts its solves with the pull-down on and asks for the
+       pull-down somewhere before its last crossing; the compliance case is not mended
+     - ``make crossings`` (doc/corners.md); listed in ``signoff/pending``

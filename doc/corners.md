@@ -6,37 +6,37 @@ by hand. Each section names the run that made every figure in it.
 <!-- section corners: start -->
 ## Whole reference over process, supply and temperature
 
-We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop, compliance, held and deadzone benches. Every figure is marked against each row that holds at its point.
+We run the whole reference at ss (res and cap high), tt and ff (res and cap low), each at -40, 27 and 125 C and at 1.62 and 1.98 V, with the transient, drift, line, loop, compliance, psrr, step, held and deadzone benches.
 
-Run: `make corners` on commit 3ec87ff, started 2026-12-25 13:47 UTC, took 15.1 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
+Run: `make corners` on commit a73c059 with uncommitted changes, started 2026-12-25 21:00 UTC, took 18.3 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
 
-| Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | transient.startup_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct | deviation_wide_pct | held.startup_us | deadzone.startup_us |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | high | 1.62 | -40 | 8.78 met | 8.78 met | 10.31 met | 30.03 | 64.01 met | 0.2578 met | 97.87 met | 0.6554 | 0.09175 met | 0.1135 | 0 met | 4.761 met |
-| ss | high | 1.62 | 27 | 8.865 met | 8.865 met | 9.124 met | 30.37 | 64.01 met | 0.2304 met | 98.39 met | 0.5523 | 0.08172 met | 0.09187 | 0 met | 6.318 met |
-| ss | high | 1.62 | 125 | 8.773 met | 8.773 met | 7.213 met | 30.12 | 64.01 met | 0.238 met | 101.5 met | 0.4343 | 0.08772 met | 0.08772 | 0 met | 11.6 met |
-| ss | high | 1.98 | -40 | 8.788 met | 8.788 met | 8.462 met | 30.59 | 63.82 met | 0.2578 met | 97.61 met | 0.6943 | 0.09157 | 0.1134 met | 0 met | 4.22 met |
-| ss | high | 1.98 | 27 | 8.872 met | 8.872 met | 7.566 met | 30.84 | 63.82 met | 0.2304 met | 98.18 met | 0.5794 | 0.08155 | 0.09176 met | 0 met | 5.151 met |
-| ss | high | 1.98 | 125 | 8.78 met | 8.78 met | 6.005 met | 30.5 | 63.82 met | 0.238 met | 101.3 met | 0.4525 | 0.08749 | 0.08749 met | 0 met | 9.178 met |
-| tt | typical | 1.62 | -40 | 9.909 met | 9.909 met | 9.899 met | 34.03 | 62.61 met | 0.248 met | 95.53 met | 0.734 | 0.09425 met | 0.115 | 0 met | 3.927 met |
-| tt | typical | 1.62 | 27 | 10.01 met | 10.01 met | 8.841 met | 34.38 | 62.61 met | 0.2281 met | 96.27 met | 0.6217 | 0.08437 met | 0.0928 | 0 met | 5.151 met |
-| tt | typical | 1.62 | 125 | 9.904 met | 9.904 met | 6.828 met | 34.08 | 62.61 met | 0.239 met | 99.29 met | 0.4925 | 0.0926 met | 0.0926 | 0 met | 9.152 met |
-| tt | typical | 1.98 | -40 | 9.918 met | 9.918 met | 8.233 met | 34.7 | 62.36 met | 0.248 met | 95.27 met | 0.7746 | 0.09404 | 0.1148 met | 0 met | 3.479 met |
-| tt | typical | 1.98 | 27 | 10.01 met | 10.01 met | 7.331 met | 34.93 | 62.36 met | 0.2281 met | 96.04 met | 0.6503 | 0.08416 | 0.09267 met | 0 met | 4.207 met |
-| tt | typical | 1.98 | 125 | 9.913 met | 9.913 met | 5.691 met | 34.52 | 62.36 met | 0.239 met | 99 met | 0.5121 | 0.09232 | 0.09232 met | 0 met | 7.323 met |
-| ff | low | 1.62 | -40 | 11.52 met | 11.52 met | 9.703 met | 39.66 | 61.53 met | 0.2347 met | 93.1 met | 0.8363 | 0.09472 met | 0.1134 | 0 met | 3.244 met |
-| ff | low | 1.62 | 27 | 11.63 met | 11.63 met | 8.643 met | 40.06 | 61.53 met | 0.224 met | 94.11 met | 0.7107 | 0.08556 met | 0.09108 | 0 met | 4.149 met |
-| ff | low | 1.62 | 125 | 11.52 met | 11.52 met | 6.472 met | 39.7 | 61.53 met | 0.2391 met | 96.97 met | 0.5682 | 0.0979 met | 0.0979 | 0 met | 6.824 met |
-| ff | low | 1.98 | -40 | 11.53 met | 11.53 met | 8.071 met | 40.46 | 61.27 met | 0.2347 met | 92.81 met | 0.8796 | 0.09448 | 0.1132 met | 0 met | 2.859 met |
-| ff | low | 1.98 | 27 | 11.64 met | 11.64 met | 7.153 met | 40.7 | 61.27 met | 0.224 met | 93.87 met | 0.7412 | 0.08531 | 0.09094 met | 0 met | 3.438 met |
-| ff | low | 1.98 | 125 | 11.53 met | 11.53 met | 5.408 met | 40.2 | 61.27 met | 0.2391 met | 96.66 met | 0.5896 | 0.09753 | 0.09753 met | 0 met | 5.597 met |
+| Process | Res, cap | Supply (V) | Temp (C) | iout_min_ua | iout_max_ua | transient.startup_us | settle_us | isupply_ua | drift_ppm | line_pct_per_v | phase_margin_deg | unity_mhz | deviation_pct | deviation_wide_pct | psrr_100k_db | step_pct | held.startup_us | deadzone.startup_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | high | 1.62 | -40 | 8.759 met | 8.759 met | 8.866 met | 13.05 met | 32.63 | 63.74 met | 0.1136 met | 64.99 met | 0.7077 | 0.09192 met | 0.1138 met | 44.69 met | 0.06851 met | 0 met | 4.619 met |
+| ss | high | 1.62 | 27 | 8.848 met | 8.848 met | 9.092 met | 11.2 met | 32.93 | 63.74 met | 0.1072 met | 61.19 met | 0.5884 | 0.08182 met | 0.09202 met | 45.26 met | 0.06992 met | 0 met | 7.09 met |
+| ss | high | 1.62 | 125 | 8.757 met | 8.757 met | 9.489 met | 10.42 met | 32.54 | 63.74 met | 0.118 met | 59.41 met | 0.4437 | 0.08777 met | 0.08777 met | 44.75 met | 0.07289 met | 0 met | 12.14 met |
+| ss | high | 1.98 | -40 | 8.763 met | 8.763 met | 7.515 met | 10.71 met | 33.02 | 63.52 met | 0.1136 met | 64.83 met | 0.7329 | 0.09178 met | 0.1137 met | 46.36 met | 0.06211 met | 0 met | 4.587 met |
+| ss | high | 1.98 | 27 | 8.852 met | 8.852 met | 7.704 met | 9.854 met | 33.25 | 63.52 met | 0.1072 met | 61.02 met | 0.6039 | 0.08168 met | 0.09195 met | 46.38 met | 0.06466 met | 0 met | 6.488 met |
+| ss | high | 1.98 | 125 | 8.761 met | 8.761 met | 8.046 met | 8.948 met | 32.8 | 63.52 met | 0.118 met | 59.24 met | 0.453 | 0.08755 met | 0.08755 met | 45.68 met | 0.06782 met | 0 met | 10.44 met |
+| tt | typical | 1.62 | -40 | 9.882 met | 9.882 met | 8.865 met | 11.47 met | 36.85 met | 64.08 met | 0.1103 met | 64.74 met | 0.801 | 0.09445 met | 0.1152 met | 46.44 met | 0.0555 met | 0 met | 3.34 met |
+| tt | typical | 1.62 | 27 | 9.984 met | 9.984 met | 8.978 met | 10.06 met | 37.17 met | 64.08 met | 0.1057 met | 61.23 met | 0.6709 | 0.08449 met | 0.09298 met | 46.86 met | 0.05696 met | 0 met | 5.492 met |
+| tt | typical | 1.62 | 125 | 9.885 met | 9.885 met | 10.19 met | 10.54 met | 36.73 met | 64.08 met | 0.1198 met | 59.64 met | 0.511 | 0.09266 met | 0.09266 met | 46.34 met | 0.05942 met | 0 met | 10.2 met |
+| tt | typical | 1.98 | -40 | 9.886 met | 9.886 met | 7.5 met | 9.863 met | 37.33 met | 64 met | 0.1103 met | 64.51 met | 0.8282 | 0.09428 met | 0.1152 met | 47.89 met | 0.05112 met | 0 met | 3.31 met |
+| tt | typical | 1.98 | 27 | 9.988 met | 9.988 met | 7.602 met | 8.705 met | 37.56 met | 64 met | 0.1057 met | 61.02 met | 0.6883 | 0.08431 met | 0.09289 met | 47.97 met | 0.05294 met | 0 met | 5.033 met |
+| tt | typical | 1.98 | 125 | 9.889 met | 9.889 met | 8.847 met | 9.141 met | 37.05 met | 64 met | 0.1198 met | 59.44 met | 0.5216 | 0.09238 met | 0.09238 met | 47.33 met | 0.05533 met | 0 met | 8.509 met |
+| ff | low | 1.62 | -40 | 11.48 met | 11.48 met | 8.787 met | 10.34 met | 42.81 | 66.04 met | 0.1023 met | 64.59 met | 0.9237 | 0.09495 met | 0.1137 met | 48.3 met | 0.04371 met | 0 met | 2.578 met |
+| ff | low | 1.62 | 27 | 11.6 met | 11.6 met | 9.968 met | 10.15 met | 43.18 | 66.04 met | 0.1012 met | 61.36 met | 0.779 | 0.08569 met | 0.09129 met | 48.62 met | 0.04475 met | 0 met | 4.748 met |
+| ff | low | 1.62 | 125 | 11.49 met | 11.49 met | 10.18 met | 10.5 met | 42.69 | 66.04 met | 0.1208 met | 59.89 met | 0.6005 | 0.09793 met | 0.09793 met | 48.04 met | 0.0468 met | 0 met | 8.491 met |
+| ff | low | 1.98 | -40 | 11.49 met | 11.49 met | 7.44 met | 8.866 met | 43.39 | 66.06 met | 0.1023 met | 64.29 met | 0.9544 | 0.09475 met | 0.1136 met | 49.62 met | 0.04045 met | 0 met | 2.473 met |
+| ff | low | 1.98 | 27 | 11.61 met | 11.61 met | 8.598 met | 8.766 met | 43.65 | 66.06 met | 0.1012 met | 61.09 met | 0.7988 | 0.08547 met | 0.09119 met | 49.74 met | 0.04169 met | 0 met | 4.138 met |
+| ff | low | 1.98 | 125 | 11.5 met | 11.5 met | 8.835 met | 9.099 met | 43.06 | 66.06 met | 0.1208 met | 59.65 met | 0.6128 | 0.09756 met | 0.09756 met | 49.16 met | 0.04349 met | 0 met | 7.052 met |
 
 Notes on reading the table:
 
+- Each figure is taken from the point's spec/values.csv and marked met or missed as signoff sim printed the row lines of that figure. signoff sim applies the point's supply and temperature to every row, so a row that the configuration holds at one supply or temperature is marked at every point.
+- signoff sim prints every row at the corner that it is given. Rows that the configuration binds to other corners are left out of the marks at the points of those corners: drift_typical (tt), output_typical_max (tt), output_typical_min (tt), supply_current (tt).
 - The drift bench sweeps the temperature itself, so its figure does not depend on the temperature of the point and repeats down the three rows of one supply.
 - The line bench sweeps the IP's supply from 1.62 to 1.98 V itself. Only the radio-stage loads stay at the supply of the point, so the two supplies differ slightly through the sink output voltages.
-- A row that lists supplies or temperatures holds over the span between them, and a figure without a mark has no row that holds at its point.
-- These rows hold at none of the points, because their corners or conditions are not among them: output_typical_min (at least 9.7 uA), output_typical_max (at most 10.3 uA), supply_current (at most 60 uA), drift_typical (at most 80 ppm/C).
 
 ### Limits
 
@@ -46,33 +46,44 @@ Notes on reading the table:
 | compliance.deviation_wide_pct | compliance_wide | at most 1 % | project row |
 | deadzone.startup_us | startup_deadzone | at most 20 us | project row |
 | drift.drift_ppm | drift | at most 200 ppm/C | specification |
+| drift.drift_ppm | drift_typical (stretch) | at most 80 ppm/C | specification |
 | held.startup_us | startup_held | at most 20 us | project row |
 | line.line_pct_per_v | line_sensitivity | at most 1 %/V | specification |
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
+| psrr.psrr_100k_db | supply_rejection (stretch) | at least 40 dB | specification |
+| psrr.psrr_100k_db | supply_rejection_project | at least 40 dB | project row |
+| step.step_pct | supply_step | at most 1 % | project row |
 | transient.iout_max_ua | output_max | at most 20 uA | specification |
+| transient.iout_max_ua | output_typical_max | at most 10.3 uA | specification |
 | transient.iout_min_ua | output_min | at least 5 uA | specification |
+| transient.iout_min_ua | output_typical_min | at least 9.7 uA | specification |
+| transient.isupply_ua | supply_current | at most 60 uA | specification |
+| transient.settle_us | settling | at most 20 us | project row |
 | transient.startup_us | startup | at most 20 us | specification |
 
 ### Extremes
 
 | Figure | Unit | Least | At | Greatest | At |
 |---|---|---|---|---|---|
-| iout_min_ua | uA | 8.773 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
-| iout_max_ua | uA | 8.773 | ss (high), 1.62 V, 125 C | 11.64 | ff (low), 1.98 V, 27 C |
-| transient.startup_us | us | 5.408 | ff (low), 1.98 V, 125 C | 10.31 | ss (high), 1.62 V, -40 C |
-| isupply_ua | uA | 30.03 | ss (high), 1.62 V, -40 C | 40.7 | ff (low), 1.98 V, 27 C |
-| drift_ppm | ppm/C | 61.27 | ff (low), 1.98 V, -40 C | 64.01 | ss (high), 1.62 V, -40 C |
-| line_pct_per_v | %/V | 0.224 | ff (low), 1.62 V, 27 C | 0.2578 | ss (high), 1.62 V, -40 C |
-| phase_margin_deg | deg | 92.81 | ff (low), 1.98 V, -40 C | 101.5 | ss (high), 1.62 V, 125 C |
-| unity_mhz | MHz | 0.4343 | ss (high), 1.62 V, 125 C | 0.8796 | ff (low), 1.98 V, -40 C |
-| deviation_pct | % | 0.08155 | ss (high), 1.98 V, 27 C | 0.0979 | ff (low), 1.62 V, 125 C |
-| deviation_wide_pct | % | 0.08749 | ss (high), 1.98 V, 125 C | 0.115 | tt (typical), 1.62 V, -40 C |
+| iout_min_ua | uA | 8.757 | ss (high), 1.62 V, 125 C | 11.61 | ff (low), 1.98 V, 27 C |
+| iout_max_ua | uA | 8.757 | ss (high), 1.62 V, 125 C | 11.61 | ff (low), 1.98 V, 27 C |
+| transient.startup_us | us | 7.44 | ff (low), 1.98 V, -40 C | 10.19 | tt (typical), 1.62 V, 125 C |
+| settle_us | us | 8.705 | tt (typical), 1.98 V, 27 C | 13.05 | ss (high), 1.62 V, -40 C |
+| isupply_ua | uA | 32.54 | ss (high), 1.62 V, 125 C | 43.65 | ff (low), 1.98 V, 27 C |
+| drift_ppm | ppm/C | 63.52 | ss (high), 1.98 V, -40 C | 66.06 | ff (low), 1.98 V, -40 C |
+| line_pct_per_v | %/V | 0.1012 | ff (low), 1.62 V, 27 C | 0.1208 | ff (low), 1.62 V, 125 C |
+| phase_margin_deg | deg | 59.24 | ss (high), 1.98 V, 125 C | 64.99 | ss (high), 1.62 V, -40 C |
+| unity_mhz | MHz | 0.4437 | ss (high), 1.62 V, 125 C | 0.9544 | ff (low), 1.98 V, -40 C |
+| deviation_pct | % | 0.08168 | ss (high), 1.98 V, 27 C | 0.09793 | ff (low), 1.62 V, 125 C |
+| deviation_wide_pct | % | 0.08755 | ss (high), 1.98 V, 125 C | 0.1152 | tt (typical), 1.62 V, -40 C |
+| psrr_100k_db | dB | 44.69 | ss (high), 1.62 V, -40 C | 49.74 | ff (low), 1.98 V, 27 C |
+| step_pct | % | 0.04045 | ff (low), 1.98 V, -40 C | 0.07289 | ss (high), 1.62 V, 125 C |
 | held.startup_us | us | 0 | ss (high), 1.62 V, -40 C | 0 | ss (high), 1.62 V, -40 C |
-| deadzone.startup_us | us | 2.859 | ff (low), 1.98 V, -40 C | 11.6 | ss (high), 1.62 V, 125 C |
+| deadzone.startup_us | us | 2.473 | ff (low), 1.98 V, -40 C | 12.14 | ss (high), 1.62 V, 125 C |
 
 ### Misses
 
-No figure misses its row.
+signoff sim printed no row as missed.
 <!-- section corners: end -->
 
 <!-- section crossings: start -->
@@ -80,31 +91,30 @@ No figure misses its row.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit 3ec87ff, started 2026-12-25 14:04 UTC, took 8.8 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit a73c059 with uncommitted changes, started 2026-12-25 21:00 UTC, took 14.6 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
 
 | Block | Benches |
 |---|---|
 | core | drift |
-| OTA | ota_block, loop |
+| OTA | ota_block, loop, psrr, step |
 | start-up | startup_block, held, deadzone |
 | distribution | compliance |
 
-| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | margin_mv | held.startup_us | deadzone.startup_us | deviation_pct | deviation_wide_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | high | 1.62 | 125 | 64.01 met | 76.55 met | 284.4 met | 101.5 met | 0.4343 | 181.8 met | 0 met | 11.6 met | 0.08772 met | 0.08772 |
-| ff_hot_low_supply | ff | low | 1.62 | 125 | 61.53 met | 75.66 met | 253.4 met | 96.97 met | 0.5682 | 161.8 met | 0 met | 6.824 met | 0.0979 met | 0.0979 |
-| tt_cold | tt | typical | 1.8 | -40 | 62.4 met | 76.45 met | 289.6 met | 95.39 met | 0.7553 | 73.01 met | 0 met | 3.678 met | 0.09414 | 0.1149 |
-| ff_res_high_cold | ff | high | 1.98 | -40 | 63.38 met | 76.64 met | 455.4 met | 96.69 met | 0.6213 | 69.95 met | 0 met | 3.858 met | 0.1192 | 0.1472 met |
-| ff_res_high_hot | ff | high | 1.98 | 125 | 63.38 met | 76.5 met | 251.9 met | 100.3 met | 0.4166 | 141.6 met | 0 met | 7.227 met | 0.1082 | 0.1082 met |
-| ss_res_low_cold | ss | low | 1.62 | -40 | 62.06 met | 76.09 met | 77.53 met | 93.87 met | 0.9193 | 70.38 met | 0 met | 4.008 met | 0.07431 met | 0.08827 |
-| sf_cold | sf | typical | 1.62 | -40 | 61.72 met | 75.98 met | 34.6 met | 96.79 met | 0.7957 | 59.67 met | 0 met | 3.489 met | 0.09994 met | 0.1218 |
-| sf_hot | sf | typical | 1.62 | 125 | 61.72 met | 76.35 met | 242.6 met | 100.5 met | 0.5272 | 188.7 met | 0 met | 8.548 met | 0.09633 met | 0.09633 |
-| fs_cold | fs | typical | 1.62 | -40 | 62.5 met | 75.76 met | 259.6 met | 94.4 met | 0.6566 | 78.27 met | 0 met | 4.505 met | 0.08911 met | 0.1088 |
-| fs_hot | fs | typical | 1.62 | 125 | 62.5 met | 74.8 met | 194.2 met | 98.12 met | 0.4522 | 95.66 met | 0 met | 6.953 met | 0.08926 met | 0.08926 |
+| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | psrr_100k_db | step_pct | margin_mv | held.startup_us | deadzone.startup_us | deviation_pct | deviation_wide_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | high | 1.62 | 125 | 63.74 met | 116.8 met | 82.54 met | 59.41 met | 0.4437 | 44.75 met | 0.07289 met | 181.7 met | 0 met | 12.14 met | 0.08777 met | 0.08777 met |
+| ff_hot_low_supply | ff | low | 1.62 | 125 | 66.04 met | 116.1 met | 54.83 met | 59.89 met | 0.6005 | 48.04 met | 0.0468 met | 161.7 met | 0 met | 8.491 met | 0.09793 met | 0.09793 met |
+| tt_cold | tt | typical | 1.8 | -40 | 64.13 met | 119.2 met | 59.15 met | 64.61 met | 0.8155 | 47.47 met | 0.05273 met | 72.86 met | 0 met | 3.333 met | 0.09436 met | 0.1152 met |
+| ff_res_high_cold | ff | high | 1.98 | -40 | 63.13 met | 118 met | 50.43 met | 66.49 met | 0.6452 | 46.14 met | 0.05771 met | 69.77 met | 0 met | 2.99 met | 0.1196 met | 0.1477 met |
+| ff_res_high_hot | ff | high | 1.98 | 125 | 63.13 met | 115.8 met | 59.84 met | 61.04 met | 0.4131 | 45.53 met | 0.06341 met | 141.5 met | 0 met | 8.476 met | 0.1083 met | 0.1083 met |
+| ss_res_low_cold | ss | low | 1.62 | -40 | 65.56 met | 120.1 met | 68.59 met | 63 met | 1.034 | 47.39 met | 0.04906 met | 70.27 met | 0 met | 3.759 met | 0.07443 met | 0.08845 met |
+| sf_cold | sf | typical | 1.62 | -40 | 64.67 met | 118 met | 46.71 met | 63.15 met | 0.8723 | 45.42 met | 0.06076 met | 59.56 met | 0 met | 3.923 met | 0.1001 met | 0.1221 met |
+| sf_hot | sf | typical | 1.62 | 125 | 64.67 met | 117 met | 58.74 met | 57.98 met | 0.5459 | 46.35 met | 0.06155 met | 188.6 met | 0 met | 10.26 met | 0.09639 met | 0.09639 met |
+| fs_cold | fs | typical | 1.62 | -40 | 64.33 met | 118.8 met | 66.1 met | 66.84 met | 0.7127 | 46.59 met | 0.05214 met | 78.13 met | 0 met | 3.271 met | **21.64 missed** | **21.64 missed** |
+| fs_hot | fs | typical | 1.62 | 125 | 64.33 met | 115.4 met | 77.81 met | 61.57 met | 0.4697 | 46.2 met | 0.05707 met | 95.56 met | 0 met | 9.286 met | 0.0893 met | 0.0893 met |
 
-- The project rows (OTA gain and saturation margin, start-up turn-off margin) are marked as well as the specification's.
-- A row that lists supplies or temperatures holds over the span between them, and a figure without a mark has no row that holds at its point.
-- These rows hold at none of the points, because their corners or conditions are not among them: drift_typical (at most 80 ppm/C).
+- Each figure is taken from the point's spec/values.csv and marked met or missed as signoff sim printed the row lines of that figure. signoff sim applies the point's supply and temperature to every row, so a row that the configuration holds at one supply or temperature is marked at every point.
+- signoff sim prints every row at the corner that it is given. Rows that the configuration binds to other corners are left out of the marks at the points of those corners: drift_typical (tt).
 
 ### Limits
 
@@ -118,9 +128,13 @@ Run: `make crossings` on commit 3ec87ff, started 2026-12-25 14:04 UTC, took 8.8 
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
 | ota_block.gain_min_db | ota_gain | at least 70 dB | project row |
 | ota_block.margin_min_mv | ota_saturation | at least 25 mV | project row |
+| psrr.psrr_100k_db | supply_rejection (stretch) | at least 40 dB | specification |
+| psrr.psrr_100k_db | supply_rejection_project | at least 40 dB | project row |
 | startup_block.margin_mv | startup_margin | at least 50 mV | project row |
+| step.step_pct | supply_step | at most 1 % | project row |
 
 ### Misses
 
-No figure misses its row.
+- fs (typical), 1.62 V, -40 C: row compliance missed: 21.6402 % (at most 1) at fs_cold temp=-40.0 vdd=1.62 (specification)
+- fs (typical), 1.62 V, -40 C: row compliance_wide missed: 21.6402 % (at most 1) at fs_cold temp=-40.0 vdd=1.62 (project row)
 <!-- section crossings: end -->
