@@ -25,14 +25,19 @@ A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, w
 sink. The OTA takes its bias from the distribution's gate line nb, so it comes up with the core. The start-up
 compares va with the VBE of its own weakly biased pnps. While va is below it, the start-up pulls pg down and
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
-dead zone.
+dead zone. Meanwhile its hold output turns the OTA's second stage off, which would pull pg up against it.
+
+The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
+followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop
+bandwidth the capacitor closes that stage into a diode to vdd, so pg follows the supply and ripple stays off the
+VSG of M1, M2 and M3.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | vieref | the four cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
 | vieref_core | M1, M2, Q1, Q2 (eight units), R1, R2a, R2b | vdd vss pg va vb |
-| vieref_ota | two-stage Miller OTA, inp = vb, inn = va, out = pg | vdd vss inp inn out nb |
-| vieref_startup | VBE comparison, pg pull-down, vb sink | vdd vss pg va vb |
+| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb hold |
+| vieref_startup | VBE comparison, pg pull-down, vb sink, OTA hold | vdd vss pg va vb hold |
 | vieref_dist | M3, cascode bias, four cascoded sinks | vdd vss pg nb iout1 iout2 iout3 iout4 |
 
 The core is drawn (below). The nine active pnps form a 3 x 3 common centroid with Q1 in the centre, ringed by
@@ -64,10 +69,12 @@ R2/R1 is chosen so that the terms linear in temperature cancel, and the curvatur
 | A two-stage Miller OTA forces va and vb equal, with an lvt input pair at L of 0.35 um or more | its input range must cover VBE from cold to hot | specification |
 | A PMOS copy feeds a wide-swing cascode distribution with four NMOS sinks | four outputs with 1% compliance down to 0.4 V | specification |
 | Unity gain of 1 MHz or less at the fastest corner, and the corner ff_cold added to the lock | a pair sized for less offset loads va, vb and pg with picofarads, and phase margin fell to 35 to 45 degrees | review R1, R2 |
-| Input pair at L of 2 um or more, first-stage mirror sized for a low VGS at ff_hot | at ff_hot with va near 0.45 V a short lvt pair leaves its drains in triode | review R3 |
+| Input pair at L of 2 um or more | at ff_hot with va near 0.45 V a short lvt pair leaves its drains in triode | review R3 |
 | R2/R1 set in half units and centred with the drift bench on the whole reference | 28 units against 2 gave 80 ppm/C at 14.0 in hand analysis | review R6 |
 | The start-up sinks current from vb while Q1 is starved, with two threshold pnps and a weak pull-down | with mismatch, the OTA's offset held the core at 4.4 uA against a pull-down that was only partly on | review R10, S1 |
-| The input pair's n-well on vdd, and a wider pair | the pair lost saturation at sf, 1.62 V, -40 C and gain at fs, 1.62 V, 125 C | review R11, O1 |
+| A wider input pair (400 um2 a side) | the pair lost saturation at sf, 1.62 V, -40 C | review R11, O1 |
+| A folded-cascode first stage and a PMOS second stage referenced to vdd, with the pair's well on its tail and M1, M2 and M3 left without cascodes | with an NMOS output stage pg followed vss above the loop bandwidth, and supply rejection at 100 kHz was near 0 dB | review R5, P1, F1 to F8 |
+| The start-up holds the OTA's second stage off while it pulls pg down | without bias the second stage pulled pg up against the start-up | review F4 |
 
 The findings are recorded with their failing cases in doc/design_review.rst.
 
@@ -104,44 +111,48 @@ We sign off at the corners below. Some rows also run at other supplies or temper
 
 The figures come from two runs:
 
-- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit c087b4f, started 2026-12-25 17:51 UTC, took 40.8 min, verdict SIGNOFF PASS, in build/signoff/vieref.
+- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit 9569c18, started 2026-12-25 21:34 UTC, took 8.3 min, verdict SIGNOFF PASS, in build/signoff/vieref.
 - model: the report of `make model`, build/model/ss_cold/report.json.
 
 The table is signoff's own (spec/table.md of the sign-off run), with each row's worst figure over the corners, supplies, temperatures and samples where it holds, and its status as signoff wrote it. The Source column is added from the netlists of the bench's runs (cells.spice). signoff calls a figure "on the schematic" when any cell of its bench is simulated from its schematic, also where the core is its layout extraction.
 
 | Row | Limit | Worst | Where | Source | Status (signoff) |
 |---|---|---|---|---|---|
-| Lowest of the four sink currents at typical | at least 9.7 | 10.009 uA | tt | extracted core | met on the schematic |
-| Highest of the four sink currents at typical | at most 10.3 | 10.009 uA | tt | extracted core | met on the schematic |
-| Lowest sink current: the reference runs at every corner | at least 5 | 8.7802 uA | ss_cold | extracted core | met on the schematic |
-| Highest sink current: the reference runs at every corner | at most 20 | 11.528 uA | ff_hot | extracted core | met on the schematic |
-| Output drift, box method over -40 to 125 C, at each supply from 1.62 to 1.98 V | at most 200 | 64.01 ppm/C | ss_cold vdd=1.62 | extracted core | met on the schematic |
-| Output drift at typical, box method over -40 to 125 C | at most 80 | 62.397 ppm/C | tt | extracted core | met on the schematic (stretch) |
-| Largest output change over a 1.62 to 1.98 V supply, per volt, relative to the value at 1.8 V | at most 1 | 0.25778 %/V | ss_cold | extracted core | met on the schematic |
-| Supply current at typical, excluding the four delivered outputs | at most 60 | 34.653 uA | tt | extracted core | met on the schematic |
-| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change | at least 40 | -2.3439 dB | ss_cold | extracted core | missed on the schematic (stretch) |
-| Sink 1 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.019514 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 2 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.02202 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 3 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.019496 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 4 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.020043 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| From the start of a 10 us supply ramp until every output stays above 90% of its final value | at most 20 | 10.312 us | ss_cold | extracted core | met on the schematic |
-| Start-up time in every one of the 40 mismatch samples | at most 20 | 10.361 us | ss_cold temp=-40 vdd=1.62 sample 37 | extracted core | met on the schematic |
-| Phase margin of the OTA loop through the core, with every load on the gate line | at least 55 | 92.814 deg | ff_cold | extracted core | met on the schematic |
-| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.4 V, at a 1.62 V supply | at most 1 | 0.097901 % | ff_hot vdd=1.62 | extracted core | met on the schematic |
-| Largest difference between the model's I(T) and the transistor I(T) over -40 to 125 C | at most 1.5 | 0.025799 % | ss_cold | model against extracted core | met on the schematic |
-| Lowest DC gain of the OTA over an input common mode of 0.40 to 0.90 V | at least 70 | 75.657 dB | ff_hot vdd=1.62 | schematic | met on the schematic |
-| Least VDS over Vdsat of any OTA device over an input common mode of 0.40 to 0.90 V | at least 25 | 77.531 mV | ss_cold vdd=1.62 | schematic | met on the schematic |
+| Lowest of the four sink currents at typical | at least 9.7 | 9.9862 uA | tt | extracted core | met on the schematic |
+| Highest of the four sink currents at typical | at most 10.3 | 9.9862 uA | tt | extracted core | met on the schematic |
+| Lowest sink current: the reference runs at every corner | at least 5 | 8.7591 uA | ss_cold | extracted core | met on the schematic |
+| Highest sink current: the reference runs at every corner | at most 20 | 11.498 uA | ff_hot | extracted core | met on the schematic |
+| Output drift, box method over -40 to 125 C, at each supply from 1.62 to 1.98 V | at most 200 | 66.162 ppm/C | ff_hot vdd=1.8 | extracted core | met on the schematic |
+| Output drift at typical, box method over -40 to 125 C | at most 80 | 64.13 ppm/C | tt | extracted core | met on the schematic (stretch) |
+| Largest output change over a 1.62 to 1.98 V supply, per volt, relative to the value at 1.8 V | at most 1 | 0.12076 %/V | ff_hot | extracted core | met on the schematic |
+| Supply current at typical, excluding the four delivered outputs | at most 60 | 37.365 uA | tt | extracted core | met on the schematic |
+| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change | at least 40 | 44.693 dB | ss_cold | extracted core | met on the schematic (stretch) |
+| Sink 1 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.022947 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 2 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.023889 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 3 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.021798 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 4 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.023305 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| From the start of a 10 us supply ramp until every output stays above 90% of its final value | at most 20 | 8.8662 us | ss_cold | extracted core | met on the schematic |
+| Start-up time in every one of the 40 mismatch samples | at most 20 | 9.5954 us | ss_cold temp=125 vdd=1.62 sample 28 | extracted core | met on the schematic |
+| Phase margin of the OTA loop through the core, with every load on the gate line | at least 55 | 59.651 deg | ff_hot | extracted core | met on the schematic |
+| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.4 V, at a 1.62 V supply | at most 1 | 0.097928 % | ff_hot vdd=1.62 | extracted core | met on the schematic |
+| Largest difference between the model's I(T) and the transistor I(T) over -40 to 125 C | at most 1.5 | 0.026096 % | ss_cold | model against extracted core | met on the schematic |
+| Lowest DC gain of the OTA over an input common mode of 0.40 to 0.90 V | at least 70 | 116.1 dB | ff_hot vdd=1.62 | schematic | met on the schematic |
+| Least VDS over Vdsat of any OTA device over an input common mode of 0.40 to 0.90 V | at least 25 | 45.141 mV | ff_cold vdd=1.62 | schematic | met on the schematic |
 | Start-up with the supply held at vdd from t = 0, to 90% of the current that the 10 us ramp reaches | at most 20 | 0 us | tt | extracted core | met on the schematic |
 | Start-up from a held supply in every one of the 40 mismatch samples | at most 20 | 0 us | ss_cold temp=-40 vdd=1.62 sample 1 | extracted core | met on the schematic |
-| Start-up with the supply held, from pg where va sits at the VBE of a unit pnp at 5 nA and the OTA output stage off | at most 20 | 5.5967 us | ff_hot | extracted core | met on the schematic |
-| Start-up from the dead-zone level in every one of the 40 mismatch samples | at most 20 | 14.568 us | ss_cold temp=125 vdd=1.62 sample 27 | extracted core | met on the schematic |
-| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.7 V, at a 1.98 V supply | at most 1 | 0.11341 % | ss_cold vdd=1.98 | extracted core | met on the schematic |
-| Turn-off margin of va in operation over the start-up's threshold | at least 50 | 63.209 mV | ss_cold | extracted core | met on the schematic |
-| The model's output current at typical, from the core's equation and the design's unit counts | at least 9.7, at most 10.3 | 10.011 uA | tt | model against extracted core | met on the schematic |
+| Start-up with the supply held, from pg where va sits at the VBE of a unit pnp at 5 nA and the OTA output stage off | at most 20 | 7.0518 us | ff_hot | extracted core | met on the schematic |
+| Start-up from the dead-zone level in every one of the 40 mismatch samples | at most 20 | 14.441 us | ss_cold temp=125 vdd=1.62 sample 34 | extracted core | met on the schematic |
+| Time from the start of the 10 us ramp until every output stays within 1% of its final value | at most 20 | 13.048 us | ss_cold | extracted core | met on the schematic |
+| Settling after the 10 us ramp in every one of the 40 mismatch samples | at most 20 | 16.111 us | ss_cold temp=-40 vdd=1.62 sample 37 | extracted core | met on the schematic |
+| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.7 V, at a 1.98 V supply | at most 1 | 0.1137 % | ss_cold vdd=1.98 | extracted core | met on the schematic |
+| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change, binding at every corner | at least 40 | 44.693 dB | ss_cold | extracted core | met on the schematic |
+| Largest output change from its settled value after a 50 mV supply step up and back down, each in 1 us | at most 1 | 0.068512 % | ss_cold | extracted core | met on the schematic |
+| Turn-off margin of va in operation over the start-up's threshold | at least 50 | 63.098 mV | ss_cold | extracted core | met on the schematic |
+| The model's output current at typical, from the core's equation and the design's unit counts | at least 9.7, at most 10.3 | 9.9875 uA | tt | model against extracted core | met on the schematic |
 
 Sources:
 
-- extracted core: vieref_core from the layout extraction; vieref_dist, vieref_ota, vieref_startup from the schematic (transient, drift, line, psrr, loop, compliance, held, deadzone, startup_block).
+- extracted core: vieref_core from the layout extraction; vieref_dist, vieref_ota, vieref_startup from the schematic (transient, drift, line, psrr, loop, compliance, held, deadzone, step, startup_block).
 - model against extracted core: vieref_core from the layout extraction; vieref_dist, vieref_ota, vieref_startup from the schematic (model).
 - schematic: vieref_ota from the schematic (ota_block).
 
@@ -154,46 +165,48 @@ signoff noted on the specification table:
 - output_typical_min: the absolute value is bound at the typical corner only; its spread across corners is reported
 - vieref_ota, vieref_startup, vieref_dist: simulated from the SPICE netlist, with no layout extracted
 - output_typical_max: the absolute value is bound at the typical corner only; its spread across corners is reported
-- stretch row drift_typical, met on the schematic: 62.3971 ppm/C (at most 80) at tt
+- stretch row drift_typical, met on the schematic: 64.1303 ppm/C (at most 80) at tt
 - line_sensitivity: the bench sweeps the supply over the whole 1.62 to 1.98 V range at each corner
 - supply_current: the specification bounds the supply current at the typical corner only
-- stretch row supply_rejection, missed on the schematic: -2.34388 dB (at least 40) at ss_cold; 4 values from -2.3439 to 2.0802, 4 outside
+- stretch row supply_rejection, met on the schematic: 44.6925 dB (at least 40) at ss_cold; 4 values from 44.693 to 49.618
 - vieref_ota: simulated from the SPICE netlist, with no layout extracted
 - startup_held_mismatch is 0 in every sample
 - vieref_startup, vieref_ota, vieref_dist: simulated from the SPICE netlist, with no layout extracted
 - model_output_typical: the absolute value is bound at the typical corner only, as for the transistors
+- bench deadzone: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench startup_block: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - the project's own commands, whose figures are taken as printed: model
 
 ### Model against transistors
 
-The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit c087b4f, started 2026-12-25 18:43 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
+The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit 9569c18, started 2026-12-25 21:43 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Sigma over mean at ss_cold, -40 C, worst output | 2.25% | 2.20% |
-| Sigma over mean at ss_cold, 125 C, worst output | 1.65% | 1.70% |
-| Line sensitivity at ss_cold | 0.258 %/V | 0.258 %/V |
+| Sigma over mean at ss_cold, -40 C, worst output | 2.95% | 2.39% |
+| Sigma over mean at ss_cold, 125 C, worst output | 2.16% | 1.84% |
+| Line sensitivity at ss_cold | 0.114 %/V | 0.114 %/V |
 
 The model's sigma over mean is made of these parts:
 
-- -40 C: pmos_sources 1.65%, ota_offset 1.03%, sinks 0.85%, output_copy 0.71%, resistors 0.11%, pnps 0.05%.
-- 125 C: pmos_sources 1.15%, ota_offset 0.87%, sinks 0.58%, output_copy 0.50%, resistors 0.15%, pnps 0.08%.
+- -40 C: ota_offset 2.15%, pmos_sources 1.66%, sinks 0.84%, output_copy 0.71%, resistors 0.11%, pnps 0.05%.
+- 125 C: ota_offset 1.63%, pmos_sources 1.16%, sinks 0.58%, output_copy 0.50%, resistors 0.15%, pnps 0.08%.
 
 The specification counts samples: at least 38 of 40 must keep all four outputs within +/-8% of the sample mean. The yield below is computed on the model, not on the transistors. The count in the sign-off run's own samples is in the mismatch plot.
 
 | Temperature (C) | Model samples | Inside +/-8% | Draws of 40 with 38 or more inside |
 |---|---|---|---|
-| -40 | 10,000 | 99.88% | 250 of 250 |
-| 125 | 10,000 | 99.99% | 250 of 250 |
+| -40 | 10,000 | 98.98% | 247 of 250 |
+| 125 | 10,000 | 99.97% | 250 of 250 |
 
 Output current noise is an estimate from .noise on the whole reference, made by the model run. ngspice has no periodic noise analysis.
 
 | Band or frequency | Output current noise (estimate) |
 |---|---|
-| 1 kHz | 2.59e-11 A/rtHz |
-| 100 kHz | 8.43e-12 A/rtHz |
-| 1 MHz | 4.92e-12 A/rtHz |
-| 10 Hz to 10 MHz | 1.34e-08 A rms |
+| 1 kHz | 3.77e-11 A/rtHz |
+| 100 kHz | 1.2e-11 A/rtHz |
+| 1 MHz | 1.03e-11 A/rtHz |
+| 10 Hz to 10 MHz | 1.93e-08 A rms |
 
 ## Plots
 
