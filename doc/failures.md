@@ -135,3 +135,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with the hold inverter as pfet_01v8 W/L 0.42/2 over nfet 0.42/2, the slowest of 40 samples at ss, 1.62 V, -40 C took 21.3 us to settle (`signoff run` of commit ca5c5fb). With an lvt 2/1 PMOS over 0.42/8 the compliance bench fell into a false state at ss_cold (18.3%). With lvt 1/1 over 0.42/4 the start-up block bench found no threshold at fs and at ss with res low, -40 C (`make crossings` of commit 2461740).
 - Cause: a pfet_01v8 inverter only releases hold once pdg falls under vdd less its threshold, about 0.5 V at ss_cold, so the OTA stayed held through most of pdg's fade. The lvt inverters release near 1 V, but a 1 um2 lvt gate's leakage loads pdg, which carries picoamperes at -40 C.
 - Fix: lvt W/L 0.42/0.35 over nfet 0.42/4. The slowest sample settled in 16.1 us, the compliance bench held its operating point at the four corners, and the start-up block bench read 78.1 and 70.3 mV at the two crossings.
+
+## The start-up block bench lost its threshold at -40 C
+
+- Seen: in `signoff run` of commit a73c059 the start-up block bench gave no figure at ss_cold, and scratch `signoff sim` runs failed the same way at fs and at ss with res low, both at 1.62 V and -40 C, with "pull-down current does not cross 100 nA in the fine sweep".
+- Cause: the fine sweep's first point is solved afresh, and at -40 C it settled on the released state, whose pull-down carries under 1 pA. Which state it found changed with small edits to the start-up, so the bench passed at some of these points and failed at others.
+- Fix, in part: the bench starts its solves from the pull-down on (a nodeset on the probe's pdg), and the fine sweep needs the pull-down on somewhere before its last crossing rather than at its first point. The four locked corners then read 63.1 to 149 mV. At ss with res low, -40 C a scratch run still gave no figure, so the case stays in signoff/pending.
