@@ -1,13 +1,10 @@
-import json
 import sys
 from pathlib import Path
 
 from schematic_writer import Sch
 
 p = dict(unit="pfet_01v8_lvt", Wu=8, Lu=6, Wc=16, Lc=1, Wr=4, Lr=1, Wt=1.2, Lt=4)
-if len(sys.argv) > 1:
-    p.update(json.loads(sys.argv[1]))
-out = sys.argv[2] if len(sys.argv) > 2 else Path(__file__).with_name("vieref_dist.sch")
+out = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("vieref_dist.sch")
 
 s = Sch("draw_dist.py")
 s.text(0, -700, "PMOS copy: four core units, 10 uA", 0.3)

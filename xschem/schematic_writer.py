@@ -27,28 +27,6 @@ class Sch:
         self.lab(x + 20, y, b, False)
         if note:
             self.text(x + 50, y - 40, note)
-    def pnp(self, name, x, y, c, bse, e, note=None):
-        self.lines.append(f"C {{sky130_fd_pr/pnp_05v5.sym}} {x} {y} 0 0 {{name={name} model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}}")
-        self.lab(x + 20, y - 30, e, False)
-        self.lab(x - 20, y, bse, True)
-        self.lab(x + 20, y + 30, c, False)
-        if note:
-            self.text(x + 50, y - 40, note)
-    def res(self, name, x, y, L, plus, minus, body, note=None):
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po_1p41.sym}} {x} {y} 0 0 {{name={name} L={fmt(L)} "
-                          f"model=res_high_po_1p41 spiceprefix=X mult=1}}")
-        self.lab(x, y - 30, plus, False)
-        self.lab(x, y + 30, minus, False)
-        self.lab(x - 20, y, body, True)
-        if note:
-            self.text(x + 50, y - 40, note)
-    def mim(self, name, x, y, W, L, top, bottom, note=None):
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                          f"W={fmt(W)} L={fmt(L)} MF=1 spiceprefix=X}}")
-        self.lab(x, y - 30, top, False)
-        self.lab(x, y + 30, bottom, False)
-        if note:
-            self.text(x + 50, y - 40, note)
     def ports(self, names, x, y):
         for i, p in enumerate(names):
             self.lines.append(f"C {{devices/iopin.sym}} {x} {y + 30 * i} 0 0 {{name=p{i + 1} lab={p}}}")
