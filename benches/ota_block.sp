@@ -1,5 +1,5 @@
 vieref OTA block bench: input common mode sweep, DC gain and saturation margins
-xdut vdd 0 inp inn out nb 0 vieref_ota
+xdut vdd 0 inp inn out nb vdd vieref_ota
 vsup vdd 0 {vdd}
 
 * BIAS REFERENCE
@@ -56,7 +56,7 @@ repeat 11
   destroy all
   op
 
-  * saturation margin of every device meant to saturate (MNTB, MNTB2 and MPTB sit in triode by design, and the edge-bias devices act only while pdg is high)
+  * saturation margin of every device meant to saturate (MNTB and MPTB sit in triode by design, and MXU is off unless the start-up acts)
   let worst = 1e3*(abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vdsat])))
@@ -82,8 +82,6 @@ repeat 11
   let worst = min(worst, 1e3*(abs(@m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpcp.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpn.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmncb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmncb.msky130_fd_pr__nfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmpn2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpn2.msky130_fd_pr__pfet_01v8[vdsat])))
-  let worst = min(worst, 1e3*(abs(@m.xdut.xmncb2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmncb2.msky130_fd_pr__nfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnp.msky130_fd_pr__nfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])))

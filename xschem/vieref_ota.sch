@@ -11,35 +11,35 @@ C {devices/lab_pin.sym} 80 -820 0 0 {name=l2 lab=nb}
 C {devices/lab_pin.sym} 120 -790 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 120 -820 0 1 {name=l4 lab=vss}
 T {W/L 8/4: half a bottom unit, 2.5 uA} 150 -860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MD1 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=MD1 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -970 0 1 {name=l5 lab=pbias}
 C {devices/lab_pin.sym} 80 -1000 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 120 -1030 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 120 -1000 0 1 {name=l8 lab=vdd}
-T {8/1 units, 0.625 uA each: a quarter of the 16/2 gate area, so pbias follows nb within 0.1 us at power-up} 150 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MD2 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16/2 units, 0.625 uA each: the tail and the vcn source copy them} 150 -1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=MD2 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -970 0 1 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 280 -1000 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 320 -1030 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 320 -1000 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MD3 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -1000 0 0 {name=MD3 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -970 0 1 {name=l13 lab=pbias}
 C {devices/lab_pin.sym} 480 -1000 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 520 -1030 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 520 -1000 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=MD4 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=MD4 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -970 0 1 {name=l17 lab=pbias}
 C {devices/lab_pin.sym} 680 -1000 0 0 {name=l18 lab=pbias}
 C {devices/lab_pin.sym} 720 -1030 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 720 -1000 0 1 {name=l20 lab=vdd}
 T {tail and input pair} 1000 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MT1 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MT1 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -970 0 1 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 1080 -1000 0 0 {name=l22 lab=pbias}
 C {devices/lab_pin.sym} 1120 -1030 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1120 -1000 0 1 {name=l24 lab=vdd}
 T {two pbias units: 1.25 uA} 1150 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MT2 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MT2 L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -970 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 1280 -1000 0 0 {name=l26 lab=pbias}
 C {devices/lab_pin.sym} 1320 -1030 0 1 {name=l27 lab=vdd}
@@ -134,12 +134,12 @@ C {devices/lab_pin.sym} 2280 -820 0 0 {name=l90 lab=vcp}
 C {devices/lab_pin.sym} 2320 -850 0 1 {name=l91 lab=xp}
 C {devices/lab_pin.sym} 2320 -820 0 1 {name=l92 lab=vdd}
 T {cascode biases} 3000 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -1000 0 0 {name=MPN L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -1000 0 0 {name=MPN L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -970 0 1 {name=l93 lab=vcn}
 C {devices/lab_pin.sym} 3080 -1000 0 0 {name=l94 lab=pbias}
 C {devices/lab_pin.sym} 3120 -1030 0 1 {name=l95 lab=vdd}
 C {devices/lab_pin.sym} 3120 -1000 0 1 {name=l96 lab=vdd}
-T {pbias unit, 0.625 uA; vcn now drives only the first stage's cascodes} 3150 -1040 0 0 0.2 0.2 {}
+T {pbias unit, 0.625 uA} 3150 -1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -460 0 0 {name=MNCB L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -490 0 1 {name=l97 lab=vcn}
 C {devices/lab_pin.sym} 3080 -460 0 0 {name=l98 lab=vcn}
@@ -195,17 +195,40 @@ C {devices/lab_pin.sym} 4720 -1000 0 1 {name=l132 lab=vdd}
 T {first stage leaves first near vdd - 0.4 V; an lvt stage there held pg up} 4150 -1025 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -460 0 0 {name=MSKC L=2 W=48 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -490 0 1 {name=l133 lab=out}
-C {devices/lab_pin.sym} 4080 -460 0 0 {name=l134 lab=vck}
+C {devices/lab_pin.sym} 4080 -460 0 0 {name=l134 lab=vcn}
 C {devices/lab_pin.sym} 4120 -430 0 1 {name=l135 lab=sk}
 C {devices/lab_pin.sym} 4120 -460 0 1 {name=l136 lab=vss}
-T {W/L 48/2 on its own bias vck: the sink's own gds moved MP2's VSG by 0.3% of the ripple} 4150 -500 0 0 0.2 0.2 {}
+T {W/L 48/2 on vcn: the sink's own gds moved MP2's VSG by 0.3% of the ripple} 4150 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -300 0 0 {name=MSK L=4 W=24 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4120 -330 0 1 {name=l137 lab=sk}
-C {devices/lab_pin.sym} 4080 -300 0 0 {name=l138 lab=nbf}
+C {devices/lab_pin.sym} 4080 -300 0 0 {name=l138 lab=nb}
 C {devices/lab_pin.sym} 4120 -270 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 4120 -300 0 1 {name=l140 lab=vss}
-T {W/L 24/4 at nbf, nb filtered: 7.5 uA in operation, and it cannot follow a surge of nb at power-up} 4150 -340 0 0 0.2 0.2 {}
+T {W/L 24/4 at nb: 7.5 uA, pulls pg down as fast as the loop needs} 4150 -340 0 0 0.2 0.2 {}
 T {Above the loop bandwidth the Miller capacitor closes MP2 into a diode to vdd, so pg follows vdd.} 4100 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4100 -1300 0 0 {name=MXU1 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4120 -1270 0 1 {name=l141 lab=hx0}
+C {devices/lab_pin.sym} 4080 -1300 0 0 {name=l142 lab=hold}
+C {devices/lab_pin.sym} 4120 -1330 0 1 {name=l143 lab=vdd}
+C {devices/lab_pin.sym} 4120 -1300 0 1 {name=l144 lab=vdd}
+T {lvt 4 x 0.6/20 in series: lifts first while the start-up acts (hold low)} 4150 -1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 -1300 0 0 {name=MXU2 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -1270 0 1 {name=l145 lab=hx1}
+C {devices/lab_pin.sym} 4280 -1300 0 0 {name=l146 lab=hold}
+C {devices/lab_pin.sym} 4320 -1330 0 1 {name=l147 lab=hx0}
+C {devices/lab_pin.sym} 4320 -1300 0 1 {name=l148 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4500 -1300 0 0 {name=MXU3 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -1270 0 1 {name=l149 lab=hx2}
+C {devices/lab_pin.sym} 4480 -1300 0 0 {name=l150 lab=hold}
+C {devices/lab_pin.sym} 4520 -1330 0 1 {name=l151 lab=hx1}
+C {devices/lab_pin.sym} 4520 -1300 0 1 {name=l152 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4700 -1300 0 0 {name=MXU4 L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4720 -1270 0 1 {name=l153 lab=first}
+C {devices/lab_pin.sym} 4680 -1300 0 0 {name=l154 lab=hold}
+C {devices/lab_pin.sym} 4720 -1330 0 1 {name=l155 lab=hx2}
+C {devices/lab_pin.sym} 4720 -1300 0 1 {name=l156 lab=vdd}
+T {Kept weaker than the first stage's cascode current, so that once nb is up the OTA overrides it} 4150 -1225 0 0 0.2 0.2 {}
+T {while pdg fades; a full-strength pull-up held MP2 off then, and the outputs peaked at 186 uA.} 4150 -1210 0 0 0.2 0.2 {}
 T {Miller compensation} 5000 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 5100 -1000 0 0 {name=RZ1 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5100 -1030 0 1 {name=l157 lab=first}
@@ -240,100 +263,10 @@ T {MIM 2 x 22 x 22 um, 2 pF: loop unity gain 0.6 to 0.95 MHz} 5150 -740 0 0 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5300 -700 0 0 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5300 -730 0 1 {name=l177 lab=zero}
 C {devices/lab_pin.sym} 5300 -670 0 1 {name=l178 lab=out}
-T {sink bias at power-up} 6000 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 6100 -1000 0 0 {name=MPN2 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6120 -970 0 1 {name=lx501 lab=vck}
-C {devices/lab_pin.sym} 6080 -1000 0 0 {name=lx502 lab=pbias}
-C {devices/lab_pin.sym} 6120 -1030 0 1 {name=lx503 lab=vdd}
-C {devices/lab_pin.sym} 6120 -1000 0 1 {name=lx504 lab=vdd}
-T {pbias unit: vck, MSKC's own cascode bias} 6150 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6100 -460 0 0 {name=MNCB2 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6120 -490 0 1 {name=lx505 lab=vck}
-C {devices/lab_pin.sym} 6080 -460 0 0 {name=lx506 lab=vck}
-C {devices/lab_pin.sym} 6120 -430 0 1 {name=lx507 lab=xck}
-C {devices/lab_pin.sym} 6120 -460 0 1 {name=lx508 lab=vss}
-T {as MNCB} 6150 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6100 -300 0 0 {name=MNTB2 L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6120 -330 0 1 {name=lx509 lab=xck}
-C {devices/lab_pin.sym} 6080 -300 0 0 {name=lx510 lab=vck}
-C {devices/lab_pin.sym} 6120 -270 0 1 {name=lx511 lab=vss}
-C {devices/lab_pin.sym} 6120 -300 0 1 {name=lx512 lab=vss}
-T {as MNTB} 6150 -340 0 0 0.2 0.2 {}
-T {MSKC's 96 um2 gate on vcn held the first stage's cascodes off for 0.3 us after nb rose, and the} 6000 -150 0 0 0.2 0.2 {}
-T {sink then switched on at a surged nb. On its own bias it charges behind the first stage.} 6000 -135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6500 -300 0 0 {name=MF1 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6520 -330 0 1 {name=lx513 lab=nb}
-C {devices/lab_pin.sym} 6480 -300 0 0 {name=lx514 lab=vdd}
-C {devices/lab_pin.sym} 6520 -270 0 1 {name=lx515 lab=nf1}
-C {devices/lab_pin.sym} 6520 -300 0 1 {name=lx516 lab=vss}
-T {3 x 0.42/10 in series, gate on vdd: about 1 Mohm into MSK's gate, about 1 us} 6550 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6700 -300 0 0 {name=MF2 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6720 -330 0 1 {name=lx517 lab=nf1}
-C {devices/lab_pin.sym} 6680 -300 0 0 {name=lx518 lab=vdd}
-C {devices/lab_pin.sym} 6720 -270 0 1 {name=lx519 lab=nf2}
-C {devices/lab_pin.sym} 6720 -300 0 1 {name=lx520 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6900 -300 0 0 {name=MF3 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6920 -330 0 1 {name=lx521 lab=nf2}
-C {devices/lab_pin.sym} 6880 -300 0 0 {name=lx522 lab=vdd}
-C {devices/lab_pin.sym} 6920 -270 0 1 {name=lx523 lab=nbf}
-C {devices/lab_pin.sym} 6920 -300 0 1 {name=lx524 lab=vss}
-T {No DC current flows, so nbf equals nb in operation. A sink that followed nb at once ran away} 6500 -200 0 0 0.2 0.2 {}
-T {with it: a surge of M3 raised nb, the sink pulled pg down harder, and the outputs rose tenfold.} 6500 -185 0 0 0.2 0.2 {}
-T {MP2 at the edge of conduction until the OTA has bias} 7200 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7300 -1000 0 0 {name=MKDA L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7320 -970 0 1 {name=lx525 lab=k}
-C {devices/lab_pin.sym} 7280 -1000 0 0 {name=lx526 lab=k}
-C {devices/lab_pin.sym} 7320 -1030 0 1 {name=lx527 lab=vdd}
-C {devices/lab_pin.sym} 7320 -1000 0 1 {name=lx528 lab=vdd}
-T {replica of MP2, four 20/1 units: MP2 mirrors its current while first is tied to k} 7350 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7500 -1000 0 0 {name=MKDB L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7520 -970 0 1 {name=lx529 lab=k}
-C {devices/lab_pin.sym} 7480 -1000 0 0 {name=lx530 lab=k}
-C {devices/lab_pin.sym} 7520 -1030 0 1 {name=lx531 lab=vdd}
-C {devices/lab_pin.sym} 7520 -1000 0 1 {name=lx532 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7700 -1000 0 0 {name=MKDC L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7720 -970 0 1 {name=lx533 lab=k}
-C {devices/lab_pin.sym} 7680 -1000 0 0 {name=lx534 lab=k}
-C {devices/lab_pin.sym} 7720 -1030 0 1 {name=lx535 lab=vdd}
-C {devices/lab_pin.sym} 7720 -1000 0 1 {name=lx536 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 7900 -1000 0 0 {name=MKDD L=1 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7920 -970 0 1 {name=lx537 lab=k}
-C {devices/lab_pin.sym} 7880 -1000 0 0 {name=lx538 lab=k}
-C {devices/lab_pin.sym} 7920 -1030 0 1 {name=lx539 lab=vdd}
-C {devices/lab_pin.sym} 7920 -1000 0 1 {name=lx540 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 7300 -460 0 0 {name=MKB L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7320 -490 0 1 {name=lx541 lab=k}
-C {devices/lab_pin.sym} 7280 -460 0 0 {name=lx542 lab=pdg}
-C {devices/lab_pin.sym} 7320 -430 0 1 {name=lx543 lab=vss}
-C {devices/lab_pin.sym} 7320 -460 0 1 {name=lx544 lab=vss}
-T {as the start-up's pull-down MPD (0.42/8 on pdg) at twice its L: MP2 carries about half of MPD's current} 7350 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7700 -760 0 0 {name=MKS L=0.35 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 7720 -730 0 1 {name=lx545 lab=first}
-C {devices/lab_pin.sym} 7680 -760 0 0 {name=lx546 lab=aw}
-C {devices/lab_pin.sym} 7720 -790 0 1 {name=lx547 lab=k}
-C {devices/lab_pin.sym} 7720 -760 0 1 {name=lx548 lab=vdd}
-T {lvt 1/0.35: ties first to k while aw is low} 7750 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 8300 -1000 0 0 {name=MAW L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 8320 -970 0 1 {name=lx549 lab=aw}
-C {devices/lab_pin.sym} 8280 -1000 0 0 {name=lx550 lab=pbias}
-C {devices/lab_pin.sym} 8320 -1030 0 1 {name=lx551 lab=vdd}
-C {devices/lab_pin.sym} 8320 -1000 0 1 {name=lx552 lab=vdd}
-T {16/2 on pbias: raises aw once the OTA has bias} 8350 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 8300 -460 0 0 {name=MAWN L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 8320 -490 0 1 {name=lx553 lab=aw}
-C {devices/lab_pin.sym} 8280 -460 0 0 {name=lx554 lab=pdg}
-C {devices/lab_pin.sym} 8320 -430 0 1 {name=lx555 lab=vss}
-C {devices/lab_pin.sym} 8320 -460 0 1 {name=lx556 lab=vss}
-T {0.42/16 on pdg: holds aw low while the start-up acts, far weaker than MAW} 8350 -500 0 0 0.2 0.2 {}
-T {While the start-up pulls pg down and the first stage has no bias, MP2 conducts about half of} 7200 -250 0 0 0.2 0.2 {}
-T {MPD's current, so the start-up still wins. Once pbias comes up, aw rises and first is released} 7200 -235 0 0 0.2 0.2 {}
-T {already at MP2's threshold, so the first stage does not drag pg down through the Miller capacitor} 7200 -220 0 0 0.2 0.2 {}
-T {on its way there. With MP2 held fully off, that drag took the outputs to 5 to 10 times their value.} 7200 -205 0 0 0.2 0.2 {}
-T {A 0.42/20 MAWN made the operating point at zero supply fail to converge at ss, -40 C.} 7200 -190 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 250 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 280 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 310 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} 0 340 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} 0 370 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} 0 400 0 0 {name=p6 lab=nb}
-C {devices/iopin.sym} 0 430 0 0 {name=p7 lab=pdg}
+C {devices/iopin.sym} 0 430 0 0 {name=p7 lab=hold}
