@@ -206,7 +206,7 @@ def test_window_mean_weights_by_time():
                            np.linspace(79.001e-6, 80e-6, 200)])
     current = np.where(time > 79e-6, 20e-6, 10e-6)
     expected = (10e-6 * 4e-6 + 0.5 * (10e-6 + 20e-6) * 1e-9 + 20e-6 * 0.999e-6) / 5e-6
-    assert measure.window_mean(time, current) == pytest.approx(expected, rel=1e-9)
+    assert measure.window_mean(time, current, 75e-6, 80e-6) == pytest.approx(expected, rel=1e-9)
     assert np.mean(current[time >= 75e-6]) > 19e-6
 
 

@@ -8,15 +8,19 @@ from vieref import measure
 from vieref.measure import NoFigure
 
 
+END = 25e-6
+
+
 def time_grid():
-    """Uneven steps to 80 us, as ngspice takes them."""
-    steps = np.random.default_rng(3).uniform(5e-9, 60e-9, 3000)
+    """Uneven steps to the end of the run, as ngspice takes them on a coarse maximum step."""
+    steps = np.random.default_rng(3).uniform(5e-9, 60e-9, 1000)
     time = np.concatenate([[0.0], np.cumsum(steps)])
-    time = time[time < 80e-6]
-    return np.append(time, 80e-6)
+    time = time[time < END]
+    return np.append(time, END)
 
 
 TIME = time_grid()
+FINE = np.linspace(0, END, 25001)  # the 1 ns step that resolves a peak
 
 
 def delayed_exponential(delay, tau, final=10e-6, time=TIME):
@@ -24,28 +28,28 @@ def delayed_exponential(delay, tau, final=10e-6, time=TIME):
 
 
 def crossing_of(delay, tau, level=0.9):
-    """Crossing of level times delayed_exponential's own 75-80 us mean, its final value."""
-    mean = 1 - tau / 5e-6 * (np.exp(-(75e-6 - delay) / tau) - np.exp(-(80e-6 - delay) / tau))
+    """Crossing of level times delayed_exponential's own 20-25 us mean, its final value."""
+    mean = 1 - tau / 5e-6 * (np.exp(-(20e-6 - delay) / tau) - np.exp(-(25e-6 - delay) / tau))
     return delay - tau * np.log(1 - level * mean)
 
 
-def overshoot(peak, leave, final=10e-6):
-    """Up to peak by 8 us, held there until leave, then down to final over 2 us."""
-    return np.interp(TIME, [0, 8e-6, leave, leave + 2e-6, 80e-6], [0, peak, peak, final, final])
+def overshoot(peak, leave, final=10e-6, time=TIME):
+    """Up to peak by 4 us, held there until leave, then down to final over 2 us."""
+    return np.interp(time, [0, 4e-6, leave, leave + 2e-6, END], [0, peak, peak, final, final])
 
 
-def undershoot(dip, leave, final=10e-6):
-    """Up to dip by 8 us, held there until leave, then up to final over 2 us."""
-    return np.interp(TIME, [0, 8e-6, leave, leave + 2e-6, 80e-6], [0, dip, dip, final, final])
+def undershoot(dip, leave, final=10e-6, time=TIME):
+    """Up to dip by 4 us, held there until leave, then up to final over 2 us."""
+    return np.interp(time, [0, 4e-6, leave, leave + 2e-6, END], [0, dip, dip, final, final])
 
 
 # START-UP
 
 def test_delayed_exponential():
-    # 90% is reached 2.303 tau after the delay: 6 + 4.605 = 10.605 us
-    currents = [delayed_exponential(6e-6, 2e-6)] * 4
-    assert measure.startup_time(TIME, currents) == pytest.approx(10.605e-6, abs=5e-9)
-    assert crossing_of(6e-6, 2e-6) == pytest.approx(6e-6 + 2e-6 * np.log(10), rel=1e-9)
+    # 90% is reached 2.303 tau after the delay: 4 + 2.303 = 6.303 us
+    currents = [delayed_exponential(4e-6, 1e-6)] * 4
+    assert measure.startup_time(TIME, currents) == pytest.approx(6.303e-6, abs=5e-9)
+    assert crossing_of(4e-6, 1e-6) == pytest.approx(4e-6 + 1e-6 * np.log(10), rel=1e-9)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
@@ -56,10 +60,10 @@ def test_slowest_output_is_taken(order):
 
 
 def test_last_crossing_after_a_dip():
-    # up through 90% near 5 us, down through it at 20 us, up again at 25 us
-    current = np.interp(TIME, [0, 5e-6, 6e-6, 19e-6, 21e-6, 24e-6, 26e-6, 80e-6],
+    # up through 90% near 3 us, down through it at 8 us, up again at 13 us
+    current = np.interp(TIME, [0, 3e-6, 4e-6, 7e-6, 9e-6, 12e-6, 14e-6, END],
                         [0, 9.5e-6, 10e-6, 10e-6, 8e-6, 8e-6, 10e-6, 10e-6])
-    assert measure.startup_time(TIME, [current] * 4) == pytest.approx(25e-6, abs=5e-9)
+    assert measure.startup_time(TIME, [current] * 4) == pytest.approx(13e-6, abs=5e-9)
 
 
 def test_flat_at_zero_gives_no_figure():
@@ -72,7 +76,7 @@ def test_leakage_alone_gives_no_figure():
         measure.startup_time(TIME, [delayed_exponential(1e-6, 1e-6)] * 3 + [np.full_like(TIME, 2e-9)])
 
 
-@pytest.mark.parametrize("current", [10e-6 * TIME / 80e-6, delayed_exponential(0.0, 30e-6)],
+@pytest.mark.parametrize("current", [10e-6 * TIME / END, delayed_exponential(0.0, 30e-6)],
                          ids=["ramp", "slow_exponential"])
 def test_still_rising_gives_no_figure(current):
     with pytest.raises(NoFigure, match="still moves"):
@@ -86,7 +90,7 @@ def test_no_crossing_gives_no_figure():
 
 
 def test_short_run_gives_no_figure():
-    short = TIME < 78e-6
+    short = TIME < 23e-6
     with pytest.raises(NoFigure, match="short"):
         measure.startup_time(TIME[short], [delayed_exponential(1e-6, 1e-6)[short]] * 4)
 
@@ -94,36 +98,36 @@ def test_short_run_gives_no_figure():
 # SETTLING
 
 def test_settling_of_delayed_exponential():
-    # within 1% from 6 us + 2 us x ln(100) = 15.21 us
-    currents = [delayed_exponential(6e-6, 2e-6)] * 4
-    assert measure.settle_time(TIME, currents) == pytest.approx(crossing_of(6e-6, 2e-6, 0.99), abs=5e-9)
-    assert crossing_of(6e-6, 2e-6, 0.99) == pytest.approx(15.21e-6, abs=5e-9)
+    # within 1% from 4 us + 1 us x ln(100) = 8.605 us
+    currents = [delayed_exponential(4e-6, 1e-6)] * 4
+    assert measure.settle_time(TIME, currents) == pytest.approx(crossing_of(4e-6, 1e-6, 0.99), abs=5e-9)
+    assert crossing_of(4e-6, 1e-6, 0.99) == pytest.approx(8.605e-6, abs=5e-9)
 
 
 def test_settling_from_above():
-    # 15 uA held to 12 us, then down to 10 uA by 14 us: 10.1 uA is passed at 12 + 2 x 4.9 / 5 us
-    assert measure.settle_time(TIME, [overshoot(15e-6, 12e-6)] * 4) == pytest.approx(13.96e-6, abs=5e-9)
+    # 15 uA held to 8 us, then down to 10 uA by 10 us: 10.1 uA is passed at 8 + 2 x 4.9 / 5 us
+    assert measure.settle_time(TIME, [overshoot(15e-6, 8e-6)] * 4) == pytest.approx(9.96e-6, abs=5e-9)
 
 
 def test_settling_from_below():
-    # 9.5 uA held to 20 us, then up to 10 uA by 22 us: 9.9 uA is passed at 20 + 2 x 0.4 / 0.5 us
-    assert measure.settle_time(TIME, [undershoot(9.5e-6, 20e-6)] * 4) == pytest.approx(21.6e-6, abs=5e-9)
+    # 9.5 uA held to 14 us, then up to 10 uA by 16 us: 9.9 uA is passed at 14 + 2 x 0.4 / 0.5 us
+    assert measure.settle_time(TIME, [undershoot(9.5e-6, 14e-6)] * 4) == pytest.approx(15.6e-6, abs=5e-9)
 
 
 def test_settling_ignores_what_startup_times():
-    # 9 uA is passed at 5.03 us on the way up, but 14.3 uA is held until 10 us
+    # 9 uA is passed at 2.52 us on the way up, but 14.3 uA is held until 10 us
     currents = [overshoot(14.3e-6, 10e-6)] * 4
-    assert measure.startup_time(TIME, currents) == pytest.approx(8e-6 * 9 / 14.3, abs=5e-9)
+    assert measure.startup_time(TIME, currents) == pytest.approx(4e-6 * 9 / 14.3, abs=5e-9)
     assert measure.settle_time(TIME, currents) == pytest.approx(10e-6 + 2e-6 * 4.2 / 4.3, abs=5e-9)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
 def test_settling_takes_the_slowest_output(order):
-    # settled at 13.96, 21.6, 15.21 and 9.9 us
-    shapes = [overshoot(15e-6, 12e-6), undershoot(9.5e-6, 20e-6), delayed_exponential(6e-6, 2e-6),
-              overshoot(12e-6, 8e-6)]
+    # settled at 9.96, 15.6, 8.605 and 7.9 us
+    shapes = [overshoot(15e-6, 8e-6), undershoot(9.5e-6, 14e-6), delayed_exponential(4e-6, 1e-6),
+              overshoot(12e-6, 6e-6)]
     currents = [shapes[index] for index in order]
-    assert measure.settle_time(TIME, currents) == pytest.approx(21.6e-6, abs=5e-9)
+    assert measure.settle_time(TIME, currents) == pytest.approx(15.6e-6, abs=5e-9)
 
 
 def test_settled_from_the_first_point():
@@ -135,7 +139,7 @@ def test_settling_without_a_started_reference_gives_no_figure():
         measure.settle_time(TIME, [delayed_exponential(1e-6, 1e-6)] * 3 + [np.full_like(TIME, 2e-9)])
 
 
-@pytest.mark.parametrize("current", [10e-6 * TIME / 80e-6, delayed_exponential(0.0, 30e-6),
+@pytest.mark.parametrize("current", [10e-6 * TIME / END, delayed_exponential(0.0, 30e-6),
                                      10e-6 * (1 + 0.015 * np.sin(2 * np.pi * TIME / 2e-6))],
                          ids=["ramp", "slow_exponential", "ringing"])
 def test_never_settling_gives_no_figure(current):
@@ -145,7 +149,7 @@ def test_never_settling_gives_no_figure(current):
 
 
 def test_settling_of_a_broken_run_gives_no_figure():
-    short = TIME < 78e-6
+    short = TIME < 23e-6
     with pytest.raises(NoFigure, match="short"):
         measure.settle_time(TIME[short], [delayed_exponential(1e-6, 1e-6)[short]] * 4)
     current = delayed_exponential(1e-6, 1e-6)
@@ -166,11 +170,11 @@ def test_peak_takes_the_highest_output(order):
 
 
 def test_peak_without_overshoot_is_the_final_value():
-    assert measure.peak(TIME, [undershoot(9.5e-6, 20e-6)] * 4).value == pytest.approx(10e-6, rel=1e-12)
+    assert measure.peak(TIME, [undershoot(9.5e-6, 14e-6)] * 4).value == pytest.approx(10e-6, rel=1e-12)
 
 
 def test_peak_of_a_broken_run_gives_no_figure():
-    short = TIME < 78e-6
+    short = TIME < 23e-6
     with pytest.raises(NoFigure, match="short"):
         measure.peak(TIME[short], [overshoot(15e-6, 12e-6)[short]] * 4)
     current = overshoot(15e-6, 12e-6)
@@ -179,44 +183,112 @@ def test_peak_of_a_broken_run_gives_no_figure():
         measure.peak(TIME, [current] * 4)
 
 
+# PEAK OVER THE SETTLED VALUE
+
+def test_peak_ratio_known_answer():
+    # 25 uA over a settled 10 uA
+    ratio = measure.peak_ratio(FINE, [overshoot(25e-6, 8e-6, time=FINE)] * 4)
+    assert ratio.value == pytest.approx(2.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_peak_ratio_takes_the_output_that_peaks_most(order):
+    # the highest current (24 uA over 12 uA) is not the highest ratio (20 uA over 8 uA)
+    shapes = [overshoot(24e-6, 8e-6, 12e-6, FINE), overshoot(20e-6, 8e-6, 8e-6, FINE),
+              overshoot(15e-6, 8e-6, 10e-6, FINE), undershoot(9e-6, 8e-6, 10e-6, FINE)]
+    ratio = measure.peak_ratio(FINE, [shapes[index] for index in order])
+    assert ratio.value == pytest.approx(2.5, rel=1e-9)
+    assert ratio.output == order.index(1) + 1
+
+
+def test_peak_ratio_ignores_an_undershoot():
+    ratio = measure.peak_ratio(FINE, [undershoot(2e-6, 8e-6, time=FINE)] * 4)
+    assert ratio.value == pytest.approx(1, rel=1e-9)
+
+
+def test_peak_ratio_counts_from_its_start():
+    # a 50 uA spike at 1 us, long before the outputs settle at 10 uA
+    current = delayed_exponential(3e-6, 1e-6, time=FINE) + np.interp(FINE, [0, 0.9e-6, 1e-6, 1.1e-6, END],
+                                                                        [0, 0, 50e-6, 0, 0])
+    assert measure.peak_ratio(FINE, [current] * 4).value == pytest.approx(5, rel=1e-6)
+    assert measure.peak_ratio(FINE, [current] * 4, start=2e-6).value == pytest.approx(1, rel=1e-6)
+
+
+def test_peak_ratio_of_a_coarse_run_gives_no_figure():
+    with pytest.raises(NoFigure, match="coarser than the 1 ns"):
+        measure.peak_ratio(TIME, [overshoot(25e-6, 8e-6)] * 4)
+
+
+def test_peak_ratio_without_a_started_output_gives_no_figure():
+    with pytest.raises(NoFigure, match="output 3 ends at"):
+        measure.peak_ratio(FINE, [overshoot(25e-6, 8e-6, time=FINE)] * 2 + [np.full_like(FINE, 2e-9)]
+                           + [overshoot(25e-6, 8e-6, time=FINE)])
+    current = overshoot(25e-6, 8e-6, time=FINE)
+    current[9000] = np.nan
+    with pytest.raises(NoFigure, match="NaN"):
+        measure.peak_ratio(FINE, [current] * 4)
+
+
+# TIME RESOLUTION
+
+def test_resolution_of_the_resolved_step():
+    measure.check_resolution(FINE, 0, END)
+
+
+def test_resolution_finds_one_coarse_step():
+    time = np.delete(FINE, 12000)  # a 2 ns step from 11.999 us
+    with pytest.raises(NoFigure, match="2 ns at 11.999 us"):
+        measure.check_resolution(time, 0, END)
+    measure.check_resolution(time, 12.001e-6, END)
+    with pytest.raises(NoFigure, match="2 ns"):
+        measure.check_resolution(time, 12.0005e-6, END)
+
+
+def test_resolution_without_a_step_in_the_window():
+    with pytest.raises(NoFigure, match="no time step"):
+        measure.check_resolution(FINE, 30e-6, 40e-6)
+
+
 # THROUGH THE POST SCRIPT
 
 def transient_file(path, currents, supply=35e-6):
-    columns = [("time", TIME)]
+    columns = [("time", FINE)]
     columns += [(f"i(isink{number})", current) for number, current in enumerate(currents, start=1)]
-    columns += [("i(isupply)", np.full_like(TIME, supply))]
-    columns += [(f"v(vout{number})", np.full_like(TIME, 0.7 + 0.1 * number)) for number in range(1, 5)]
+    columns += [("i(isupply)", np.full_like(FINE, supply))]
+    columns += [(f"v(vout{number})", np.full_like(FINE, 0.7 + 0.1 * number)) for number in range(1, 5)]
     write_raw(path / "transient.raw", columns)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_transient_figures(tmp_path, reverse):
     finals = [10e-6, 9.5e-6, 10.5e-6, 10.2e-6]
-    delays = [3e-6, 4e-6, 5e-6, 6e-6]
+    delays = [2e-6, 3e-6, 4e-6, 5e-6]
     if reverse:
         finals, delays = finals[::-1], delays[::-1]
-    transient_file(tmp_path, [delayed_exponential(delay, 2e-6, final) for delay, final in zip(delays, finals)])
+    transient_file(tmp_path, [delayed_exponential(delay, 1e-6, final, FINE) for delay, final in zip(delays, finals)])
     result = run_post("transient", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["iout1_ua", "iout2_ua", "iout3_ua", "iout4_ua", "iout_min_ua", "iout_max_ua",
                             "isupply_ua", "vout1_v", "vout2_v", "vout3_v", "vout4_v", "iout_peak_ua",
-                            "startup_us", "settle_us"]
+                            "startup_us", "settle_us", "peak_ratio"]
     for number, final in enumerate(finals, start=1):
         assert values[f"iout{number}_ua"] == pytest.approx(final * 1e6, rel=1e-5)
         assert values[f"vout{number}_v"] == pytest.approx(0.7 + 0.1 * number, rel=1e-5)
     assert values["iout_min_ua"] == pytest.approx(9.5, rel=1e-5)
     assert values["iout_max_ua"] == pytest.approx(10.5, rel=1e-5)
     assert values["isupply_ua"] == pytest.approx(35, rel=1e-5)
-    assert values["startup_us"] == pytest.approx(crossing_of(6e-6, 2e-6) * 1e6, abs=0.005)
-    assert values["settle_us"] == pytest.approx(crossing_of(6e-6, 2e-6, 0.99) * 1e6, abs=0.005)
+    assert values["startup_us"] == pytest.approx(crossing_of(5e-6, 1e-6) * 1e6, abs=0.005)
+    assert values["settle_us"] == pytest.approx(crossing_of(5e-6, 1e-6, 0.99) * 1e6, abs=0.005)
+    assert values["peak_ratio"] == pytest.approx(1, rel=1e-5)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_transient_peak_and_settling(tmp_path, reverse):
-    # the highest peak (15 uA) and the last to settle (at 21.6 us) are on different outputs
-    currents = [overshoot(12e-6, 8e-6), overshoot(15e-6, 12e-6), undershoot(9.5e-6, 20e-6),
-                delayed_exponential(6e-6, 2e-6)]
+    # the highest peak (15 uA) is output 2's, the highest ratio (14 over 8 uA) output 1's, and
+    # output 3 is the last to settle (at 15.6 us)
+    currents = [overshoot(14e-6, 6e-6, 8e-6, FINE), overshoot(15e-6, 8e-6, time=FINE),
+                undershoot(9.5e-6, 14e-6, time=FINE), delayed_exponential(4e-6, 1e-6, time=FINE)]
     if reverse:
         currents = currents[::-1]
     transient_file(tmp_path, currents)
@@ -224,23 +296,37 @@ def test_transient_peak_and_settling(tmp_path, reverse):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["iout_peak_ua"] == pytest.approx(15, rel=1e-5)
-    assert values["settle_us"] == pytest.approx(21.6, abs=0.005)
+    assert values["settle_us"] == pytest.approx(15.6, abs=0.005)
+    assert values["peak_ratio"] == pytest.approx(1.75, rel=1e-5)
     assert f"peak on output {3 if reverse else 2}" in result.stderr
+    assert f"peak ratio on output {4 if reverse else 1}" in result.stderr
 
 
 def test_transient_without_startup(tmp_path):
-    transient_file(tmp_path, [delayed_exponential(2e-6, 1e-6)] * 3 + [delayed_exponential(0, 30e-6)])
+    transient_file(tmp_path, [delayed_exponential(2e-6, 1e-6, time=FINE)] * 3 + [delayed_exponential(0, 30e-6, time=FINE)])
     result = run_post("transient", tmp_path)
     assert result.returncode == 1
     values = figures(result.stdout)
-    assert "startup_us" not in values and "settle_us" not in values
+    assert "startup_us" not in values and "settle_us" not in values and "peak_ratio" not in values
     assert values["iout1_ua"] == pytest.approx(10, rel=1e-5)
-    assert "startup_us" in result.stderr and "settle_us" in result.stderr
+    assert "startup_us" in result.stderr and "settle_us" in result.stderr and "peak_ratio" in result.stderr
+
+
+def test_transient_on_a_coarse_step(tmp_path):
+    columns = [("time", TIME)] + [(f"i(isink{number})", overshoot(25e-6, 8e-6)) for number in range(1, 5)]
+    columns += [("i(isupply)", np.full_like(TIME, 35e-6))]
+    columns += [(f"v(vout{number})", np.full_like(TIME, 0.9)) for number in range(1, 5)]
+    write_raw(tmp_path / "transient.raw", columns)
+    result = run_post("transient", tmp_path)
+    assert result.returncode == 1
+    values = figures(result.stdout)
+    assert "peak_ratio" not in values and values["iout_peak_ua"] == pytest.approx(25, rel=1e-5)
+    assert "coarser than the 1 ns" in result.stderr
 
 
 def test_transient_missing_vector(tmp_path):
-    write_raw(tmp_path / "transient.raw", [("time", TIME)] +
-              [(f"i(isink{number})", np.full_like(TIME, 1e-5)) for number in range(1, 5)])
+    write_raw(tmp_path / "transient.raw", [("time", FINE)] +
+              [(f"i(isink{number})", np.full_like(FINE, 1e-5)) for number in range(1, 5)])
     result = run_post("transient", tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
@@ -248,7 +334,7 @@ def test_transient_missing_vector(tmp_path):
 
 
 def test_transient_with_nan(tmp_path):
-    current = delayed_exponential(2e-6, 1e-6)
+    current = delayed_exponential(2e-6, 1e-6, time=FINE)
     current[-100] = np.nan
     transient_file(tmp_path, [current] * 4)
     result = run_post("transient", tmp_path)
@@ -267,10 +353,11 @@ def test_transient_from_ngspice(tmp_path):
                 "vout1_v": 0.9, "vout2_v": 0.6, "vout3_v": 0.45, "vout4_v": 0.36}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-5), name
-    # output 2 is the slowest, 8 us of delay, and output 3 the highest
-    assert values["startup_us"] == pytest.approx(8 + 2 * np.log(10), abs=0.005)
-    assert values["settle_us"] == pytest.approx(8 + 2 * np.log(100), abs=0.005)
-    assert values["iout_peak_ua"] == pytest.approx(10.5, rel=1e-5)
+    # output 2 is the slowest, 8 us of delay, and output 3 overshoots to 1 + 2.5 exp(-1.4) of its value
+    assert values["startup_us"] == pytest.approx(8 + np.log(10), abs=0.005)
+    assert values["settle_us"] == pytest.approx(8 + np.log(100), abs=0.005)
+    assert values["iout_peak_ua"] == pytest.approx(10.5 * (1 + 2.5 * np.exp(-1.4)), rel=1e-5)
+    assert values["peak_ratio"] == pytest.approx(1 + 2.5 * np.exp(-1.4), rel=1e-5)
 
 
 # HELD SUPPLY AND DEAD ZONE
@@ -278,9 +365,9 @@ def test_transient_from_ngspice(tmp_path):
 REFERENCE = [10e-6, 9.6e-6, 10.1e-6, 10e-6]
 
 
-def starved(leave, final=10e-6, rest=4.4e-6, tau=1e-6):
+def starved(leave, final=10e-6, rest=4.4e-6, tau=1e-6, time=TIME):
     """Rests at rest until leave, then rises to final."""
-    return np.where(TIME < leave, rest, final - (final - rest) * np.exp(-(TIME - leave) / tau))
+    return np.where(time < leave, rest, final - (final - rest) * np.exp(-(time - leave) / tau))
 
 
 def test_restart_on_the_operating_point():
@@ -290,11 +377,11 @@ def test_restart_on_the_operating_point():
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
 def test_restart_takes_the_slowest_output(order):
-    # leaves at 30, 12, 5 and 20 us; 90% of 10 uA from 4.4 uA is reached 1 us x ln(5.6) later
-    leaves = [30e-6, 12e-6, 5e-6, 20e-6]
+    # leaves at 12, 6, 3 and 9 us; 90% of 10 uA from 4.4 uA is reached 1 us x ln(5.6) later
+    leaves = [12e-6, 6e-6, 3e-6, 9e-6]
     currents = [starved(leaves[index]) for index in order]
     seconds, notes = measure.restart_time(TIME, currents, [10e-6] * 4)
-    assert seconds == pytest.approx(30e-6 + 1e-6 * np.log(5.6), abs=5e-9)
+    assert seconds == pytest.approx(12e-6 + 1e-6 * np.log(5.6), abs=5e-9)
     assert notes == []
 
 
@@ -303,20 +390,20 @@ def test_restart_in_a_false_state_takes_the_run_length(rest):
     # one output rests in a false state to the end, above or below the ramp's 5 uA guard
     currents = [np.full_like(TIME, 10e-6)] * 3 + [np.full_like(TIME, rest)]
     seconds, notes = measure.restart_time(TIME, currents, [10e-6] * 4)
-    assert seconds == pytest.approx(80e-6)
+    assert seconds == pytest.approx(END)
     assert len(notes) == 1 and notes[0].startswith("output 4 ends at")
 
 
 def test_restart_off_by_two_percent_has_not_started():
     seconds, notes = measure.restart_time(TIME, [np.full_like(TIME, 9.8e-6)] + [np.full_like(TIME, 10e-6)] * 3,
                                           [10e-6] * 4)
-    assert seconds == pytest.approx(80e-6)
+    assert seconds == pytest.approx(END)
     assert "output 1" in notes[0]
 
 
 def test_restart_still_moving_has_not_started():
-    seconds, notes = measure.restart_time(TIME, [starved(78e-6, tau=0.5e-6)] * 4, [10e-6] * 4)
-    assert seconds == pytest.approx(80e-6)
+    seconds, notes = measure.restart_time(TIME, [starved(23e-6, tau=0.5e-6)] * 4, [10e-6] * 4)
+    assert seconds == pytest.approx(END)
     assert len(notes) == 4
 
 
@@ -332,38 +419,58 @@ def restart_files(folder, bench, currents, reference=REFERENCE):
     write_raw(folder / "ramp.raw",
               [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(ramp, 1)])
     write_raw(folder / f"{bench}.raw",
-              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
+              [("time", FINE)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
 def test_restart_figures(tmp_path, bench):
-    currents = [np.full_like(TIME, 10e-6), starved(12e-6, 9.6e-6, tau=2e-6), np.full_like(TIME, 10.1e-6),
-                np.full_like(TIME, 10e-6)]
+    # output 2 rises from 4.4 uA at 6 us to 9.6 uA, with a bump to 1.5 times that at 16 us
+    bump = np.interp(FINE, [0, 15.5e-6, 16e-6, 16.5e-6, END], [0, 0, 0.5 * 9.6e-6, 0, 0])
+    currents = [np.full_like(FINE, 10e-6), starved(6e-6, 9.6e-6, tau=1e-6, time=FINE) + bump,
+                np.full_like(FINE, 10.1e-6), np.full_like(FINE, 10e-6)]
     restart_files(tmp_path, bench, currents)
     result = run_post(bench, tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    # 90% of 9.6 uA from 4.4 uA is 2 us x ln(5.2 / 0.96) after 12 us
-    assert values["startup_us"] == pytest.approx(12 + 2 * np.log(5.2 / 0.96), abs=0.005)
+    # 90% of 9.6 uA from 4.4 uA is 1 us x ln(5.2 / 0.96) after 6 us
+    assert values["startup_us"] == pytest.approx(6 + np.log(5.2 / 0.96), abs=0.005)
     assert values["iout_min_ua"] == pytest.approx(9.6, rel=1e-4)
     assert values["offset_pct"] == pytest.approx(0, abs=0.01)
+    if bench == "deadzone":
+        assert values["peak_ratio"] == pytest.approx(1.5, rel=1e-4)
+        assert "peak ratio on output 2" in result.stderr
+    else:
+        assert "peak_ratio" not in values
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
 def test_restart_stuck_reports_the_run_length(tmp_path, bench):
-    restart_files(tmp_path, bench, [np.full_like(TIME, 5.36e-6)] * 4)
+    restart_files(tmp_path, bench, [np.full_like(FINE, 5.36e-6)] * 4)
     result = run_post(bench, tmp_path)
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == (1 if bench == "deadzone" else 0), result.stderr
     values = figures(result.stdout)
-    assert values["startup_us"] == pytest.approx(80)
+    assert values["startup_us"] == pytest.approx(25)
     assert values["iout_min_ua"] == pytest.approx(5.36, rel=1e-4)
     assert values["offset_pct"] == pytest.approx(100 * (1 - 5.36 / 10.1), rel=1e-4)
-    assert "not started within 80 us" in result.stderr
+    assert "not started within 25 us" in result.stderr
+    assert "peak_ratio" not in values
+    assert ("peak_ratio: not every output started" in result.stderr) == (bench == "deadzone")
+
+
+def test_deadzone_on_a_coarse_step(tmp_path):
+    restart_files(tmp_path, "deadzone", [np.full_like(FINE, value) for value in REFERENCE])
+    plot = [("time", TIME)] + [(f"i(isink{number})", np.full_like(TIME, value))
+                               for number, value in enumerate(REFERENCE, 1)]
+    write_raw(tmp_path / "deadzone.raw", plot)
+    result = run_post("deadzone", tmp_path)
+    assert result.returncode == 1
+    assert "startup_us" in figures(result.stdout)
+    assert "coarser than the 1 ns" in result.stderr
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
 def test_restart_without_a_started_ramp_gives_no_figure(tmp_path, bench):
-    restart_files(tmp_path, bench, [np.full_like(TIME, 10e-6)] * 4, reference=[10e-6, 10e-6, 2e-9, 10e-6])
+    restart_files(tmp_path, bench, [np.full_like(FINE, 10e-6)] * 4, reference=[10e-6, 10e-6, 2e-9, 10e-6])
     result = run_post(bench, tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
@@ -372,7 +479,7 @@ def test_restart_without_a_started_ramp_gives_no_figure(tmp_path, bench):
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
 def test_restart_without_the_ramp(tmp_path, bench):
-    restart_files(tmp_path, bench, [np.full_like(TIME, 10e-6)] * 4)
+    restart_files(tmp_path, bench, [np.full_like(FINE, 10e-6)] * 4)
     (tmp_path / "ramp.raw").unlink()
     result = run_post(bench, tmp_path)
     assert result.returncode == 1

@@ -24,9 +24,15 @@ class Step(NamedTuple):
     edge: str  # "up" or "down"
 
 
+class Crossings(NamedTuple):
+    down: float  # s, the falling supply passes DIP_HEADROOM
+    up: float  # s, the returning supply passes it
+
+
 OPERATING_RANGE = (5e-6, 20e-6)  # A, every output at the bench's operating point
-SETTLED = (75e-6, 80e-6)  # s, window of the final values
+SETTLED = (20e-6, 25e-6)  # s, window of the final values, at the settling row's limit
 RAMP_START = 0.0
+PEAK_STEP = 1e-9  # s, largest time step at which a peak counts as resolved
 STARTUP_LEVEL = 0.9
 STARTUP_MIN_FINAL = 5e-6
 STARTUP_MAX_RIPPLE = 0.01
@@ -48,6 +54,13 @@ STEP_END = 80e-6
 STEP_SIZE = 0.05  # V
 STEP_BASELINE = (30e-6, 40e-6)  # s
 STEP_MAX_RIPPLE = 1e-3
+
+DIP_EDGES = (25e-6, 36e-6)  # s, the supply starts down, then starts back up
+DIP_END = 50e-6
+DIP_LOW = 1.0  # V
+DIP_HEADROOM = 1.6  # V, below it the loop cannot regulate
+DIP_BASELINE = SETTLED
+DIP_SETTLED = (45e-6, 50e-6)
 
 
 # CHECKS
@@ -202,6 +215,42 @@ def peak(time, currents):
     currents = _outputs(currents)
     _finite("sink currents", currents)
     return _worst(currents[:, time >= RAMP_START].max(axis=1))
+
+
+def check_resolution(time, start, stop, step=PEAK_STEP):
+    """No figure unless every time step that overlaps [start, stop] is at most step long."""
+    time = np.asarray(time, dtype=float)
+    widths = np.diff(time)
+    overlapping = (time[1:] > start) & (time[:-1] < stop)
+    if not np.any(overlapping):
+        raise NoFigure(f"no time step between {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+    widest = int(np.argmax(np.where(overlapping, widths, -np.inf)))
+    if widths[widest] > step * (1 + 1e-6):
+        raise NoFigure(f"a time step of {widths[widest] * 1e9:.4g} ns at {time[widest] * 1e6:.6g} us is coarser "
+                       f"than the {step * 1e9:g} ns that resolves a peak")
+
+
+def _peaks_over(time, currents, references, start, stop):
+    """Each output's highest and lowest value over [start, stop], divided by its reference."""
+    highest, lowest = [], []
+    for current, reference in zip(currents, references):
+        _, samples = _window(time, current, start, stop)
+        highest.append(samples.max() / reference)
+        lowest.append(samples.min() / reference)
+    return highest, lowest
+
+
+def peak_ratio(time, currents, start=RAMP_START):
+    """Highest value of each output from start on over its own settled mean, for the output that peaks most.
+
+    The outputs must have started (_started), and the run must step by at most PEAK_STEP from start on.
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+    check_resolution(time, start, time[-1])
+    highest, _ = _peaks_over(time, currents, _started(time, currents), start, time[-1])
+    return _worst(highest)
 
 
 def restart_time(time, currents, reference):
@@ -390,3 +439,85 @@ def step_pct(time, currents, supply):
             _, samples = _window(time, current, begin, end)
             steps.append(Step(float(np.max(np.abs(samples / start - 1)) * 100), number, edge))
     return max(steps, key=lambda step: step.value)
+
+
+# SUPPLY DIP
+
+def dip_crossings(time, supply):
+    """When the supply falls through DIP_HEADROOM into the dip, and when it comes back through it.
+
+    The supply must sit above DIP_HEADROOM over DIP_BASELINE, reach DIP_LOW within 20 mV after
+    DIP_EDGES[0], and end within 20 mV of its level before the dip.
+    """
+    time = _check_time(time, DIP_END)
+    supply = np.asarray(supply, dtype=float)
+    _finite("supply", supply)
+    if supply.shape != time.shape:
+        raise NoFigure(f"{supply.size} supply values for {time.size} time points")
+
+    level = window_mean(time, supply, *DIP_BASELINE)
+    final = window_mean(time, supply, *DIP_SETTLED)
+    inside = np.flatnonzero((time >= DIP_EDGES[0]) & (time <= DIP_SETTLED[0]))
+    lowest = inside[np.argmin(supply[inside])] if inside.size else 0
+    tolerance = 0.02
+    if level <= DIP_HEADROOM or abs(supply[lowest] - DIP_LOW) > tolerance or abs(final - level) > tolerance:
+        raise NoFigure(f"the supply sits at {level:.4g} V, falls to {supply[lowest]:.4g} V and ends at {final:.4g} V, "
+                       f"not from above {DIP_HEADROOM:g} V down to {DIP_LOW:g} V and back")
+
+    above = supply >= DIP_HEADROOM
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    falls = edges[above[edges] & (edges >= np.searchsorted(time, DIP_BASELINE[1])) & (edges < lowest)]
+    rises = edges[~above[edges] & (edges >= lowest)]
+    if falls.size == 0 or rises.size == 0 or not above[-1]:
+        raise NoFigure(f"the supply does not pass {DIP_HEADROOM:g} V on the way down and back up")
+
+    def crossing(index):
+        fraction = (DIP_HEADROOM - supply[index]) / (supply[index + 1] - supply[index])
+        return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+    return Crossings(crossing(falls[0]), crossing(rises[0]))
+
+
+def _dip_inputs(time, currents, supply):
+    """The time, the currents, the supply's crossings, and each output's settled mean before the dip."""
+    crossings = dip_crossings(time, supply)
+    time = np.asarray(time, dtype=float)
+    currents = _outputs(currents)
+    _finite("sink currents", currents)
+    if currents.shape[1] != time.size:
+        raise NoFigure(f"{currents.shape[1]} current values for {time.size} time points")
+
+    before = np.array([window_mean(time, current, *DIP_BASELINE) for current in currents])
+    check_operating(before, "the settled window before the dip")
+    for number, current in enumerate(currents, start=1):
+        ripple = window_ripple(time, current, *DIP_BASELINE)
+        if ripple >= STARTUP_MAX_RIPPLE:
+            raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% before the dip")
+    return time, currents, crossings, before
+
+
+def dip_peak_ratio(time, currents, supply):
+    """Highest value of each output over its settled mean before the dip, from the returning
+    supply's DIP_HEADROOM crossing to the end, for the output that peaks most.
+
+    No figure unless every output is back within SETTLE_BAND of its value before the dip at every
+    point of DIP_SETTLED.
+    """
+    time, currents, crossings, before = _dip_inputs(time, currents, supply)
+    check_resolution(time, crossings.up, time[-1])
+    for number, (current, value) in enumerate(zip(currents, before), start=1):
+        _, samples = _window(time, current, *DIP_SETTLED)
+        deviation = np.max(np.abs(samples / value - 1))
+        if deviation > SETTLE_BAND:
+            raise NoFigure(f"output {number} ends up to {deviation * 100:.3g}% from its value before the dip")
+    highest, _ = _peaks_over(time, currents, before, crossings.up, time[-1])
+    return _worst(highest)
+
+
+def dip_low_ratios(time, currents, supply):
+    """Highest and lowest value of each output over its settled mean before the dip, while the supply
+    is below DIP_HEADROOM, each for its worst output."""
+    time, currents, crossings, before = _dip_inputs(time, currents, supply)
+    check_resolution(time, crossings.down, crossings.up)
+    highest, lowest = _peaks_over(time, currents, before, crossings.down, crossings.up)
+    return _worst(highest), _worst(lowest, largest=False)

@@ -50,17 +50,27 @@ def transient(folder):
     highest = measure.peak(time, currents)
     figures["iout_peak_ua"] = highest.value * 1e6
 
-    failures = []
+    failures, notes = [], [f"peak on output {highest.output}"]
     for name, timer in (("startup_us", measure.startup_time), ("settle_us", measure.settle_time)):
         try:
             figures[name] = timer(time, currents) * 1e6
         except NoFigure as error:
             failures.append(f"{name}: {error}")
-    return figures, failures, f"peak on output {highest.output}"
+    try:
+        ratio = measure.peak_ratio(time, currents)
+        figures["peak_ratio"] = ratio.value
+        notes.append(f"peak ratio on output {ratio.output}")
+    except NoFigure as error:
+        failures.append(f"peak_ratio: {error}")
+    return figures, failures, ", ".join(notes)
 
 
-def restart(folder, name):
-    """Start-up from a held supply, or from a starved state, against the same circuit's ramp."""
+def restart(folder, name, peak=False):
+    """Start-up from a held supply, or from a starved state, against the same circuit's ramp.
+
+    With peak, also the outputs' peak over their settled values from the start, once every output
+    has started.
+    """
     ramp = read_raw(folder / "ramp.raw")
     ramp_time = np.real(ramp.scale)
     ramp_currents = _currents(ramp)
@@ -74,7 +84,18 @@ def restart(folder, name):
     finals = np.array(measure.settled_means(time, currents))
     figures = {"startup_us": seconds * 1e6, "iout_min_ua": finals.min() * 1e6,
                "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
-    return figures, [], "; ".join(notes)
+
+    failures = []
+    if peak and notes:
+        failures.append("peak_ratio: not every output started")
+    elif peak:
+        try:
+            ratio = measure.peak_ratio(time, currents)
+            figures["peak_ratio"] = ratio.value
+            notes.append(f"peak ratio on output {ratio.output}")
+        except NoFigure as error:
+            failures.append(f"peak_ratio: {error}")
+    return figures, failures, "; ".join(notes)
 
 
 def drift(folder):
@@ -115,6 +136,28 @@ def step(folder):
     return {"step_pct": worst.value}, [], f"worst output {worst.output} after the {worst.edge} edge"
 
 
+def dip(folder):
+    plot = read_raw(folder / "dip.raw")
+    time = np.real(plot.scale)
+    currents = _currents(plot)
+    supply = np.real(plot["vsupply"])
+    crossings = measure.dip_crossings(time, supply)
+    highest, lowest = measure.dip_low_ratios(time, currents, supply)
+    figures = {"low_peak_ratio": highest.value, "low_min_ratio": lowest.value,
+               "low_us": (crossings.up - crossings.down) * 1e6}
+    notes = [f"below {measure.DIP_HEADROOM:g} V from {crossings.down * 1e6:.4g} to {crossings.up * 1e6:.4g} us, "
+             f"highest on output {highest.output}, lowest on output {lowest.output}"]
+
+    failures = []
+    try:
+        ratio = measure.dip_peak_ratio(time, currents, supply)
+        figures["peak_ratio"] = ratio.value
+        notes.append(f"peak ratio on output {ratio.output}")
+    except NoFigure as error:
+        failures.append(f"peak_ratio: {error}")
+    return figures, failures, ", ".join(notes)
+
+
 def loop_bench(folder):
     measure.check_operating(_operating_point(folder / "loop_op.raw"), "the loop operating point")
     voltage_run = _ac(folder / "loop_v.raw")
@@ -133,7 +176,7 @@ def loop_bench(folder):
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
            "loop": loop_bench, "psrr": psrr, "step": step,
            "held": lambda folder: restart(folder, "held"),
-           "deadzone": lambda folder: restart(folder, "deadzone")}
+           "deadzone": lambda folder: restart(folder, "deadzone", peak=True), "dip": dip}
 
 
 def main(arguments=None):
