@@ -15,7 +15,7 @@ rsup vsrc vip 10
 .control
 set num_threads=1
 
-* At the 1 ns step of the transient bench. Halving it moved the peak after the dip by 0.03%.
+* At the 1 ns step of the transient bench. Halving it moved the peak after the dip by under 0.02%.
 save vs1#branch vs2#branch vs3#branch vs4#branch vip
 tran 1n 50u
 let isink1 = i(vs1)
