@@ -303,14 +303,14 @@ def plot_line(curves, path):
 def plot_startup(curves, path):
     with matplotlib.rc_context(STYLE):
         figure, axes = _grid(len(curves))
-        for axis, (corner, time, currents, startup, settle, peak) in zip(axes, curves):
+        for axis, (corner, time, currents, startup, settle, peak, ratio) in zip(axes, curves):
             for output, current in enumerate(currents):
                 axis.plot(time * 1e6, current * 1e6, color=f"C{output}", label=f"iout{output + 1}")
             if startup is not None:
                 axis.axvline(startup, color="0.4", linestyle=":")
             axis.set(xlim=(0, time[-1] * 1e6), xlabel="Time (us)", ylabel="Output (uA)",
                      title=_title(corner, ("{:.1f} us to 90%", startup), ("settled in {:.1f} us", settle),
-                                  ("peak {:.2f} uA", peak)))
+                                  ("peak {:.2f} uA", peak), ("{:.2f} x settled", ratio)))
         figure.legend(*axis.get_legend_handles_labels(), loc="outside lower center", ncols=len(OUTPUTS))
         _save(figure, path)
 
@@ -370,7 +370,8 @@ PLOT_TEXT = {
     "line": ("Line sensitivity", "The line bench's outputs ({line}) as points, and the model's line curve at the "
              "corner's temperature as dashed lines."),
     "startup": ("Start-up", "The transient bench ({transient}). The supply ramps from 0 V over the first 10 us, and "
-                "the dotted line marks the start-up time, the last crossing of 90% of the final current."),
+                "the dotted line marks the start-up time, the last crossing of 90% of the final current. Each title gives "
+                "the highest output from the start of the ramp, in uA and over its own settled value."),
     "mismatch": ("Mismatch", f"Each output of the {mc.SAMPLES} samples against the mean of all outputs of all samples "
                  "at that temperature, from the transient bench ({transient}). The dotted lines are the "
                  f"+/-{mc.TOLERANCE:.0%} bounds."),
@@ -669,7 +670,8 @@ def collect(config_path, run_folder, model_path, root="."):
                                at("line.line_pct_per_v", corner)))
         plot = read_raw(spec / "transient" / corner / "transient.raw")
         curves["startup"].append((corner, np.real(plot.scale), _outputs(plot), at("transient.startup_us", corner),
-                                  at("transient.settle_us", corner), at("transient.iout_peak_ua", corner)))
+                                  at("transient.settle_us", corner), at("transient.iout_peak_ua", corner),
+                                  at("transient.peak_ratio", corner)))
         curves["loop"].append((corner, *read_loop(spec / "loop" / corner), at("loop.phase_margin_deg", corner)))
         curves["rejection"].append((corner, *read_rejection(spec / "psrr" / corner), at("psrr.psrr_100k_db", corner),
                                     at("psrr.psrr_min_db", corner)))

@@ -21,7 +21,7 @@ MINUTES = 60  # a point, all its benches
 # BENCHES
 
 FIGURES = {
-    "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "settle_us", "iout_peak_ua", "isupply_ua"),
+    "transient": ("iout_min_ua", "iout_max_ua", "startup_us", "settle_us", "iout_peak_ua", "peak_ratio", "isupply_ua"),
     "drift": ("drift_ppm",),
     "line": ("line_pct_per_v",),
     "loop": ("phase_margin_deg", "unity_mhz"),
@@ -31,18 +31,19 @@ FIGURES = {
     "ota_block": ("gain_min_db", "margin_min_mv"),
     "startup_block": ("margin_mv",),
     "held": ("startup_us",),
-    "deadzone": ("startup_us",),
+    "deadzone": ("startup_us", "peak_ratio"),
+    "dip": ("peak_ratio", "low_peak_ratio", "low_min_ratio"),
 }
 
 # Tabulated where the configuration has them, and skipped quietly where it does not yet
 OPTIONAL = {"step", "transient.settle_us", "transient.iout_peak_ua", "psrr.psrr_min_db", "step.step_pct"}
 
-CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "psrr", "step", "held", "deadzone")
+CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "psrr", "step", "held", "deadzone", "dip")
 
 BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
     "OTA": ("ota_block", "loop", "psrr", "step"),
-    "start-up": ("startup_block", "held", "deadzone"),
+    "start-up": ("startup_block", "held", "deadzone", "dip"),
     "distribution": ("compliance",),
 }
 
