@@ -5,8 +5,12 @@ vieref compliance bench: each sink swept from 0.4 to 1.7 V
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
+* transient at the end. A ramp in place from the start would also drive the transient solution
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
+.csparam vramp={vdd}
 
 * SWEEP SOURCES
 * Each sink node has a sweep source behind a resistor that is open (10 Gohm) until its own
@@ -28,24 +32,50 @@ save vs1#branch vs2#branch vs3#branch vs4#branch
 alter rf1 = 1
 dc vf1 0.4 1.7 0.05
 let isink = i(vs1)
-write compliance1.raw isink
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write compliance1.raw isink isink1 isink2 isink3 isink4
 alter rf1 = 1e10
 
 alter rf2 = 1
 dc vf2 0.4 1.7 0.05
 let isink = i(vs2)
-write compliance2.raw isink
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write compliance2.raw isink isink1 isink2 isink3 isink4
 alter rf2 = 1e10
 
 alter rf3 = 1
 dc vf3 0.4 1.7 0.05
 let isink = i(vs3)
-write compliance3.raw isink
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write compliance3.raw isink isink1 isink2 isink3 isink4
 alter rf3 = 1e10
 
 alter rf4 = 1
 dc vf4 0.4 1.7 0.05
 let isink = i(vs4)
-write compliance4.raw isink
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write compliance4.raw isink isink1 isink2 isink3 isink4
+alter rf4 = 1e10
+
+* SETTLED TRANSIENT
+alter @vsup[pwl] = [ 0 0 10u $&vramp ]
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write compliance_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end

@@ -5,8 +5,12 @@ vieref drift bench: output currents from -40 to 125 C
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
+* transient at the end. A ramp in place from the start would also drive the transient solution
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
+.csparam vramp={vdd}
 
 .control
 set num_threads=1
@@ -17,5 +21,16 @@ let isink2 = i(vs2)
 let isink3 = i(vs3)
 let isink4 = i(vs4)
 write drift.raw isink1 isink2 isink3 isink4
+
+* SETTLED TRANSIENT
+* at -40 C, the sweep's first point
+alter @vsup[pwl] = [ 0 0 10u $&vramp ]
+option temp=-40
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write drift_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end

@@ -5,7 +5,10 @@ vieref line bench: output currents over the supply range
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
+* transient at the end. A ramp in place from the start would also drive the transient solution
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 
 .control
@@ -17,5 +20,15 @@ let isink2 = i(vs2)
 let isink3 = i(vs3)
 let isink4 = i(vs4)
 write line.raw isink1 isink2 isink3 isink4
+
+* SETTLED TRANSIENT
+* at 1.62 V, the sweep's first point
+alter @vsup[pwl] = [ 0 0 10u 1.62 ]
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write line_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end

@@ -14,8 +14,12 @@ vprobe pgo pg dc 0 ac 1
 iprobe 0 pg dc 0 ac 0
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
+* transient at the end. A ramp in place from the start would also drive the transient solution
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
+.csparam vramp={vdd}
 
 .control
 set num_threads=1
@@ -34,5 +38,14 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 1 1g
 write loop_i.raw v(pg) i(vprobe)
+
+* SETTLED TRANSIENT
+alter @vsup[pwl] = [ 0 0 10u $&vramp ]
+tran 20n 80u
+let isink1 = i(vs1)
+let isink2 = i(vs2)
+let isink3 = i(vs3)
+let isink4 = i(vs4)
+write loop_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end

@@ -153,6 +153,20 @@ def test_loop_post(unilateral):
     assert values["unity_mhz"] == pytest.approx(expected_unity / 1e6, rel=2e-3)
 
 
+def test_loop_post_off_its_settled_state(unilateral, tmp_path):
+    for name in ("loop_v.raw", "loop_i.raw", "loop_op.raw"):
+        (tmp_path / name).write_bytes((unilateral / name).read_bytes())
+    # the stand-ins carry 10, 11, 9 and 10.5 uA; the settled run reads 11.5 uA on output 4
+    time = np.linspace(0, 80e-6, 81)
+    write_raw(tmp_path / "loop_settle.raw", [("time", time)] +
+              [(f"i(isink{number})", np.full(time.size, value)) for number, value in
+               enumerate((10e-6, 11e-6, 9e-6, 11.5e-6), start=1)])
+    result = run_post("loop", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "sink 4 reads 10.5 uA at the loop operating point and 11.5 uA" in result.stderr
+
+
 def test_loop_post_guard(unilateral, tmp_path):
     for name in ("loop_v.raw", "loop_i.raw"):
         (tmp_path / name).write_bytes((unilateral / name).read_bytes())

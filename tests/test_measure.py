@@ -281,3 +281,103 @@ def test_psrr_min_guards():
     ripple[3, 7] = np.nan
     with pytest.raises(NoFigure, match="NaN"):
         measure.psrr_min_db(BAND, ripple, np.full(4, 10e-6))
+
+
+# OPERATING POINT AGAINST THE SETTLED TRANSIENT
+
+SETTLED = np.array([10e-6, 9.9e-6, 10.1e-6, 10.05e-6])
+
+
+def test_operating_match_known_offset():
+    dc = SETTLED * np.array([1, 1, 1 + 6e-4, 1])
+    worst = measure.operating_match(dc, SETTLED, "-40 C")
+    assert worst.value == pytest.approx(0.06, rel=1e-6)
+    assert worst.output == 3
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_operating_match_takes_worst_sink(order):
+    offsets = np.array([2e-4, -7e-4, 5e-4, 0.0])[list(order)]
+    worst = measure.operating_match(SETTLED * (1 + offsets), SETTLED, "the operating point")
+    assert worst.value == pytest.approx(0.07, rel=1e-6)
+    assert worst.output == order.index(1) + 1
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_operating_match_over_points(swapped):
+    # sink 4 is 0.05% off at the first point, sink 2 0.08% off at the last
+    dc = np.tile(SETTLED[:, None], (1, 3))
+    dc[3, 0] *= 1.0005
+    dc[1, 2] *= 0.9992
+    labels = ["0.4 V", "0.9 V", "1.4 V"]
+    if swapped:
+        dc, labels = dc[:, ::-1], labels[::-1]
+    worst = measure.operating_match(dc, SETTLED, labels)
+    assert worst.value == pytest.approx(0.08, rel=1e-6)
+    assert worst.output == 2
+
+
+def test_operating_match_fails_with_sink_values_and_place():
+    dc = SETTLED.copy()
+    dc[1] = 9.62e-6
+    with pytest.raises(NoFigure, match=r"sink 2 reads 9\.62 uA at sink 4 swept to 0\.4 V and 9\.9 uA"):
+        measure.operating_match(dc, SETTLED, "sink 4 swept to 0.4 V")
+
+
+def test_operating_match_just_outside():
+    with pytest.raises(NoFigure, match="sink 1"):
+        measure.operating_match(SETTLED * np.array([1.0011, 1, 1, 1]), SETTLED, "-40 C")
+    assert measure.operating_match(SETTLED * np.array([1.0009, 1, 1, 1]), SETTLED, "-40 C").output == 1
+
+
+def test_operating_match_leaves_out_the_swept_sink():
+    dc = np.tile(SETTLED[:, None], (1, 2))
+    dc[3] *= 1.2
+    worst = measure.operating_match(dc, SETTLED, ["0.4 V", "1.7 V"], sinks=[1, 2, 3])
+    assert worst.value == 0
+    with pytest.raises(NoFigure, match="sink 4"):
+        measure.operating_match(dc, SETTLED, ["0.4 V", "1.7 V"])
+
+
+@pytest.mark.parametrize("dc, settled, where, sinks", [
+    (SETTLED[:3], SETTLED, "x", None),
+    (np.array([]), SETTLED, "x", None),
+    (SETTLED * np.array([1, np.nan, 1, 1]), SETTLED, "x", None),
+    (SETTLED, SETTLED * np.array([1, 1, 0, 1]), "x", None),
+    (np.tile(SETTLED[:, None], (1, 3)), SETTLED, ["a", "b"], None),
+    (SETTLED, SETTLED, "x", [0, 1]),
+    (SETTLED, SETTLED, "x", [5]),
+    (SETTLED, SETTLED, "x", []),
+])
+def test_operating_match_rejects_bad_input(dc, settled, where, sinks):
+    with pytest.raises(NoFigure):
+        measure.operating_match(dc, settled, where, sinks)
+
+
+def settling(final, time=np.linspace(0, 80e-6, 801), tau=5e-6):
+    return final * (1 - np.exp(-time / tau))
+
+
+def test_settled_state_known_means():
+    time = np.linspace(0, 80e-6, 801)
+    means = measure.settled_state(time, [settling(value, time) for value in SETTLED])
+    assert means == pytest.approx(SETTLED, rel=1e-6)
+
+
+@pytest.mark.parametrize("output", [0, 3])
+def test_settled_state_needs_a_still_end(output):
+    time = np.linspace(0, 80e-6, 801)
+    currents = [settling(value, time) for value in SETTLED]
+    currents[output] = settling(SETTLED[output], time, tau=20e-6)
+    with pytest.raises(NoFigure, match=f"output {output + 1} still moves"):
+        measure.settled_state(time, currents)
+
+
+@pytest.mark.parametrize("time, final", [
+    (np.linspace(0, 60e-6, 601), 10e-6),  # ends before the window
+    (np.linspace(0, 80e-6, 801), 1e-9),  # reference not running
+    (np.linspace(0, 80e-6, 801), np.nan),
+])
+def test_settled_state_rejects_bad_runs(time, final):
+    with pytest.raises(NoFigure):
+        measure.settled_state(time, [settling(final, time)] * 4)

@@ -172,6 +172,40 @@ def test_missing_bench_fails(bench_folder):
         bench_folder[1].simulate("absent")
 
 
+# OPERATING POINT
+
+def settled_run(folder, currents, time=np.linspace(0, 80e-6, 81)):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "reference_settle.raw", [("time", time)] +
+              [(f"i(isink{k})", np.full(time.size, value)) for k, value in enumerate(currents, start=1)])
+
+
+def test_operating_match_of_the_reference_bench(bench_folder):
+    run = bench_folder[1]
+    settled_run(run.folder, [10e-6, 9.9e-6, 10.1e-6, 10e-6])
+    match = model.operating_match(run, "reference", np.array([10e-6, 9.9e-6, 10.1e-6 * 1.0004, 10e-6]), "-40 C")
+    assert match.value == pytest.approx(0.04, rel=1e-6)
+    assert match.output == 3
+
+
+@pytest.mark.parametrize("currents, message", [
+    ([10e-6, 9.62e-6, 10e-6, 10e-6], "reference bench: sink 2 reads 9.62 uA at -40 C and 9.88 uA"),
+    ([10e-6, 9.88e-6, 10e-6, np.nan], "NaN"),
+])
+def test_operating_match_fails(bench_folder, currents, message):
+    run = bench_folder[1]
+    settled_run(run.folder, [10e-6, 9.88e-6, 10e-6, 10e-6])
+    with pytest.raises(ModelError, match=message):
+        model.operating_match(run, "reference", np.array(currents), "-40 C")
+
+
+def test_operating_match_needs_the_settled_run(bench_folder):
+    run = bench_folder[1]
+    run.folder.mkdir(parents=True)
+    with pytest.raises(ModelError, match="reference_settle.raw"):
+        model.operating_match(run, "reference", np.full(4, 10e-6), "-40 C")
+
+
 # MISMATCH AND YIELD
 
 def blocks(gmid=10.0):

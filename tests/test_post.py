@@ -92,6 +92,13 @@ def psrr_files(folder, ripple, frequency=np.logspace(3, 7, 41)):
               [(f"i(isink{number})", [10e-6]) for number in range(1, 5)], plotname="Operating Point")
     write_raw(folder / "psrr.raw", [("frequency", frequency.astype(complex))] +
               [(f"i(isink{number})", row) for number, row in enumerate(ripple, start=1)], plotname="AC Analysis")
+    settle(folder / "psrr_settle.raw", np.full(4, 10e-6))
+
+
+def settle(path, currents):
+    time = np.linspace(0, 80e-6, 81)
+    write_raw(path, [("time", time)] + [(f"i(isink{number})", np.full(time.size, current))
+                                        for number, current in enumerate(currents, start=1)])
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -118,6 +125,70 @@ def test_psrr_sweep_short_of_the_band(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "misses 1000 to 1e+07 Hz" in result.stderr
+
+
+# OPERATING POINT AGAINST THE SETTLED TRANSIENT
+
+@pytest.mark.parametrize("bench", ["drift", "line", "psrr"])
+def test_bench_reports_its_agreement(benches, bench):
+    result = run_post(bench, benches)
+    assert result.returncode == 0, result.stderr
+    assert "operating point within 0.0000% of the settled transient" in result.stderr
+
+
+@pytest.mark.parametrize("bench, where", [("drift", "at -40 C"), ("line", "at a 1.62 V supply"),
+                                          ("psrr", "at the operating point")])
+def test_bench_off_its_settled_state(copy, bench, where):
+    # the drift and line sinks are known at -40 C and 1.62 V; sink 3 is moved by 0.2% here
+    known = {"drift": [1 + 40e-6 * -67, 1 - 150e-6 * -67, 1 + 100e-6 * -67, 1 + 70e-6 * -67],
+             "line": [1 - 0.002 * 0.18, 1 - 0.004 * 0.18, 1 + 0.008 * 0.18, 1 - 0.001 * 0.18],
+             "psrr": [1, 1, 1, 1]}[bench]
+    currents = 10e-6 * np.array(known)
+    currents[2] *= 1.002
+    settle(copy / f"{bench}_settle.raw", currents)
+    result = run_post(bench, copy)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"sink 3 reads" in result.stderr and where in result.stderr
+
+
+@pytest.mark.parametrize("bench", ["drift", "line", "compliance", "psrr"])
+def test_bench_without_settled_transient(copy, bench):
+    (copy / f"{bench}_settle.raw").unlink()
+    result = run_post(bench, copy)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"{bench}_settle.raw" in result.stderr
+
+
+def compliance_sweep(path, swept, other_currents, voltage=np.linspace(0.4, 1.7, 27)):
+    """A flat sweep of sink swept at 10 uA, with the other sinks at other_currents (A each)."""
+    columns = [("v(v-sweep)", voltage), ("i(isink)", np.full(voltage.size, 10e-6))]
+    for number in range(1, 5):
+        value = 10e-6 if number == swept else other_currents[number - 1]
+        columns.append((f"i(isink{number})", np.full(voltage.size, value)))
+    write_raw(path, columns, plotname="DC transfer characteristic")
+
+
+@pytest.mark.parametrize("swept", [1, 4])
+def test_compliance_judges_the_unswept_sinks(tmp_path, swept):
+    settle(tmp_path / "compliance_settle.raw", np.full(4, 10e-6))
+    for number in range(1, 5):
+        compliance_sweep(tmp_path / f"compliance{number}.raw", number, np.full(4, 10e-6))
+
+    # the swept sink itself may read anything at its own sweep's points
+    compliance_sweep(tmp_path / f"compliance{swept}.raw", swept, np.full(4, 10e-6))
+    assert run_post("compliance", tmp_path).returncode == 0
+
+    # an unswept sink 2.7% low, as the false state at fs, 1.62 V, -40 C left them
+    other = 2 if swept != 2 else 3
+    currents = np.full(4, 10e-6)
+    currents[other - 1] = 9.73e-6
+    compliance_sweep(tmp_path / f"compliance{swept}.raw", swept, currents)
+    result = run_post("compliance", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert f"sink {other} reads 9.73 uA at sink {swept} swept to 0.4 V and 10 uA" in result.stderr
 
 
 @pytest.mark.parametrize("arguments", [[], ["noise"], ["drift", "a", "b"]])

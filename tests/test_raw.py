@@ -121,9 +121,10 @@ def test_post_fails_without_raw(tmp_path, bench):
 
 @pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "step", "held", "deadzone"])
 def test_post_fails_on_garbled_raw(tmp_path, bench):
-    names = {"transient": ["transient"], "drift": ["drift"], "line": ["line"],
-             "compliance": [f"compliance{n}" for n in range(1, 5)],
-             "loop": ["loop_op", "loop_v", "loop_i"], "psrr": ["psrr", "psrr_op"], "step": ["step"],
+    names = {"transient": ["transient"], "drift": ["drift", "drift_settle"], "line": ["line", "line_settle"],
+             "compliance": [f"compliance{n}" for n in range(1, 5)] + ["compliance_settle"],
+             "loop": ["loop_op", "loop_v", "loop_i", "loop_settle"], "psrr": ["psrr", "psrr_op", "psrr_settle"],
+             "step": ["step"],
              "held": ["held", "ramp"], "deadzone": ["deadzone", "ramp"]}[bench]
     for name in names:
         data = good_binary(tmp_path / f"{name}.raw")
@@ -139,6 +140,9 @@ def test_post_reads_signoff_dir(tmp_path):
     current = 10e-6 * (1 + 100e-6 * (temperature - 27))
     write_raw(tmp_path / "drift.raw", [("temp-sweep", temperature)] +
               [(f"i(isink{n})", current) for n in range(1, 5)], plotname="DC transfer characteristic")
+    time = np.linspace(0, 80e-6, 81)
+    write_raw(tmp_path / "drift_settle.raw", [("time", time)] +
+              [(f"i(isink{n})", np.full(time.size, current[0])) for n in range(1, 5)])
     result = run_post("drift", signoff_dir=tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"drift_ppm": pytest.approx(100, rel=1e-6)}

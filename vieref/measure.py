@@ -49,6 +49,9 @@ STEP_SIZE = 0.05  # V
 STEP_BASELINE = (30e-6, 40e-6)  # s
 STEP_MAX_RIPPLE = 1e-3
 
+OPERATING_MATCH = 1e-3  # DC sink against the settled transient of the same deck
+SETTLED_STILL = 1e-4  # ripple of the settled transient over SETTLED
+
 
 # CHECKS
 
@@ -390,3 +393,59 @@ def step_pct(time, currents, supply):
             _, samples = _window(time, current, begin, end)
             steps.append(Step(float(np.max(np.abs(samples / start - 1)) * 100), number, edge))
     return max(steps, key=lambda step: step.value)
+
+
+# OPERATING POINT AGAINST A SETTLED TRANSIENT
+
+def settled_state(time, currents):
+    """Each output's mean over SETTLED, once every output carries an operating current and lies still.
+
+    The DC points of a bench are judged against these values, so a transient still moving by
+    SETTLED_STILL or more over the window gives no reference.
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    _finite("settled transient", currents)
+    means = np.array(settled_means(time, currents))
+    check_operating(means, "the end of the settled transient")
+    for number, current in enumerate(currents, start=1):
+        ripple = window_ripple(time, current)
+        if ripple >= SETTLED_STILL:
+            raise NoFigure(f"output {number} still moves by {ripple * 100:.3g}% at the end of the settled transient")
+    return means
+
+
+def operating_match(dc, settled, where, sinks=None):
+    """Largest |I_dc / I_settled - 1| in percent over the judged sinks and DC points, for the worst sink.
+
+    dc holds one row an output and one column a DC point (or one value an output), settled each
+    output's current at the end of the transient, and where names the DC point, or each column.
+    sinks lists the outputs to judge, numbered from 1; the default is every output. Any judged
+    sink further than OPERATING_MATCH from its settled value raises NoFigure with the sink, both
+    currents and the point.
+    """
+    settled = np.atleast_1d(np.asarray(settled, dtype=float))
+    dc = np.asarray(dc, dtype=float)
+    dc = dc[:, None] if dc.ndim == 1 else dc
+    if dc.ndim != 2 or dc.size == 0 or dc.shape[0] != settled.size:
+        raise NoFigure(f"DC currents of shape {dc.shape} for {settled.size} settled outputs")
+    labels = [where] * dc.shape[1] if isinstance(where, str) else list(where)
+    if len(labels) != dc.shape[1]:
+        raise NoFigure(f"{len(labels)} names for {dc.shape[1]} DC points")
+    _finite("operating point", dc, settled)
+    if np.any(settled <= 0):
+        raise NoFigure("a settled output carries no current")
+
+    numbers = range(1, settled.size + 1) if sinks is None else list(sinks)
+    if not numbers or any(number not in range(1, settled.size + 1) for number in numbers):
+        raise NoFigure(f"sinks {list(numbers)} to judge among {settled.size} outputs")
+    rows = np.array(numbers) - 1
+    offsets = np.abs(dc[rows] / settled[rows, None] - 1)
+    row, point = np.unravel_index(np.argmax(offsets), offsets.shape)
+    number = int(rows[row]) + 1
+    if offsets[row, point] > OPERATING_MATCH:
+        raise NoFigure(f"sink {number} reads {dc[number - 1, point] * 1e6:.5g} uA at {labels[point]} and "
+                       f"{settled[number - 1] * 1e6:.5g} uA in the settled transient, "
+                       f"{offsets[row, point] * 100:.3g}% apart (at most {OPERATING_MATCH * 100:g}%): "
+                       f"the DC solution is not the reference's own operating point")
+    return Worst(float(offsets[row, point] * 100), number)

@@ -349,6 +349,16 @@ def _sinks(plot):
     return np.array([_vector(plot, f"isink{k}") for k in range(1, OUTPUTS + 1)])
 
 
+def operating_match(run, bench, dc, where):
+    """The DC sinks of a bench against the settled transient at the end of the same deck."""
+    plot = run.raw(f"{bench}_settle.raw")
+    try:
+        settled = measure.settled_state(_vector(plot, plot.scale_name), _sinks(plot))
+        return measure.operating_match(dc, settled, where)
+    except measure.NoFigure as error:
+        raise ModelError(f"{bench} bench: {error}") from None
+
+
 @dataclass
 class Blocks:
     """Everything the equation takes from the block benches at one corner."""
@@ -613,13 +623,14 @@ def yield_report(samples, celsius):
 
 def noise_report(run):
     log = run.simulate("noise")
+    match = operating_match(run, "noise", _sinks(run.raw("noise_op.raw"))[:, 0], "the noise bench's operating point")
     plot = run.raw("noise.raw")
     frequency = _vector(plot, plot.scale_name)
     density = np.abs(_vector(plot, "onoise_spectrum"))
     if np.any(density <= 0):
         raise ModelError("noise bench: output noise is zero at some frequency")
-    match = re.search(r"(?im)^\s*onoise_total\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
+    total = re.search(r"(?im)^\s*onoise_total\s*=\s*([-+0-9.eE]+)", log)
+    if not total:
         raise ModelError("noise bench: no onoise_total in its log")
     low, high = NOISE_BAND
     if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
@@ -635,7 +646,8 @@ def noise_report(run):
     largest = sorted(devices.items(), key=lambda item: -item[1])[:3]
     spots = {f"{spot:g}": float(np.exp(np.interp(np.log(spot), np.log(frequency), np.log(density))))
              for spot in NOISE_SPOTS}
-    return {"estimate": True, "spot_a_per_rthz": spots, "rms_a": float(match.group(1)), "band_hz": list(NOISE_BAND),
+    return {"estimate": True, "spot_a_per_rthz": spots, "rms_a": float(total.group(1)), "band_hz": list(NOISE_BAND),
+            "operating_match_pct": match.value,
             "largest_rms_a": dict(largest), "core_resistors_rms_a": float(np.sqrt(np.sum(np.square(resistors))))}
 
 
@@ -662,6 +674,8 @@ def evaluate(run, corner):
     if not np.allclose(_vector(reference_plot, reference_plot.scale_name), blocks.celsius):
         raise ModelError("the reference bench swept other temperatures than the block benches")
     transistor = _sinks(reference_plot)
+    coldest = int(np.argmin(blocks.celsius))
+    match = operating_match(run, "reference", transistor[:, coldest], f"{blocks.celsius[coldest]:g} C")
     try:
         measure.check_operating(np.mean(transistor, axis=1), "the reference bench")
         worst = worst_disagreement(predicted, transistor)
@@ -678,6 +692,7 @@ def evaluate(run, corner):
             "transistor_ua": (transistor.T * 1e6).tolist(),
             "error_pct": worst.pct,
             "error_at": {"temp_c": float(blocks.celsius[worst.point]), "output": worst.output},
+            "operating_match_pct": match.value,
             "drift_model_ppm": drift.value,
             "vdd_v": blocks.supply.tolist(),
             "line_model_ua": (supply_currents.T * 1e6).tolist(),

@@ -22,11 +22,29 @@ def _operating_point(path):
     return np.real(_currents(plot)[:, 0])
 
 
+def _settled(path):
+    plot = read_raw(path)
+    return measure.settled_state(np.real(plot.scale), np.real(_currents(plot)))
+
+
+def _first_point(scale, currents, at, unit):
+    """The currents at the sweep point at, the first of the bench's range."""
+    scale = np.real(np.asarray(scale, dtype=complex))
+    index = np.flatnonzero(np.abs(scale - at) <= 1e-6 * max(1.0, abs(at)))
+    if index.size == 0:
+        raise NoFigure(f"the sweep has no point at {at:g} {unit}")
+    return np.real(currents[:, index[0]])
+
+
 def _ac(path):
     plot = read_raw(path)
     if not plot.is_complex:
         raise RawError(f"{path}: real data, expected an AC analysis")
     return plot
+
+
+def _agreement(match):
+    return f"operating point within {match.value:.4f}% of the settled transient (sink {match.output})"
 
 
 # BENCHES
@@ -80,24 +98,40 @@ def restart(folder, name):
 def drift(folder):
     plot = read_raw(folder / "drift.raw")
     worst = measure.drift_ppm(plot.scale, _currents(plot))
-    return {"drift_ppm": worst.value}, [], f"worst output {worst.output}"
+    coldest = measure.TEMP_RANGE[0]
+    match = measure.operating_match(_first_point(plot.scale, _currents(plot), coldest, "C"),
+                                    _settled(folder / "drift_settle.raw"), f"{coldest:g} C")
+    return {"drift_ppm": worst.value}, [], f"worst output {worst.output}; {_agreement(match)}"
 
 
 def line(folder):
     plot = read_raw(folder / "line.raw")
     worst = measure.line_pct_per_v(plot.scale, _currents(plot))
-    return {"line_pct_per_v": worst.value}, [], f"worst output {worst.output}"
+    lowest = measure.SUPPLY_RANGE[0]
+    match = measure.operating_match(_first_point(plot.scale, _currents(plot), lowest, "V"),
+                                    _settled(folder / "line_settle.raw"), f"a {lowest:g} V supply")
+    return {"line_pct_per_v": worst.value}, [], f"worst output {worst.output}; {_agreement(match)}"
 
 
 def compliance(folder):
-    sweeps = []
-    for number in range(1, 5):
-        plot = read_raw(folder / f"compliance{number}.raw")
-        sweeps.append((plot.scale, plot["isink"]))
+    """Each sweep's three unswept sinks are judged against the settled transient at every point.
+
+    The swept sink moves by up to a tenth of a percent over the wide range, so it is left out.
+    """
+    plots = [read_raw(folder / f"compliance{number}.raw") for number in range(1, 5)]
+    sweeps = [(plot.scale, plot["isink"]) for plot in plots]
     worst = measure.deviation_pct(sweeps)
     wide = measure.deviation_pct(sweeps, measure.SINK_RANGE_WIDE)
+
+    settled = _settled(folder / "compliance_settle.raw")
+    matches = []
+    for number, plot in enumerate(plots, start=1):
+        others = [other for other in range(1, 5) if other != number]
+        where = [f"sink {number} swept to {value:.3g} V" for value in np.real(plot.scale)]
+        matches.append(measure.operating_match(np.real(_currents(plot)), settled, where, others))
     return ({"deviation_pct": worst.value, "deviation_wide_pct": wide.value}, [],
-            f"worst sink {worst.output}, {wide.output} over the wide range")
+            f"worst sink {worst.output}, {wide.output} over the wide range; "
+            f"{_agreement(max(matches, key=lambda match: match.value))}")
 
 
 def psrr(folder):
@@ -105,8 +139,10 @@ def psrr(folder):
     dc = _operating_point(folder / "psrr_op.raw")
     worst = measure.psrr_db(plot.scale, _currents(plot), dc)
     least = measure.psrr_min_db(plot.scale, _currents(plot), dc)
+    match = measure.operating_match(dc, _settled(folder / "psrr_settle.raw"), "the operating point")
     return ({"psrr_100k_db": worst.value, "psrr_min_db": least.value}, [],
-            f"worst output {worst.output} at 100 kHz, {least.output} at {least.frequency / 1e6:.4g} MHz over the band")
+            f"worst output {worst.output} at 100 kHz, {least.output} at {least.frequency / 1e6:.4g} MHz over the band; "
+            f"{_agreement(match)}")
 
 
 def step(folder):
@@ -116,7 +152,8 @@ def step(folder):
 
 
 def loop_bench(folder):
-    measure.check_operating(_operating_point(folder / "loop_op.raw"), "the loop operating point")
+    dc = _operating_point(folder / "loop_op.raw")
+    measure.check_operating(dc, "the loop operating point")
     voltage_run = _ac(folder / "loop_v.raw")
     current_run = _ac(folder / "loop_i.raw")
     frequency = np.real(voltage_run.scale)
@@ -126,8 +163,9 @@ def loop_bench(folder):
     gain = loop.tian_loop_gain(voltage_run["v(pg)"], voltage_run["i(vprobe)"],
                                current_run["v(pg)"], current_run["i(vprobe)"])
     unity, margin, crossings = loop.unity_gain(frequency, gain)
-    note = f"{crossings} unity crossings, margin is the least" if crossings > 1 else ""
-    return {"phase_margin_deg": margin, "unity_mhz": unity / 1e6}, [], note
+    match = measure.operating_match(dc, _settled(folder / "loop_settle.raw"), "the loop operating point")
+    note = f"{crossings} unity crossings, margin is the least; " if crossings > 1 else ""
+    return {"phase_margin_deg": margin, "unity_mhz": unity / 1e6}, [], note + _agreement(match)
 
 
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,

@@ -47,16 +47,32 @@ let isink4 = i(vsink4)
 write line.raw isink1 isink2 isink3 isink4
 dc vout1 0.4 1.7 0.02
 let isink = -i(vout1)
-write compliance1.raw isink
+let isink1 = -i(vout1)
+let isink2 = -i(vout2)
+let isink3 = -i(vout3)
+let isink4 = -i(vout4)
+write compliance1.raw isink isink1 isink2 isink3 isink4
 dc vout2 1.7 0.4 -0.02
 let isink = -i(vout2)
-write compliance2.raw isink
+let isink1 = -i(vout1)
+let isink2 = -i(vout2)
+let isink3 = -i(vout3)
+let isink4 = -i(vout4)
+write compliance2.raw isink isink1 isink2 isink3 isink4
 dc vout3 0.4 1.7 0.02
 let isink = -i(vout3)
-write compliance3.raw isink
+let isink1 = -i(vout1)
+let isink2 = -i(vout2)
+let isink3 = -i(vout3)
+let isink4 = -i(vout4)
+write compliance3.raw isink isink1 isink2 isink3 isink4
 dc vout4 0.4 1.7 0.05
 let isink = -i(vout4)
-write compliance4.raw isink
+let isink1 = -i(vout1)
+let isink2 = -i(vout2)
+let isink3 = -i(vout3)
+let isink4 = -i(vout4)
+write compliance4.raw isink isink1 isink2 isink3 isink4
 op
 let isink1 = i(vsink1)
 let isink2 = i(vsink2)
@@ -69,5 +85,34 @@ let isink2 = i(vsink2)
 let isink3 = i(vsink3)
 let isink4 = i(vsink4)
 write psrr.raw isink1 isink2 isink3 isink4
+
+* settled transients of the same sources, the drift's last because it leaves the circuit at -40 C
+tran 1u 80u
+let isink1 = i(vsink1)
+let isink2 = i(vsink2)
+let isink3 = i(vsink3)
+let isink4 = i(vsink4)
+write psrr_settle.raw isink1 isink2 isink3 isink4
+tran 1u 80u
+let isink1 = -i(vout1)
+let isink2 = -i(vout2)
+let isink3 = -i(vout3)
+let isink4 = -i(vout4)
+write compliance_settle.raw isink1 isink2 isink3 isink4
+alter vdd dc=1.62
+tran 1u 80u
+let isink1 = i(vsink1)
+let isink2 = i(vsink2)
+let isink3 = i(vsink3)
+let isink4 = i(vsink4)
+write line_settle.raw isink1 isink2 isink3 isink4
+alter vdd dc=1.8
+option temp=-40
+tran 1u 80u
+let isink1 = i(vsink1)
+let isink2 = i(vsink2)
+let isink3 = i(vsink3)
+let isink4 = i(vsink4)
+write drift_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end

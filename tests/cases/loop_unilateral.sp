@@ -28,5 +28,11 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 50 1 1g
 write loop_i.raw v(pg) i(vprobe)
+tran 1u 80u
+let isink1 = i(vsink1)
+let isink2 = i(vsink2)
+let isink3 = i(vsink3)
+let isink4 = i(vsink4)
+write loop_settle.raw isink1 isink2 isink3 isink4
 .endc
 .end
