@@ -7,7 +7,9 @@ xdut vip 0 iout1 iout2 iout3 iout4 vieref
 * SUPPLY
 * The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
 * transient at the end. A ramp in place from the start would also drive the transient solution
-* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply. Its DC
+* value goes to 0 V for the transient, because the HSPICE compatibility mode starts a transient
+* from the DC value where one is given.
 vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 .csparam vramp={vdd}
@@ -24,6 +26,7 @@ write drift.raw isink1 isink2 isink3 isink4
 
 * SETTLED TRANSIENT
 * at -40 C, the sweep's first point
+alter vsup dc = 0
 alter @vsup[pwl] = [ 0 0 10u $&vramp ]
 option temp=-40
 tran 20n 80u

@@ -16,7 +16,9 @@ iprobe 0 pg dc 0 ac 0
 * SUPPLY
 * The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
 * transient at the end. A ramp in place from the start would also drive the transient solution
-* that ngspice falls back to when a DC point fails, which then starts from a dead supply.
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply. Its DC
+* value goes to 0 V for the transient, because the HSPICE compatibility mode starts a transient
+* from the DC value where one is given.
 vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 .csparam vramp={vdd}
@@ -40,6 +42,7 @@ ac dec 50 1 1g
 write loop_i.raw v(pg) i(vprobe)
 
 * SETTLED TRANSIENT
+alter vsup dc = 0
 alter @vsup[pwl] = [ 0 0 10u $&vramp ]
 tran 20n 80u
 let isink1 = i(vs1)

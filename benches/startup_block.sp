@@ -5,8 +5,14 @@ vieref start-up block bench: turn-off margin of va over the start-up threshold
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
 * SUPPLY
-vsup vsrc 0 {vdd}
+* The source holds vdd through the DC analyses and becomes the 10 us ramp only for the settled
+* transient at the end. A ramp in place from the start would also drive the transient solution
+* that ngspice falls back to when a DC point fails, which then starts from a dead supply. Its DC
+* value goes to 0 V for the transient, because the HSPICE compatibility mode starts a transient
+* from the DC value where one is given.
+vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
+.csparam vramp={vdd}
 
 * THRESHOLD COPY
 * A second start-up with va driven, and pg and vb held at their operating values. The sweep finds
@@ -16,11 +22,16 @@ vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
 vvbprobe vbprobe 0 0.5
 * Every sweep here starts below the threshold, where the pull-down is on, so the solver starts
-* there too.
-.nodeset v(xprobe.pdg)={vdd}
+* there too. vt carries 0.1 uA of the weak source into two pnps and sees picosiemens below about
+* 0.5 V at -40 C, so its solve starts above the pnps' VBE at every corner, on the diode's steep
+* side.
+.nodeset v(xprobe.pdg)={vdd} v(xprobe.vt)=0.9
 
 .control
 set num_threads=1
+save vs1#branch vs2#branch vs3#branch vs4#branch xdut.va xdut.pg xdut.xstartup.vt xprobe.vt
+save vaprobe vpgprobe#branch @m.xdut.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id]
+
 op
 
 * GUARD
@@ -41,55 +52,82 @@ end
 let vaop = v(xdut.va)
 let pgop = v(xdut.pg)
 let pulldown = @m.xdut.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id] * 1e9
+* Carried as variables, because every analysis opens a plot of its own.
+let isink1 = isink[0]
+let isink2 = isink[1]
+let isink3 = isink[2]
+let isink4 = isink[3]
+set sinkop1 = $&isink1
+set sinkop2 = $&isink2
+set sinkop3 = $&isink3
+set sinkop4 = $&isink4
 let vastart = max(vaop - 0.35, 0.05)
 let vastop = vaop + 0.01
 set vaop = $&vaop
 set pulldown = $&pulldown
 
 * THRESHOLD
-* A 10 mV sweep brackets the last crossing, then a 0.5 mV sweep inside the bracket
-* places it. Finer whole-range sweeps take minutes at the ff corners. The fine sweep's first
-* point is solved afresh, and at -40 C it can settle on the released state, whose pull-down
-* carries under 1 pA, so the fine sweep needs the pull-down on somewhere before its last
-* crossing rather than at its first point.
+* One sweep from deep below the threshold, in 1 mV steps. A second, finer sweep inside a bracket
+* started from a fresh solve near the threshold, and at -40 C that solve has stopped with vt up
+* to 500 mV low and stayed off it for the whole sweep. The sweep continues from its first point,
+* which lands on the reference's own state.
 alter vpgprobe dc = $&pgop
 alter vvbprobe dc = $&vaop
-dc vvaprobe $&vastart $&vastop 10m
+dc vvaprobe $&vastart $&vastop 1m
+let vtmin = vecmin(v(xprobe.vt))
+let vtmax = vecmax(v(xprobe.vt))
+set vtlow = $&vtmin
+set vthigh = $&vtmax
 let ipd = -i(vpgprobe)
 let npoint = length(ipd)
 if ipd[0] < 1e-7 or ipd[npoint - 1] > 1e-7
   echo "startup block: pull-down current does not cross 100 nA in the sweep"
   quit
 end
-* Last crossing found by hand, because meas prints a figure line of its own.
-let vaswept = v(vaprobe)
-let k = npoint - 1
-while ipd[k - 1] < 1e-7
-  let k = k - 1
-end
-let bracketlow = vaswept[k - 1]
-let brackethigh = vaswept[k] + 0.1m
-set bracketlow = $&bracketlow
-set brackethigh = $&brackethigh
 
-dc vvaprobe $bracketlow $brackethigh 0.5m
-let ipd = -i(vpgprobe)
-let npoint = length(ipd)
-let ipdmax = vecmax(ipd)
-if ipdmax < 1e-7 or ipd[npoint - 1] > 1e-7
-  echo "startup block: pull-down current does not cross 100 nA in the fine sweep"
-  quit
-end
+* Last crossing found by hand, because meas prints a figure line of its own. The current falls
+* about a decade a millivolt there, so the crossing is interpolated in its logarithm.
 let vaswept = v(vaprobe)
 let k = npoint - 1
 while ipd[k - 1] < 1e-7
   let k = k - 1
 end
-let fraction = (ipd[k - 1] - 1e-7) / (ipd[k - 1] - ipd[k])
+let fraction = (ln(ipd[k - 1]) - ln(1e-7)) / (ln(ipd[k - 1]) - ln(max(ipd[k], 1e-15)))
 let vth = vaswept[k - 1] + fraction * (vaswept[k] - vaswept[k - 1])
 let margin = ($vaop - vth) * 1000
+set margin = $&margin
 
-echo "margin_mv = $&margin"
+* SETTLED TRANSIENT
+* The operating point that the margin rests on must be the reference's own, and the copy's vt,
+* fed by the same source and pnps as the reference's own whatever va does, must be its settled
+* value at every point of both sweeps.
+alter vsup dc = 0
+alter @vsup[pwl] = [ 0 0 10u $&vramp ]
+tran 20n 80u
+let last = length(time) - 1
+let offset = vector(4)
+let offset[0] = abs($sinkop1 / i(vs1)[last] - 1)
+let offset[1] = abs($sinkop2 / i(vs2)[last] - 1)
+let offset[2] = abs($sinkop3 / i(vs3)[last] - 1)
+let offset[3] = abs($sinkop4 / i(vs4)[last] - 1)
+let sinkmatch = vecmax(offset)
+if sinkmatch > 1e-3
+  echo "startup block: a sink at the operating point lies $&sinkmatch off its settled value"
+  quit
+end
+let vaset = v(xdut.va)[last]
+let vaoff = abs($vaop - vaset)
+if vaoff > 0.5m
+  echo "startup block: va reads $vaop V at the operating point and $&vaset V settled"
+  quit
+end
+let vtset = v(xdut.xstartup.vt)[last]
+if $vtlow < vtset - 1m or $vthigh > vtset + 1m
+  echo "startup block: the copy's vt runs from $vtlow to $vthigh V in the sweeps, settled at $&vtset V"
+  quit
+end
+
+echo "margin_mv = $margin"
 echo "pulldown_na = $pulldown"
 .endc
 .end
