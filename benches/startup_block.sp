@@ -52,7 +52,6 @@ end
 let vaop = v(xdut.va)
 let pgop = v(xdut.pg)
 let pulldown = @m.xdut.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id] * 1e9
-* Carried as variables, because every analysis opens a plot of its own.
 let isink1 = isink[0]
 let isink2 = isink[1]
 let isink3 = isink[2]
@@ -86,7 +85,7 @@ if ipd[0] < 1e-7 or ipd[npoint - 1] > 1e-7
 end
 
 * Last crossing found by hand, because meas prints a figure line of its own. The current falls
-* about a decade a millivolt there, so the crossing is interpolated in its logarithm.
+* exponentially there, so the crossing is interpolated in its logarithm.
 let vaswept = v(vaprobe)
 let k = npoint - 1
 while ipd[k - 1] < 1e-7
@@ -100,7 +99,7 @@ set margin = $&margin
 * SETTLED TRANSIENT
 * The operating point that the margin rests on must be the reference's own, and the copy's vt,
 * fed by the same source and pnps as the reference's own whatever va does, must be its settled
-* value at every point of both sweeps.
+* value at every point of the sweep.
 alter vsup dc = 0
 alter @vsup[pwl] = [ 0 0 10u $&vramp ]
 tran 20n 80u
@@ -123,7 +122,7 @@ if vaoff > 0.5m
 end
 let vtset = v(xdut.xstartup.vt)[last]
 if $vtlow < vtset - 1m or $vthigh > vtset + 1m
-  echo "startup block: the copy's vt runs from $vtlow to $vthigh V in the sweeps, settled at $&vtset V"
+  echo "startup block: the copy's vt runs from $vtlow to $vthigh V in the sweep, settled at $&vtset V"
   quit
 end
 
