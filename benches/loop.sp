@@ -4,8 +4,8 @@ vieref loop bench: Tian's double injection in the pg line
 
 * The reference as in the top level, with the OTA output split from the pg loads by the probe
 xcore vip 0 pg va vb vieref_core
-xota vip 0 vb va pgo nb hold vieref_ota
-xstartup vip 0 pg va vb hold vieref_startup
+xota vip 0 vb va pgo nb pdg vieref_ota
+xstartup vip 0 pg va vb pdg vieref_startup
 xdist vip 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
 xwires 0 pg nb iout1 iout2 iout3 iout4 vieref_wires
 

@@ -1,5 +1,5 @@
 vieref OTA block bench: input common mode sweep, DC gain and saturation margins
-xdut vdd 0 inp inn out nb vdd vieref_ota
+xdut vdd 0 inp inn out nb 0 vieref_ota
 vsup vdd 0 {vdd}
 
 * BIAS REFERENCE
@@ -56,7 +56,7 @@ repeat 11
   destroy all
   op
 
-  * saturation margin of every device meant to saturate (MNTB and MPTB sit in triode by design, and MXU is off unless the start-up acts)
+  * saturation margin of every device meant to saturate (MNTB, MNKT and MPTB sit in triode by design, and the tie to k acts only while pdg is high)
   let worst = 1e3*(abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat]))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd1.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmd2.msky130_fd_pr__pfet_01v8[vdsat])))
@@ -89,6 +89,9 @@ repeat 11
   let worst = min(worst, 1e3*(abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmkn.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmnk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnk.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vdsat])))
   let input = 1e3*(v(inp) - v(inn))
   let miss = 1e3*abs(v(out) - v(target))
   if miss > 5

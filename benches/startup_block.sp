@@ -11,13 +11,13 @@ rsup vsrc vip 10
 * THRESHOLD COPY
 * A second start-up with va driven, and pg and vb held at their operating values. The sweep finds
 * the va at which its pg pull-down current falls through 100 nA.
-xprobe vip 0 pgprobe vaprobe vbprobe holdprobe vieref_startup
+xprobe vip 0 pgprobe vaprobe vbprobe pdgprobe vieref_startup
 vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
 vvbprobe vbprobe 0 0.5
 * Every sweep here starts below the threshold, where the pull-down is on, so the solver starts
 * there too.
-.nodeset v(xprobe.pdg)={vdd}
+.nodeset v(pdgprobe)={vdd}
 
 .control
 set num_threads=1

@@ -12,11 +12,11 @@ rsup vsrc vip 10
 set num_threads=1
 
 * HAND-OFF PROBES
-* hold, the first stage's output, nb, and the drain currents of the OTA's second stage (MP2, four
+* pdg, the first stage's output, nb, and the drain currents of the OTA's second stage (MP2, four
 * units) and of its sink MSK. The device names follow the OTA's schematic and are listed here only.
 * ngspice drops a name it cannot find from save with a warning alone, so every probe is read back
 * after the run, and a missing one stops the bench with an error.
-set handoff = ( v(xdut.hold) v(xdut.xota.first) v(xdut.nb)
+set handoff = ( v(xdut.pdg) v(xdut.xota.first) v(xdut.nb)
 + @m.xdut.xota.xmp2a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmp2b.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xota.xmp2c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xmp2d.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xota.xmsk.msky130_fd_pr__nfet_01v8[id] )

@@ -2,8 +2,8 @@
 
 .subckt vieref vdd vss iout1 iout2 iout3 iout4
 xcore vdd vss pg va vb vieref_core
-xota vdd vss vb va pg nb hold vieref_ota
-xstartup vdd vss pg va vb hold vieref_startup
+xota vdd vss vb va pg nb pdg vieref_ota
+xstartup vdd vss pg va vb pdg vieref_startup
 xdist vdd vss pg nb iout1 iout2 iout3 iout4 vieref_dist
 xwires vss pg nb iout1 iout2 iout3 iout4 vieref_wires
 .ends vieref

@@ -403,7 +403,9 @@ A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, w
 sink. The OTA takes its bias from the distribution's gate line nb, so it comes up with the core. The start-up
 compares va with the VBE of its own weakly biased pnps. While va is below it, the start-up pulls pg down and
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
-dead zone. Meanwhile its hold output turns the OTA's second stage off, which would pull pg up against it.
+dead zone. Meanwhile its output pdg ties the OTA's first-stage output through roughly 100 kohm to a replica of
+the second stage, biased like its sink, so the second stage can neither hold pg up against the pull-down nor
+let its sink outgrow it when nb surges.
 
 The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
 followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop
@@ -414,8 +416,8 @@ VSG of M1, M2 and M3.
 |---|---|---|
 | vieref | the four cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
 | vieref_core | M1, M2, Q1, Q2 (eight units), R1, R2a, R2b | vdd vss pg va vb |
-| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb hold |
-| vieref_startup | VBE comparison, pg pull-down, vb sink, OTA hold | vdd vss pg va vb hold |
+| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb pdg |
+| vieref_startup | VBE comparison, pg pull-down, vb sink | vdd vss pg va vb pdg |
 | vieref_dist | M3, cascode bias, four cascoded sinks | vdd vss pg nb iout1 iout2 iout3 iout4 |
 
 The core is drawn (below). The nine active pnps form a 3 x 3 common centroid with Q1 in the centre, ringed by

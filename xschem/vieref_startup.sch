@@ -79,26 +79,9 @@ C {devices/lab_pin.sym} 2500 -210 0 1 {name=l41 lab=pdg}
 T {MIM 10 x 10, about 0.2 pF} 2530 -300 0 0 0.2 0.2 {}
 T {Holds pdg near vdd while the supply ramps, so the pull-down} 2530 -280 0 0 0.2 0.2 {}
 T {is on before the weak sources conduct.} 2530 -265 0 0 0.2 0.2 {}
-T {OTA hold} 2900 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -420 0 0 {name=MIP L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -390 0 1 {name=l42 lab=hold}
-C {devices/lab_pin.sym} 2980 -420 0 0 {name=l43 lab=pdg}
-C {devices/lab_pin.sym} 3020 -450 0 1 {name=l44 lab=vdd}
-C {devices/lab_pin.sym} 3020 -420 0 1 {name=l45 lab=vdd}
-T {lvt W/L 0.42/0.35 over a weak NMOS: hold is low while the pull-down acts, and rises} 3050 -460 0 0 0.2 0.2 {}
-T {early in pdg's fade, near 1 V; a pfet_01v8 inverter held it low until pdg fell under 0.5 V at ss_cold.} 3050 -400 0 0 0.2 0.2 {}
-T {Minimum gate area: a 1/1 lvt gate's leakage moved the picoampere node pdg at -40 C.} 3050 -385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 -240 0 0 {name=MIN L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 -270 0 1 {name=l46 lab=hold}
-C {devices/lab_pin.sym} 2980 -240 0 0 {name=l47 lab=pdg}
-C {devices/lab_pin.sym} 3020 -210 0 1 {name=l48 lab=vss}
-C {devices/lab_pin.sym} 3020 -240 0 1 {name=l49 lab=vss}
-T {W/L 0.42/4} 3050 -280 0 0 0.2 0.2 {}
-T {Low hold turns the OTA's second stage off, which otherwise pulls pg up} 3050 -200 0 0 0.2 0.2 {}
-T {against the weak pull-down while the OTA has no bias.} 3050 -185 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 130 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 160 0 0 {name=p3 lab=pg}
 C {devices/iopin.sym} 0 190 0 0 {name=p4 lab=va}
 C {devices/iopin.sym} 0 220 0 0 {name=p5 lab=vb}
-C {devices/iopin.sym} 0 250 0 0 {name=p6 lab=hold}
+C {devices/iopin.sym} 0 250 0 0 {name=p6 lab=pdg}

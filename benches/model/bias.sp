@@ -11,9 +11,9 @@ rsup vsrc vdd 10
 vcore vdd vddcore 0
 xcore vddcore 0 pg va vb vieref_core
 xdist vdd 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
-xota vdd 0 inp va pgota nb hold vieref_ota
+xota vdd 0 inp va pgota nb pdg vieref_ota
 * The servo also holds the core's zero-current state, so the start-up stays in to rule it out.
-xstartup vdd 0 pg va vb hold vieref_startup
+xstartup vdd 0 pg va vb pdg vieref_startup
 
 * SERVOS
 * The pg servo saturates at the rails, so that a sweep step cannot land on a state with pg far outside them.
