@@ -17,7 +17,7 @@ rsup vsrc vip 10
 * THRESHOLD COPY
 * A second start-up with va driven, and pg and vb held at their operating values. The sweep finds
 * the va at which its pg pull-down current falls through 100 nA.
-xprobe vip 0 pgprobe vaprobe vbprobe holdprobe vieref_startup
+xprobe vip 0 pgprobe vaprobe vbprobe pdgprobe vieref_startup
 vpgprobe pgprobe 0 0.5
 vvaprobe vaprobe 0 0.5
 vvbprobe vbprobe 0 0.5
@@ -25,7 +25,7 @@ vvbprobe vbprobe 0 0.5
 * there too. vt carries 0.1 uA of the weak source into two pnps and sees picosiemens below about
 * 0.5 V at -40 C, so its solve starts above the pnps' VBE at every corner, on the diode's steep
 * side.
-.nodeset v(xprobe.pdg)={vdd} v(xprobe.vt)=0.9
+.nodeset v(pdgprobe)={vdd} v(xprobe.vt)=0.9
 
 .control
 set num_threads=1

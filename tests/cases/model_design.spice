@@ -26,7 +26,7 @@ X33 vdd pg vb vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 
 X34 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=6
 .ends
 
-.subckt vieref_ota vdd vss inp inn out nb hold
+.subckt vieref_ota vdd vss inp inn out nb pdg
 XMB pbias nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=8 nf=1 mult=1 m=1
 XMINN1 foldn inn tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1
 XMINP1 foldp inp tail tail sky130_fd_pr__pfet_01v8_lvt l=2 w=50 nf=2 mult=1 m=1

@@ -123,7 +123,28 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: in a low-voltage cascode the diode-side cascode keeps only the mirror device's threshold less its own VSD, and the lvt threshold at ff and 125 C is near 0.2 V.
 - Fix: the mirror is pfet_01v8 W/L 16/4, whose higher threshold gives the cascode room, wide enough that dn stays near 0.55 V at ss_cold. A narrow pfet_01v8 (4/8) pushed dn to 0.37 V at ss_cold, where the NMOS cascode's output conductance cut rejection to 39.5 dB.
 
-## Start-up overshoot with the PMOS second stage (open)
+## Power-up peak: the OTA's bias lagged nb, and the Miller capacitor dragged pg
+
+- Seen: the transient bench on commit f94e319 at a 1 ns step peaks at 5.72 (tt), 10.97 (ss_cold), 9.10 (ff_cold) and 3.68 (ff_hot) times the settled output, all inside the 10 us ramp (`signoff sim` on commit 97d0518).
+- Cause, read from scratch traces of hold, first, nb, pbias, vcn and the currents of MP2 and MSK at the four corners: once the core conducts, pbias and vcn follow nb 0.2 to 0.5 us late, because MB's 2.5 uA charges about 2 pF of pbias gates and MPN's 0.625 uA charges MSKC's 96 um2 gate on vcn. Until vcn arrives the first stage cannot act, and the start-up's pull-down keeps lowering pg, so the outputs creep to 1.5 to 2 times. When vcn arrives the first stage pulls first from about vdd - 0.7 V through MP2's threshold (about vdd - 1.0 V at -40 C). MP2 is still off, so the 2 pF Miller capacitor carries that fall into pg. At the same moment MSKC opens and MSK, whose gate is the surged nb, sinks 25 to 50 uA from pg.
+- Tried in scratch copies (peak over settled at a 20 ns step, tt / ss_cold / ff_cold / ff_hot):
+  - MSKC on its own cascode bias: 3.44 / 7.00 / 4.68 / 2.40.
+  - That, with the pbias devices at 8/1 instead of 16/2: 3.37 / 6.48 / 4.60 / 2.53.
+  - That, with a slow cascode bias for MSKC (its source at an eighth of a pbias unit): 1.96 / 4.71 / 2.65 / 2.13 at best.
+  - That, with MSK's gate filtered from nb (three nfet 0.42/10 in series, gates on vdd, about 1 us): 1.67 / 3.05 / 2.34 / 1.84. A res_high_po and gate-capacitor RC of the same time constant gave 1.64 / 3.17 / 2.37 / 1.49.
+  - MP2 diode-connected through a switch while hold is low: 3.29 at ss_cold, where the first stage then dragged pg through the switch.
+  - The Miller capacitor moved to the folding node, without the nulling resistor: the loop oscillated.
+  - An lvt MP2 (four 20/1): 1.18 / 1.99 / 1.60 / 1.20, but the ramp start took 11 to 20 us and the settled outputs moved by up to -1% at ff_hot.
+- Status: see the next entry for the candidate that combined these, and signoff/pending.
+
+## Power-up peak: the edge-bias candidate failed its review
+
+- Seen: the candidate of commit 95acec0 (pbias at 8/1, MSKC on its own bias, MSK's gate filtered through nfet gates on vdd, first tied to a replica diode of MP2 fed by a copy of the start-up's pull-down until the OTA had bias, the hold pull-up removed) peaked at 1.19 / 1.82 / 1.73 / 1.52 at a 2 ns step. Its review and our own runs then found: supply rejection 23.3 to 37.7 dB at 100 kHz (row at least 40 dB) and the 50 mV step at 0.66%; the dead-zone start stuck at ss_cold, ss with res low at -40 C and sf at -40 C; a peak of 2.005 in a mismatch sample at fs, 1.62 V, 125 C; and slow hot held starts.
+- Cause: the filter's gates on vdd coupled supply ripple into nb through their channel capacitance. The lvt switch that tied first to the replica had about 0.5 V of drive at ss, -40 C, so a weakly biased first stage pulled first 39 mV below the replica and MP2 cancelled the pull-down. At fs, 125 C the pull-down's copy was 0.24 uA, so first still fell 0.36 V at release.
+- Tried: the filter off the supply (a res_high_po and gate-capacitor RC, or lvt PMOS with gate on vss and well on nb) kept rejection but the reference then latched at 185 to 355 uA (pg at 0 V, nb near 1.07 V, every OTA bias surged), in the transient and at the psrr operating point. The latch is a DC solution of the candidate, which a sink that follows nb can reach once MP2 loses control.
+- Fix: the candidate was reverted (commit 83ad17b). The peak rows stay open, see signoff/pending.
+
+## Start-up overshoot with the PMOS second stage (earlier attempts)
 
 - Seen: after the 10 us ramp the outputs peak at 52 to 152 uA for under a microsecond before settling within 1% in 10 to 16 us (transient bench, iout_peak_ua, at the four corners). The NMOS output stage peaked at 13 to 16 uA.
 - Cause: while the start-up acts, its vb sink makes the OTA lower pg, so the first stage drives its output to vdd and MP2 turns off. Once the core conducts, that output must fall by MP2's VSG (about 1.1 V for pfet_01v8) through 2.6 pF at the first stage's current before MP2 pulls pg back up. Meanwhile the second stage's sink, biased from nb, grows with the surge and keeps pulling pg down.
@@ -141,3 +162,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: in `signoff run` of commit a73c059 the start-up block bench gave no figure at ss_cold, and scratch `signoff sim` runs failed the same way at fs and at ss with res low, both at 1.62 V and -40 C, with "pull-down current does not cross 100 nA in the fine sweep".
 - Cause: the fine sweep's first point is solved afresh, and at -40 C it settled on the released state, whose pull-down carries under 1 pA. Which state it found changed with small edits to the start-up, so the bench passed at some of these points and failed at others.
 - Fix, in part: the bench starts its solves from the pull-down on (a nodeset on the probe's pdg), and the fine sweep needs the pull-down on somewhere before its last crossing rather than at its first point. The four locked corners then read 63.1 to 149 mV. At ss with res low, -40 C a scratch run still gave no figure, so the case stays in signoff/pending.
+
+## The start-up block bench's fine sweep solved afresh at -40 C
+
+- Seen: after the partial fix above, a scratch run at ss with res low, 1.62 V, -40 C still gave no threshold. The fine sweep's first point stopped with the copy's vt at 0.230 to 0.33 V against 0.752 V in operation.
+- Cause: these are points where the solver stopped with the current balance at vt broken: the weak source feeds 129 nA, flat from 0 to 0.8 V, while the two pnps carry 0.6 pA at 0.30 V. Below about 0.5 V the node has only picosiemens to vss, so Newton's steps there barely move it. Raising gmin to 1e-10 mended fs at -40 C but not ss at -40 C.
+- Fix: one 1 mV sweep from 350 mV below the operating va, a nodeset on the copy's vt, and a settled transient in the same deck that the sweep must agree with (sinks within 0.1%, va within 0.5 mV, the copy's vt within 1 mV at every point). The margin is then found at the four locked corners and all ten crossings (59.6 mV lowest, at sf, 1.62 V, -40 C, `signoff sim` on commit 3d576ce). Each corner takes about 4.5 min instead of 1.
+
+## The settled transients of the DC benches started from the DC supply
+
+- Seen: the first version of the operating-point check compared each DC point with a transient that did not ramp: the supply sat at vdd from the first point.
+- Cause: with `ngbehavior=hsa` ngspice starts a transient from a source's DC value, and the bench's supply source held vdd for its DC analyses.
+- Fix: the source's DC value is set to 0 V before the transient, so the ramp starts from a dead supply as in the transient bench (commit 3d576ce).
