@@ -356,15 +356,138 @@ Open after design
      - with the PMOS second stage the outputs peak at 52 to 152 uA for under a microsecond after
        the 10 us ramp (13 to 16 uA with the NMOS stage), because the first stage's output must
        slew through MP2's 1.1 V VSG while the nb-biased sink keeps pulling pg down
-     - minor
-     - none yet; the attempts and their figures are in doc/failures.md. The settling rows are
-       met, and the peak is printed at every corner
-     - ``transient.iout_peak_ua`` at every corner; listed in ``signoff/pending``
+     - minor, raised to serious as V1
+     - the replica tie of the start-up hand-off (V1 below)
+     - ``startup_peak``, ``startup_peak_mismatch``, ``deadzone_peak``, ``dip_peak``
    * - D2
      - at -40 C the reference has DC operating points other than its own (pA-level start-up
        nodes): the compliance sweep at fs, 1.62 V, -40 C settled on one (21.6%), and the start-up
        block bench's threshold sweep can land on the released state
      - minor
-     - the start-up block bench starts its solves with the pull-down on and asks for the
-       pull-down somewhere before its last crossing; the compliance case is not mended
-     - ``make crossings`` (doc/corners.md); listed in ``signoff/pending``
+     - taken up as V2 below
+     - ``make crossings`` (doc/corners.md)
+
+Review of the supply-rejection landing and of the start-up repair plan
+----------------------------------------------------------------------
+
+The landing of the vdd-referenced OTA was read and run outside CI at twelve corners, with supply
+dips added. Its findings, and those of one fresh reviewer of the repair plan that followed, are
+below. The fixes went through the two reviews of the next sections before they entered the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - every power-up overshoots: 39 to 87 uA at the four corners on a 20 ns step, 104 uA at
+       ff_cold on 2 ns, all inside the 10 us ramp, against 8.8 to 11.5 uA settled
+     - serious
+     - the replica tie of the start-up hand-off (README, "Start-up hand-off"); the bias line at
+       8/1; the sink's cascode fed from the replica
+     - ``startup_peak`` at every corner, ``startup_peak_mismatch`` in the 40 samples
+   * - V2
+     - the compliance sweep at fs, 1.62 V, -40 C starts from a DC solution that the circuit does
+       not hold (21.6%), and the start-up block bench finds no threshold at ss with res low, -40 C
+     - minor
+     - every DC, AC and noise bench of the whole reference checks its sinks against a settled
+       transient of the same deck and gives no figure where they differ by over 0.1%; the
+       start-up block bench takes its threshold from one sweep checked against a settled
+       transient. The circuit's side (a defined conductance at the threshold node vt) was not
+       found; the compliance sweep at fs, 1.62 V, -40 C now gives no figure
+     - the check's pytest cases; ``make crossings``; listed in ``signoff/pending``
+   * - V3
+     - the OTA and start-up schematics were typed out by scripts that took overrides of every
+       size
+     - minor
+     - both schematics are their own source; the one typing script left (the distribution, a
+       regular array) takes no overrides
+     - ``tests/test_schematics.py``; the README's Source column
+   * - W1
+     - a peak counted after the ramp reads 1.00 to 1.29 on the overshooting circuit
+     - serious
+     - the peak is counted from the start of the ramp
+     - ``transient.peak_ratio``
+   * - W2
+     - the 20 ns step sets the peak (85.0 to 96.1 uA at ss_cold from 20 ns to 1 ns)
+     - serious
+     - a 1 ns step, where halving it moves the peak by 0.2% at most, in runs of 25 us; the post
+       refuses a window with a longer step
+     - the step study in benches/transient.sp; ``measure.check_resolution`` cases
+   * - W3
+     - the hold does not cause the peak at tt, ff_hot and ff_cold, where it is already high
+     - serious
+     - the transient bench saves pdg, first, nb and the currents of MP2 and MSK, and the repair
+       aimed at the sequence they show
+     - benches/transient.sp's hand-off probes, which stop the bench if one is missing
+   * - W4
+     - a pg clamp that tracks its regulated level has no reference before the core conducts
+     - serious
+     - no clamp on pg; the replica holds MP2 at its edge instead
+     - ``startup_peak``
+   * - W5
+     - a dip to 1.0 V peaks at 6.0 times on recovery at ff_cold, and the dead-zone start reaches
+       1.77 times
+     - serious
+     - the dip bench and the dead-zone peak row
+     - ``dip_peak`` and ``deadzone_peak`` at every corner
+   * - W6
+     - compliance_wide moves the swept sink by 0.114%, so a 0.1% check on it would reject good
+       sweeps
+     - minor
+     - the check reads the unswept sinks, and the drift and line benches check at the first
+       point of their sweep
+     - ``operating_match`` cases with the swept sink left out
+
+Review of the edge-bias candidate
+---------------------------------
+
+Before it entered the design, the first repair (the OTA's bias line at 8/1, the sink's gate
+filtered from nb through nfet gates on vdd, and first tied through an lvt switch to a replica
+diode of MP2 until the OTA had bias) went to one fresh reviewer with the specification and the
+architecture. The candidate was reverted, and the replica tie replaced it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - the dead-zone start sticks at ss_cold, ss with res low at -40 C and sf at -40 C: the lvt
+       switch has about 0.5 V of drive, the weakly biased first stage pulls first 39 mV below
+       the replica, and MP2 cancels the pull-down
+     - serious
+     - a resistive nfet tie with an lvt device beside it, driven full swing from pdg
+     - ``startup_deadzone`` at every corner and in the samples; ``make crossings``
+   * - X2
+     - supply rejection 23.3 to 37.7 dB and the 50 mV step 0.66%: the filter's gates on vdd
+       couple the supply into nb
+     - serious
+     - no device with its gate on vdd touches nb; the filter was dropped
+     - ``supply_rejection_project`` and ``supply_step`` at every corner
+   * - X3
+     - a peak of 2.005 at fs, 1.62 V, 125 C in a mismatch sample, where the pull-down's copy is
+       0.24 uA and first still falls 0.36 V at release
+     - serious
+     - the replica carries a copy of the sink's own current, so first sits at MP2's operating
+       level
+     - ``startup_peak`` at the crossings in ``make crossings``
+   * - X4
+     - the candidate's peaks were quoted at 20 ns; at 2 ns they are up to 2% higher
+     - minor
+     - the 1 ns step of W2
+     - ``measure.check_resolution``
+   * - X5
+     - held starts settle slowly when hot (0.043% from the ramp's value at ss, 1.62 V, 125 C),
+       with the replica node floating
+     - minor
+     - the replica node carries the sink's copy in operation
+     - ``held.offset_pct`` at every corner

@@ -17,7 +17,7 @@ the PTAT and VBE terms as currents in one core:
   │ vieref_core │────────>│  vieref_ota   │────────>│  vieref_dist   │        │  vieref_startup  │
   │ M1 M2 on pg │         │ folded cascode│   nb    │ M3, wide-swing │        │ va against a VBE │
   │ Q1, Q2 x8   │<────────│ PMOS 2nd stage│<────────│ cascode sinks  │        │ pg pull-down     │
-  │ R1 R2a R2b  │   pg    │ out=pg        │  hold   └─┬──┬──┬──┬─────┘        │ vb sink, hold    │
+  │ R1 R2a R2b  │   pg    │ out=pg        │  pdg    └─┬──┬──┬──┬─────┘        │ vb sink, pdg     │
   └─────────────┘         └───────────────┘<─────────────────────────────────────┤                  │
                                                       │  │  │  │              └──────────────────┘
                                                   iout1 2  3  4  (10 uA sinks)   va in; pg, vb pulled down
@@ -29,16 +29,37 @@ up with the core. The start-up compares va with the VBE of its own weakly biased
 is below it, a weak NMOS pulls pg down, which starts the core from zero current, and a second
 one sinks current from vb. Pulling vb below va makes the OTA itself lower pg, so the OTA's offset
 cannot hold the core in its dead zone. The sink acts on vb, not va, so that the comparator's own
-input is left alone. While the pull-down acts, hold is low and turns the OTA's second stage off,
-because that stage would otherwise pull pg up against the pull-down.
+input is left alone. The start-up hands its pull-down's gate, pdg, to the OTA, which uses it for
+the hand-off described below.
 
 | Cell | Source | Ports |
 |---|---|---|
 | vieref | spice/vieref.spice (hand-written) | vdd vss iout1 iout2 iout3 iout4 |
 | vieref_core | xschem/vieref_core.sch (hand-written); layout/vieref_core.tcl | vdd vss pg va vb |
-| vieref_ota | xschem/vieref_ota.sch (hand-written) | vdd vss inp inn out nb hold |
-| vieref_startup | xschem/vieref_startup.sch (hand-written) | vdd vss pg va vb hold |
+| vieref_ota | xschem/vieref_ota.sch (hand-written) | vdd vss inp inn out nb pdg |
+| vieref_startup | xschem/vieref_startup.sch (hand-written) | vdd vss pg va vb pdg |
 | vieref_dist | xschem/vieref_dist.sch (typed out by xschem/draw_dist.py, a regular array without size overrides) | vdd vss pg nb iout1 iout2 iout3 iout4 |
+
+## Start-up hand-off
+
+The OTA takes its bias from nb, so it wakes only once the core conducts. Left alone, its second
+stage would hand the loop over badly: the first stage's output, first, sits far above MP2's
+threshold while the OTA has no bias, and on its way down it drags pg with it through the Miller
+capacitor while MP2 is still off. The second-stage sink, a copy of nb, meanwhile switches on at
+whatever nb the surge has reached. The outputs then peaked at 5.7 to 11 times their settled value.
+
+While pdg is high, first is therefore tied through a resistive switch (about 100 kohm) to k, the
+gate of a replica of the second stage: four diodes like MP2's units fed by a copy of the sink at nb
+and by a copy of the start-up's pull-down. MP2 then carries at least what its sink is set to draw,
+and it sits at its edge when the first stage wakes. The tie is weak enough that the first stage can
+move first by about 0.1 V, and it opens as pdg fades. The sink's cascode takes its bias from k,
+so the sink never turns on ahead of MP2. The replica leg draws about 7.5 uA in operation.
+
+Three rows bound the outputs' peak over their settled value at 2.0: from the start of the 10 us
+ramp (`transient`, also in the 40 mismatch samples), from the dead-zone start (`deadzone`), and
+after a dip of the supply to 1.0 V for 10 us, from the moment the returning supply passes 1.6 V
+(`dip`; below that the loop has no headroom, and the outputs there are printed but not bound).
+These benches run at a 1 ns step: halving it moved the peak by 0.2% at most.
 
 ## Supply rejection
 

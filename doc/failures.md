@@ -135,21 +135,38 @@ Each entry is a failure met while designing, with its cause and the fix.
   - MP2 diode-connected through a switch while hold is low: 3.29 at ss_cold, where the first stage then dragged pg through the switch.
   - The Miller capacitor moved to the folding node, without the nulling resistor: the loop oscillated.
   - An lvt MP2 (four 20/1): 1.18 / 1.99 / 1.60 / 1.20, but the ramp start took 11 to 20 us and the settled outputs moved by up to -1% at ff_hot.
-- Status: see the next entry for the candidate that combined these, and signoff/pending.
+- Status: mended by the replica tie, below.
 
 ## Power-up peak: the edge-bias candidate failed its review
 
 - Seen: the candidate of commit 95acec0 (pbias at 8/1, MSKC on its own bias, MSK's gate filtered through nfet gates on vdd, first tied to a replica diode of MP2 fed by a copy of the start-up's pull-down until the OTA had bias, the hold pull-up removed) peaked at 1.19 / 1.82 / 1.73 / 1.52 at a 2 ns step. Its review and our own runs then found: supply rejection 23.3 to 37.7 dB at 100 kHz (row at least 40 dB) and the 50 mV step at 0.66%; the dead-zone start stuck at ss_cold, ss with res low at -40 C and sf at -40 C; a peak of 2.005 in a mismatch sample at fs, 1.62 V, 125 C; and slow hot held starts.
 - Cause: the filter's gates on vdd coupled supply ripple into nb through their channel capacitance. The lvt switch that tied first to the replica had about 0.5 V of drive at ss, -40 C, so a weakly biased first stage pulled first 39 mV below the replica and MP2 cancelled the pull-down. At fs, 125 C the pull-down's copy was 0.24 uA, so first still fell 0.36 V at release.
 - Tried: the filter off the supply (a res_high_po and gate-capacitor RC, or lvt PMOS with gate on vss and well on nb) kept rejection but the reference then latched at 185 to 355 uA (pg at 0 V, nb near 1.07 V, every OTA bias surged), in the transient and at the psrr operating point. The latch is a DC solution of the candidate, which a sink that follows nb can reach once MP2 loses control.
-- Fix: the candidate was reverted (commit 83ad17b). The peak rows stay open, see signoff/pending.
+- Fix: the candidate was reverted (commit 83ad17b) and replaced by the replica tie, below.
+
+## Power-up peak: the replica tie, and the attempts that led to it
+
+- Seen: the filtered sink and the edge bias above still let the sink outgrow MP2 once nb surged, or left a latched state.
+- Fix (commit 23c2190): while pdg is high, first is tied through a resistive switch (nfet 0.42/4 with an lvt 0.42/4 beside it for the hot corners) to k, the gate of a replica of the second stage: four pfet 20/1 diodes fed by an nfet 24/4 at nb, sized like MSK, and by a copy of the start-up's pull-down. MP2 therefore carries at least what MSK is set to sink, and sits at its edge when the first stage wakes. The tie is resistive (about 100 kohm), so the first stage can still move first by about 0.1 V. MSKC's cascode bias vck is fed from k, so the sink turns on with the core and never ahead of MP2, and the pbias devices are 8/1. The hold pull-up and the start-up's hold inverter are gone; the OTA takes pdg. Peaks at a 1 ns step (`signoff sim` on commit 23c2190): 1.15 (tt), 1.70 (ss_cold), 1.62 (ff_cold), 1.04 (ff_hot), 1.73 (fs_cold), 1.21 (fs_hot), 1.39 (sf_cold), 1.22 (ss with res low, -40 C); dead-zone peaks at most 1.53; after a dip at most 1.30.
+- Tried on the way, in scratch copies at a 1 ns step (transient peak over settled, tt / ss_cold / ff_cold / ff_hot / fs_cold / sf_cold):
+  - a quarter-size replica gated on vcn, with a tie keyed on hold and vcn: 5.71 / 8.23 / 9.06 / 3.72 / 9.97 / 6.81. The tie released exactly when MSK switched on.
+  - an nfet tie switch gated by pdg alone: 5.68 / 7.65 / 8.95 / 3.70 / 9.86 / 5.97. pdg sits near 0.9 V, so the switch never conducted.
+  - that, with MSKC and the replica's cascode on their own bias from pbias: 3.33 / 4.33 / 4.76 / 2.55 / 5.59 / 3.66.
+  - full-swing transmission-gate ties from a reworked hold: 3.59 to 5.00 at tt and 5.47 to 7.21 at ss_cold.
+  - vck from a pg mirror: 3.30 / 5.13 / 4.64 / 1.90 / 5.13 / 3.53.
+  - a replica not gated by the cascode, with the pull-down's copy: 1.42 / 2.04 / 2.00 / 1.30 / 2.08 / 1.91, and the sf_cold ramp start took 16.3 us.
+  - a full-size replica with a stiff 2/0.5 switch: 1.01 to 1.31, but the start stalled at sf_cold (5.5 uA at 25 us). With a longer triode device under MSK the ramp peaks fell to 1.43 or less, but the dead-zone start reached 2.00 at ff_cold and 2.12 at sf_cold, and the dip 3.05 at ss_cold: a stiff tie left the loop only the first stage's 1.25 uA to act with.
+  - a half-current replica: 4.85 / 15.1 / 9.25 / 2.36 / 8.73 / 12.4.
+  - MSK without its cascode: 2.77 to 4.41 at tt.
+  - a purely nfet resistive tie: dead-zone peaks at most 1.53, but fs, 1.62 V, 125 C peaked at 2.9 to 3.2, where k sits too high for an nfet.
+  - vck fed from the OTA's output: the loop bench found the loop not negative at 1 Hz. Feeding vck from k mended it.
 
 ## Start-up overshoot with the PMOS second stage (earlier attempts)
 
 - Seen: after the 10 us ramp the outputs peak at 52 to 152 uA for under a microsecond before settling within 1% in 10 to 16 us (transient bench, iout_peak_ua, at the four corners). The NMOS output stage peaked at 13 to 16 uA.
 - Cause: while the start-up acts, its vb sink makes the OTA lower pg, so the first stage drives its output to vdd and MP2 turns off. Once the core conducts, that output must fall by MP2's VSG (about 1.1 V for pfet_01v8) through 2.6 pF at the first stage's current before MP2 pulls pg back up. Meanwhile the second stage's sink, biased from nb, grows with the surge and keeps pulling pg down.
 - Tried, each at ff_cold and ss_cold with the transient bench: the hold pull-up cut to a current-limited stack (186 to 152 uA at ff_cold); eight devices in that stack (98 and 66 uA, settling 17.7 us at ss_cold); a switch that turned the sink off while the start-up acts (212 uA, and ss_cold no longer settled); a narrow lvt MP2 (18 to 38 uA, but phase margin 34 to 39 degrees); a wide lvt MP2 with nine resistor units (17 to 24 uA, 64 to 69 degrees, but the OTA block bench read -266 mV of saturation margin at ff, 1.62 V, 125 C, the cascode mirror's output side in triode); the folding sinks doubled (45 to 65 uA).
-- Status: open. No row bounds the peak, and the settling rows are met. A lower-swing second stage (an lvt MP2 with a first stage that keeps its mirror saturated at ff_hot) is the next step.
+- Status: superseded by the entries above, which bound the peak with a row.
 
 ## The start-up's hold inverter moved the comparator at -40 C
 
