@@ -191,3 +191,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: the first version of the operating-point check compared each DC point with a transient that did not ramp: the supply sat at vdd from the first point.
 - Cause: with `ngbehavior=hsa` ngspice starts a transient from a source's DC value, and the bench's supply source held vdd for its DC analyses.
 - Fix: the source's DC value is set to 0 V before the transient, so the ramp starts from a dead supply as in the transient bench (commit 3d576ce).
+
+## The start-up tie held a slow mismatch sample past 20 us
+
+- Seen: in `signoff run` of commit fae1c3f, sample 29 at ss, 1.62 V, -40 C gave no transient, held or dead-zone figures: its outputs still moved by 2.8 to 3.0% over the settled window of 20 to 25 us. Run to 40 us, it settled within 1% only at 21.9 us, against the settling row's 20 us.
+- Cause: in that sample pdg fades slowly (0.73 V at 20 us, against 0.04 V at the nominal ss_cold). The tie's level shifter, an nfet 0.42/1 on pdg, held the tie until pdg fell near 0.7 V, at 21.5 us, and the outputs crept by -1.5% while tied and stepped when released.
+- Fix: that nfet is 0.42/4, so the tie opens earlier in pdg's fade. The sample then settled in 19.4 us, and the peaks at the four corners moved by under 0.01 except ff_hot (1.04 to 1.17), in scratch reruns of the sign-off decks.
