@@ -89,6 +89,7 @@ repeat 11
   let worst = min(worst, 1e3*(abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2c.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmp2d.msky130_fd_pr__pfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmsk.msky130_fd_pr__nfet_01v8[vdsat])))
+  let worst = min(worst, 1e3*(abs(@m.xdut.xmskc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmskc.msky130_fd_pr__nfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmkn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmkn.msky130_fd_pr__nfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmnk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnk.msky130_fd_pr__nfet_01v8[vdsat])))
   let worst = min(worst, 1e3*(abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpk.msky130_fd_pr__pfet_01v8[vdsat])))

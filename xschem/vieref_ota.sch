@@ -246,7 +246,7 @@ C {devices/lab_pin.sym} 6120 -970 0 1 {name=l501 lab=vck}
 C {devices/lab_pin.sym} 6080 -1000 0 0 {name=l502 lab=k}
 C {devices/lab_pin.sym} 6120 -1030 0 1 {name=l503 lab=vdd}
 C {devices/lab_pin.sym} 6120 -1000 0 1 {name=l504 lab=vdd}
-T {3/1 on k: about 1.1 uA, a copy of the replica current} 6150 -1040 0 0 0.2 0.2 {}
+T {3/1 on k: 0.38 to 0.53 uA over the corners, a copy of the replica current} 6150 -1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6100 -460 0 0 {name=MNK L=2 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6120 -490 0 1 {name=l505 lab=vck}
 C {devices/lab_pin.sym} 6080 -460 0 0 {name=l506 lab=vck}
