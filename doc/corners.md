@@ -91,27 +91,27 @@ signoff sim printed no row as missed.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit a73c059 with uncommitted changes, started 2026-12-25 21:00 UTC, took 14.6 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit 9e45760, started 2026-12-26 01:52 UTC, took 47.7 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
 
 | Block | Benches |
 |---|---|
 | core | drift |
 | OTA | ota_block, loop, psrr, step |
-| start-up | startup_block, held, deadzone |
+| start-up | startup_block, held, deadzone, dip |
 | distribution | compliance |
 
-| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | psrr_100k_db | step_pct | margin_mv | held.startup_us | deadzone.startup_us | deviation_pct | deviation_wide_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | high | 1.62 | 125 | 63.74 met | 116.8 met | 82.54 met | 59.41 met | 0.4437 | 44.75 met | 0.07289 met | 181.7 met | 0 met | 12.14 met | 0.08777 met | 0.08777 met |
-| ff_hot_low_supply | ff | low | 1.62 | 125 | 66.04 met | 116.1 met | 54.83 met | 59.89 met | 0.6005 | 48.04 met | 0.0468 met | 161.7 met | 0 met | 8.491 met | 0.09793 met | 0.09793 met |
-| tt_cold | tt | typical | 1.8 | -40 | 64.13 met | 119.2 met | 59.15 met | 64.61 met | 0.8155 | 47.47 met | 0.05273 met | 72.86 met | 0 met | 3.333 met | 0.09436 met | 0.1152 met |
-| ff_res_high_cold | ff | high | 1.98 | -40 | 63.13 met | 118 met | 50.43 met | 66.49 met | 0.6452 | 46.14 met | 0.05771 met | 69.77 met | 0 met | 2.99 met | 0.1196 met | 0.1477 met |
-| ff_res_high_hot | ff | high | 1.98 | 125 | 63.13 met | 115.8 met | 59.84 met | 61.04 met | 0.4131 | 45.53 met | 0.06341 met | 141.5 met | 0 met | 8.476 met | 0.1083 met | 0.1083 met |
-| ss_res_low_cold | ss | low | 1.62 | -40 | 65.56 met | 120.1 met | 68.59 met | 63 met | 1.034 | 47.39 met | 0.04906 met | 70.27 met | 0 met | 3.759 met | 0.07443 met | 0.08845 met |
-| sf_cold | sf | typical | 1.62 | -40 | 64.67 met | 118 met | 46.71 met | 63.15 met | 0.8723 | 45.42 met | 0.06076 met | 59.56 met | 0 met | 3.923 met | 0.1001 met | 0.1221 met |
-| sf_hot | sf | typical | 1.62 | 125 | 64.67 met | 117 met | 58.74 met | 57.98 met | 0.5459 | 46.35 met | 0.06155 met | 188.6 met | 0 met | 10.26 met | 0.09639 met | 0.09639 met |
-| fs_cold | fs | typical | 1.62 | -40 | 64.33 met | 118.8 met | 66.1 met | 66.84 met | 0.7127 | 46.59 met | 0.05214 met | 78.13 met | 0 met | 3.271 met | **21.64 missed** | **21.64 missed** |
-| fs_hot | fs | typical | 1.62 | 125 | 64.33 met | 115.4 met | 77.81 met | 61.57 met | 0.4697 | 46.2 met | 0.05707 met | 95.56 met | 0 met | 9.286 met | 0.0893 met | 0.0893 met |
+| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | psrr_100k_db | step_pct | margin_mv | held.startup_us | deadzone.startup_us | deadzone.peak_ratio | dip.peak_ratio | low_peak_ratio | low_min_ratio | deviation_pct | deviation_wide_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | high | 1.62 | 125 | 63.79 met | 116.8 met | 82.44 met | 59.41 met | 0.4434 | 44.19 met | 0.07448 met | 181.8 met | 0 met | 14.45 met | 1.102 met | 1.011 met | 1.017 | 0.8178 | 0.08777 met | 0.08777 met |
+| ff_hot_low_supply | ff | low | 1.62 | 125 | 66.08 met | 116.2 met | 55.15 met | 59.81 met | 0.6019 | 47.31 met | 0.04877 met | 161.7 met | 0 met | 5.798 met | 1.111 met | 1.006 met | 1.015 | 0.8035 | 0.09793 met | 0.09793 met |
+| tt_cold | tt | typical | 1.8 | -40 | 64.15 met | 119.1 met | 58.79 met | 64.76 met | 0.8055 | 46.76 met | 0.05337 met | 72.89 met | 0 met | 4.72 met | 1.493 met | 1.299 met | 5.532 | 0.7273 | 0.09436 met | 0.1152 met |
+| ff_res_high_cold | ff | high | 1.98 | -40 | 63.15 met | 118 met | 50.58 met | 66.61 met | 0.6413 | 45.55 met | 0.05869 met | 69.82 met | 0 met | 4.125 met | 1.656 met | 1.616 met | 7.738 | 0.8657 | 0.1196 met | 0.1477 met |
+| ff_res_high_hot | ff | high | 1.98 | 125 | 63.15 met | 116 met | 61.18 met | 60.97 met | 0.4166 | 44.94 met | 0.06574 met | 141.5 met | 0 met | 5.165 met | 1.177 met | 1.013 met | 1.011 | 0.8657 | 0.1083 met | 0.1083 met |
+| ss_res_low_cold | ss | low | 1.62 | -40 | 65.58 met | 119.9 met | 67.62 met | 63.2 met | 1.014 | 46.56 met | 0.0497 met | 70.3 met | 0 met | 4.521 met | 1.32 met | 1.117 met | 3.546 | 0.4739 | 0.07443 met | 0.08845 met |
+| sf_cold | sf | typical | 1.62 | -40 | 64.73 met | 117.8 met | 45.76 met | 63.43 met | 0.8517 | 44.63 met | 0.06078 met | 59.58 met | 0 met | 2.939 met | 1.489 met | 1.297 met | 3.609 | 0.5059 | 0.1001 met | 0.1221 met |
+| sf_hot | sf | typical | 1.62 | 125 | 64.73 met | 116.9 met | 58.64 met | 58 met | 0.544 | 45.59 met | 0.06355 met | 188.7 met | 0 met | 10.18 met | 1.125 met | 1.012 met | 1.02 | 0.7279 | 0.09639 met | 0.09639 met |
+| fs_cold | fs | typical | 1.62 | -40 | 64.33 met | 118.7 met | 65.46 met | 66.97 met | 0.7043 | 45.94 met | 0.05348 met | 78.15 met | 0 met | 5.313 met | 1.324 met | 1.071 met | 6.289 | 0.8313 | 0.08931 met | 0.1091 met |
+| fs_hot | fs | typical | 1.62 | 125 | 64.33 met | 115.5 met | 78.13 met | 61.49 met | 0.4718 | 45.66 met | 0.05894 met | 95.57 met | 0 met | 7.255 met | 1.144 met | 1.007 met | 1.015 | 0.8851 | 0.0893 met | 0.0893 met |
 
 - Each figure is taken from the point's spec/values.csv and marked met or missed as signoff sim printed the row lines of that figure. signoff sim applies the point's supply and temperature to every row, so a row that the configuration holds at one supply or temperature is marked at every point.
 - signoff sim prints every row at the corner that it is given. Rows that the configuration binds to other corners are left out of the marks at the points of those corners: drift_typical (tt).
@@ -122,7 +122,9 @@ Run: `make crossings` on commit a73c059 with uncommitted changes, started 2026-1
 |---|---|---|---|
 | compliance.deviation_pct | compliance | at most 1 % | specification |
 | compliance.deviation_wide_pct | compliance_wide | at most 1 % | project row |
+| deadzone.peak_ratio | deadzone_peak | at most 2 | project row |
 | deadzone.startup_us | startup_deadzone | at most 20 us | project row |
+| dip.peak_ratio | dip_peak | at most 2 | project row |
 | drift.drift_ppm | drift | at most 200 ppm/C | specification |
 | held.startup_us | startup_held | at most 20 us | project row |
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
@@ -135,6 +137,5 @@ Run: `make crossings` on commit a73c059 with uncommitted changes, started 2026-1
 
 ### Misses
 
-- fs (typical), 1.62 V, -40 C: row compliance missed: 21.6402 % (at most 1) at fs_cold temp=-40.0 vdd=1.62 (specification)
-- fs (typical), 1.62 V, -40 C: row compliance_wide missed: 21.6402 % (at most 1) at fs_cold temp=-40.0 vdd=1.62 (project row)
+signoff sim printed no row as missed.
 <!-- section crossings: end -->
