@@ -447,14 +447,17 @@ def test_restart_figures(tmp_path, bench):
 def test_restart_stuck_reports_the_run_length(tmp_path, bench):
     restart_files(tmp_path, bench, [np.full_like(FINE, 5.36e-6)] * 4)
     result = run_post(bench, tmp_path)
-    assert result.returncode == (1 if bench == "deadzone" else 0), result.stderr
+    assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["startup_us"] == pytest.approx(25)
     assert values["iout_min_ua"] == pytest.approx(5.36, rel=1e-4)
     assert values["offset_pct"] == pytest.approx(100 * (1 - 5.36 / 10.1), rel=1e-4)
     assert "not started within 25 us" in result.stderr
-    assert "peak_ratio" not in values
-    assert ("peak_ratio: not every output started" in result.stderr) == (bench == "deadzone")
+    if bench == "deadzone":
+        # a stuck start still has a peak over the ramp's operating point: 5.36 over 9.6 uA
+        assert values["peak_ratio"] == pytest.approx(5.36 / 9.6, rel=1e-4)
+    else:
+        assert "peak_ratio" not in values
 
 
 def test_deadzone_on_a_coarse_step(tmp_path):
@@ -484,3 +487,22 @@ def test_restart_without_the_ramp(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_over_reference_takes_the_worst_output(order):
+    references = [10e-6, 8e-6][::order]
+    currents = [np.full_like(FINE, 15e-6), np.full_like(FINE, 14e-6)][::order]
+    worst = measure.peak_over_reference(FINE, currents, references)
+    # 15 over 10 is 1.5, 14 over 8 is 1.75
+    assert worst.value == pytest.approx(1.75)
+    assert worst.output == (2 if order == 1 else 1)
+
+
+def test_peak_over_reference_needs_a_reference_for_every_output():
+    with pytest.raises(measure.NoFigure):
+        measure.peak_over_reference(FINE, [np.full_like(FINE, 10e-6)] * 4, [10e-6] * 3)
+    with pytest.raises(measure.NoFigure):
+        measure.peak_over_reference(FINE, [np.full_like(FINE, 10e-6)] * 4, [10e-6, 0, 10e-6, 10e-6])
+    with pytest.raises(measure.NoFigure):
+        measure.peak_over_reference(TIME, [np.full_like(TIME, 10e-6)] * 4, [10e-6] * 4)

@@ -256,6 +256,24 @@ def peak_ratio(time, currents, start=RAMP_START):
     return _worst(highest)
 
 
+def peak_over_reference(time, currents, reference, start=RAMP_START):
+    """Highest value of each output from start on over its reference current, for the output that peaks most.
+
+    reference holds the operating point that the same circuit reaches after a ramp, so the figure
+    exists also for a start that never settles. The run must step by at most PEAK_STEP from start on.
+    """
+    time = _check_time(time, SETTLED[1])
+    currents = _outputs(currents)
+    reference = np.atleast_1d(np.asarray(reference, dtype=float))
+    _finite("sink currents", currents, reference)
+    if reference.size != currents.shape[0]:
+        raise NoFigure(f"{reference.size} reference currents for {currents.shape[0]} outputs")
+    check_operating(reference, "the reference ramp's end")
+    check_resolution(time, start, time[-1])
+    highest, _ = _peaks_over(time, currents, reference, start, time[-1])
+    return _worst(highest)
+
+
 def restart_time(time, currents, reference):
     """Start-up from a held supply against the operating point that a ramp reaches.
 

@@ -86,8 +86,8 @@ def transient(folder):
 def restart(folder, name, peak=False):
     """Start-up from a held supply, or from a starved state, against the same circuit's ramp.
 
-    With peak, also the outputs' peak over their settled values from the start, once every output
-    has started.
+    With peak, also the outputs' peak from the start over the operating point that the ramp
+    reaches, which a start that never settles has too.
     """
     ramp = read_raw(folder / "ramp.raw")
     ramp_time = np.real(ramp.scale)
@@ -104,11 +104,9 @@ def restart(folder, name, peak=False):
                "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
 
     failures = []
-    if peak and notes:
-        failures.append("peak_ratio: not every output started")
-    elif peak:
+    if peak:
         try:
-            ratio = measure.peak_ratio(time, currents)
+            ratio = measure.peak_over_reference(time, currents, reference)
             figures["peak_ratio"] = ratio.value
             notes.append(f"peak ratio on output {ratio.output}")
         except NoFigure as error:

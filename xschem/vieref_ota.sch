@@ -320,12 +320,17 @@ C {devices/lab_pin.sym} 8920 -970 0 1 {name=l549 lab=hb}
 C {devices/lab_pin.sym} 8880 -1000 0 0 {name=l550 lab=vss}
 C {devices/lab_pin.sym} 8920 -1030 0 1 {name=l551 lab=hu2}
 C {devices/lab_pin.sym} 8920 -1000 0 1 {name=l552 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 8300 -460 0 0 {name=MTN L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 -460 0 0 {name=MTNA L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8320 -490 0 1 {name=l553 lab=hb}
 C {devices/lab_pin.sym} 8280 -460 0 0 {name=l554 lab=pdg}
-C {devices/lab_pin.sym} 8320 -430 0 1 {name=l555 lab=vss}
+C {devices/lab_pin.sym} 8320 -430 0 1 {name=l555 lab=mtx}
 C {devices/lab_pin.sym} 8320 -460 0 1 {name=l556 lab=vss}
-T {W/L 0.42/8 on pdg: holds hb low while the start-up acts. At 0.42/1 it held the tie until pdg fell near 0.7 V, and slow mismatch samples at ss, -40 C settled after 20 us; at 0.42/16 the tie opened too early at ff (peaks 2.4 to 3.5)} 8350 -500 0 0 0.2 0.2 {}
+T {Two 0.42/4 in series on pdg: hold hb low while the start-up acts. One 0.42/1 held the tie until pdg fell near 0.7 V, one 0.42/8 held slow mismatch samples at ss, -40 C past 20 us from the dead zone, and four 0.42/4 opened the tie too early at ff (peaks 2.4 to 3.5)} 8350 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8300 -300 0 0 {name=MTNB L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8320 -330 0 1 {name=l900 lab=mtx}
+C {devices/lab_pin.sym} 8280 -300 0 0 {name=l901 lab=pdg}
+C {devices/lab_pin.sym} 8320 -270 0 1 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 8320 -300 0 1 {name=l903 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 9100 -760 0 0 {name=MHP L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9120 -730 0 1 {name=l557 lab=tie}
 C {devices/lab_pin.sym} 9080 -760 0 0 {name=l558 lab=hb}
