@@ -256,12 +256,8 @@ def peak_ratio(time, currents, start=RAMP_START):
     return _worst(highest)
 
 
-def peak_over_reference(time, currents, reference, start=RAMP_START):
-    """Highest value of each output from start on over its reference current, for the output that peaks most.
-
-    reference holds the operating point that the same circuit reaches after a ramp, so the figure
-    exists also for a start that never settles. The run must step by at most PEAK_STEP from start on.
-    """
+def _against_reference(time, currents, reference):
+    """The time, the currents and the ramp's reference currents, checked against each other."""
     time = _check_time(time, SETTLED[1])
     currents = _outputs(currents)
     reference = np.atleast_1d(np.asarray(reference, dtype=float))
@@ -269,6 +265,16 @@ def peak_over_reference(time, currents, reference, start=RAMP_START):
     if reference.size != currents.shape[0]:
         raise NoFigure(f"{reference.size} reference currents for {currents.shape[0]} outputs")
     check_operating(reference, "the reference ramp's end")
+    return time, currents, reference
+
+
+def peak_over_reference(time, currents, reference, start=RAMP_START):
+    """Highest value of each output from start on over its reference current, for the output that peaks most.
+
+    reference holds the operating point that the same circuit reaches after a ramp, so the figure
+    exists also for a start that never settles. The run must step by at most PEAK_STEP from start on.
+    """
+    time, currents, reference = _against_reference(time, currents, reference)
     check_resolution(time, start, time[-1])
     highest, _ = _peaks_over(time, currents, reference, start, time[-1])
     return _worst(highest)
@@ -283,13 +289,7 @@ def restart_time(time, currents, reference):
     that has not started by the end of the run is given the run's length, a lower bound
     that fails any shorter limit, and is named in the notes. Returns (seconds, notes).
     """
-    time = _check_time(time, SETTLED[1])
-    currents = _outputs(currents)
-    reference = np.atleast_1d(np.asarray(reference, dtype=float))
-    _finite("sink currents", currents, reference)
-    if reference.size != currents.shape[0]:
-        raise NoFigure(f"{reference.size} reference currents for {currents.shape[0]} outputs")
-    check_operating(reference, "the reference ramp's end")
+    time, currents, reference = _against_reference(time, currents, reference)
 
     times, notes = [], []
     for number, (current, target) in enumerate(zip(currents, reference), start=1):
