@@ -491,3 +491,61 @@ architecture. The candidate was reverted, and the replica tie replaced it.
      - minor
      - the replica node carries the sink's copy in operation
      - ``held.offset_pct`` at every corner
+
+Review of the replica tie
+-------------------------
+
+Before it entered the design, the replica tie (commit 23c2190, with the merge fae1c3f) went to a
+second fresh reviewer with the specification and the architecture. It ran the transient, held,
+dead-zone and dip benches at the four corners and the ten crossings, six mismatch samples at
+ss_cold and fs at 125 C, and the loop, OTA block, supply rejection, step, line, drift and
+compliance benches at up to fourteen corners. The earlier candidate's faults X1 to X3 were absent
+in every case it ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - ff, 1.98 V, -40 C, res high: the ramp peaks at 2.27 times the settled output (2.27 at
+       0.5 ns too), because the replica pulls first down with nb while MP2 is still below its
+       threshold and the sink's cascode bias lags
+     - serious
+     - none yet; the crossing is listed as missed
+     - the transient bench at that crossing; listed in ``signoff/pending``
+   * - Y2
+     - supply current at tt 45.7 uA against 37.4 uA: the replica's sink copy carries 7.4 to
+       7.7 uA for good, so the 5 uA of the curvature correction would take the IP to 50.7 uA,
+       over the 50 uA budget and inside the 60 uA limit
+     - minor
+     - not mended; a replica at a quarter of the current density was proposed and not tried
+     - ``supply_current`` at tt
+   * - Y3
+     - the OTA block bench's saturation list left out MSKC, whose gate moved to vck (at least
+       426 mV of margin, so nothing failed)
+     - minor
+     - MSKC added to the list
+     - ``ota_saturation``
+   * - Y4
+     - the note beside MPK gave about 1.1 uA; it carries 0.38 to 0.53 uA
+     - minor
+     - note corrected
+     - none
+
+Found sound by the reviewer: ramp peaks 1.004 to 1.764 at thirteen corners, dead-zone peaks 1.10
+to 1.65 at fourteen, peaks after a dip 1.006 to 1.62, held starts within 0.004% of the ramp, no
+stuck or latched start in 18 samples, the tie open in operation with under 0.08 pA through its
+switches, phase margin 58.0 to 67.0 degrees, supply rejection 44.0 to 48.9 dB and the step 0.041
+to 0.074% over the corners and crossings, and every DC operating point within 0.0002% of its
+settled transient (compliance at fs, 1.62 V, -40 C reads 0.089%).
+
+After this review, the signoff run of commit 9e45760 found two mismatch samples at ss_cold,
+-40 C whose dead-zone starts had not settled at 25 us, because the tie held until pdg had faded
+far. The tie's level shifter on pdg was made weaker (two nfet 0.42/4 in series), see
+doc/failures.md. That change was not reviewed again. Its runs are the sign-off run named in the
+README and 34 mismatch samples of the transient and dead-zone benches at ss_cold.
