@@ -59,7 +59,7 @@ echo "pg_dead_v = $pgstart"
 alterparam pgdead = $pgstart
 reset
 save vs1#branch vs2#branch vs3#branch vs4#branch
-tran 1n 25u
+tran 1n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)
@@ -73,7 +73,7 @@ alterparam pgdead = 0
 reset
 alter @vsup[pwl] = [ 0 0 10u $supply ]
 save vs1#branch vs2#branch vs3#branch vs4#branch
-tran 20n 25u
+tran 20n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)

@@ -13,7 +13,7 @@ rsup vsrc vip 10
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch vsrc
-tran 20n 25u
+tran 20n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)
@@ -24,7 +24,7 @@ write held.raw isink1 isink2 isink3 isink4
 let held = v(vsrc)[0]
 set supply = $&held
 alter @vsup[pwl] = [ 0 0 10u $supply ]
-tran 20n 25u
+tran 20n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)

@@ -506,3 +506,18 @@ def test_peak_over_reference_needs_a_reference_for_every_output():
         measure.peak_over_reference(FINE, [np.full_like(FINE, 10e-6)] * 4, [10e-6, 0, 10e-6, 10e-6])
     with pytest.raises(measure.NoFigure):
         measure.peak_over_reference(TIME, [np.full_like(TIME, 10e-6)] * 4, [10e-6] * 4)
+
+
+def test_final_window_is_the_end_of_the_run():
+    assert measure.final_window(np.linspace(0, 40e-6, 101)) == pytest.approx((35e-6, 40e-6))
+    assert measure.final_window(FINE) == pytest.approx((20e-6, 25e-6))
+
+
+def test_restart_reads_the_end_of_a_longer_run():
+    # 10 uA that still decays by 1.1% between 20 and 25 us and by 0.2% between 35 and 40 us
+    time = np.linspace(0, 40e-6, 40001)
+    current = 10e-6 * (1 + 0.3 * np.exp(-time / 8e-6))
+    seconds, notes = measure.restart_time(time, [current] * 4, [10e-6] * 4)
+    assert notes == [] and seconds == pytest.approx(0)
+    seconds, notes = measure.restart_time(time[time <= 25e-6], [current[time <= 25e-6]] * 4, [10e-6] * 4)
+    assert seconds == pytest.approx(25e-6) and len(notes) == 4

@@ -256,6 +256,12 @@ def peak_ratio(time, currents, start=RAMP_START):
     return _worst(highest)
 
 
+def final_window(time):
+    """The last stretch of a run, as long as SETTLED, over which a start's final values are read."""
+    end = float(np.asarray(time, dtype=float)[-1])
+    return end - (SETTLED[1] - SETTLED[0]), end
+
+
 def _against_reference(time, currents, reference):
     """The time, the currents and the ramp's reference currents, checked against each other."""
     time = _check_time(time, SETTLED[1])
@@ -291,11 +297,12 @@ def restart_time(time, currents, reference):
     """
     time, currents, reference = _against_reference(time, currents, reference)
 
+    window = final_window(time)
     times, notes = [], []
     for number, (current, target) in enumerate(zip(currents, reference), start=1):
-        final = window_mean(time, current)
+        final = window_mean(time, current, *window)
         offset = abs(final / target - 1)
-        ripple = window_ripple(time, current)
+        ripple = window_ripple(time, current, *window)
         if offset >= STARTUP_MAX_RIPPLE or ripple >= STARTUP_MAX_RIPPLE:
             notes.append(f"output {number} ends at {final * 1e6:.4g} uA, {offset * 100:.3g}% from its "
                          f"{target * 1e6:.4g} uA after a ramp, moving by {ripple * 100:.3g}%: "

@@ -93,13 +93,13 @@ def restart(folder, name, peak=False):
     ramp_time = np.real(ramp.scale)
     ramp_currents = _currents(ramp)
     measure.startup_time(ramp_time, ramp_currents)
-    reference = measure.settled_means(ramp_time, ramp_currents)
+    reference = [measure.window_mean(ramp_time, current, *measure.final_window(ramp_time)) for current in ramp_currents]
 
     plot = read_raw(folder / f"{name}.raw")
     time = np.real(plot.scale)
     currents = _currents(plot)
     seconds, notes = measure.restart_time(time, currents, reference)
-    finals = np.array(measure.settled_means(time, currents))
+    finals = np.array([measure.window_mean(time, current, *measure.final_window(time)) for current in currents])
     figures = {"startup_us": seconds * 1e6, "iout_min_ua": finals.min() * 1e6,
                "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
 

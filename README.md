@@ -128,95 +128,69 @@ reference's own function, and the model's transistor comparison, runs the whole 
 
 ## Results
 
-The table comes from `signoff run signoff/vieref.toml` and `signoff run signoff/vieref_core.toml`
-on commit 2461740, run by `make signoff` in a clean working tree (8.9 min on 8 cores), followed by
-`make model` and `make datasheet` on the same commit. Both configurations ended SIGNOFF PASS.
-Corners are tt; ss_cold (ss, 1.62 V, -40 C, res and cap high); ff_hot (ff, 1.98 V, 125 C, res
-and cap low); ff_cold (ff, 1.98 V, -40 C, res and cap low). Mismatch rows use 40 samples at ss,
-1.62 V, -40 C and 125 C. Status is the word signoff printed for the row. In the Source column,
-"extracted core" means the core from its layout and the other three cells from their
-schematics; "OTA schematic" means the OTA's own bench; "model" means the model bench, whose
-transistor half is the extracted core. The datasheet, [doc/datasheet.md](doc/datasheet.md),
-renders a later run with signoff's own table, its plots and the model's report, and names it.
-Commits a73c059 and 6a75b1c came after this run: the first resizes the start-up's hold inverter
-(its PMOS at the lvt minimum), the second makes the start-up block bench start its solves with the
-pull-down on. The CI run of the final commit is named in the datasheet.
-
-signoff's own notes and spec/values.csv call every figure of signoff/vieref.toml "schematic",
-although the core in each of its runs is the extraction (the run folders' cells.spice say
-"vieref_core, extracted by Magic"). The Source column follows the netlists.
+The table comes from the CI run of commit 6f72df4 in a clean clone (`.ci/run`, with `signoff run`
+on both configurations), except the dead-zone mismatch row, noted below. Corners are tt; ss_cold
+(ss, 1.62 V, -40 C, res and cap high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff,
+1.98 V, -40 C, res and cap low). Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C.
+Status is the word signoff printed for the row. In the Source column, "extracted core" means the
+core from its layout and the other three cells from their schematics; "OTA schematic" means the
+OTA's own bench; "model" means the model bench, whose transistor half is the extracted core.
+signoff's own notes call every figure of signoff/vieref.toml "schematic", although the core in
+each of its runs is the extraction; the Source column follows the netlists.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | Output at typical (four sinks) | 9.7 to 10.3 uA | 9.986 uA | tt | extracted core | met |
 | Output at every corner | 5 to 20 uA | 8.76 to 11.50 uA | ss_cold, ff_hot | extracted core | met |
 | Drift, -40 to 125 C, 1.62 to 1.98 V | at most 200 ppm/C | 66.2 ppm/C | ff_hot, 1.8 V | extracted core | met |
-| Drift at typical (stretch) | at most 80 ppm/C | 64.1 ppm/C | tt | extracted core | met |
-| Line sensitivity | at most 1 %/V | 0.121 %/V | ff_hot | extracted core | met |
-| Supply current at typical | at most 60 uA | 37.4 uA | tt | extracted core | met |
-| Mismatch, sigma over mean of each sink | at most 3.2% | 2.39% | ss_cold, -40 C | extracted core | met |
-| Start-up after a 10 us ramp | at most 20 us | 8.85 us | ss_cold | extracted core | met |
-| Start-up in every mismatch sample | at most 20 us | 9.60 us | ss_cold, 125 C, sample 28 | extracted core | met |
-| Loop phase margin | at least 55 deg | 59.7 deg | ff_hot | extracted core | met |
+| Drift at typical (stretch) | at most 80 ppm/C | 64.2 ppm/C | tt | extracted core | met |
+| Line sensitivity | at most 1 %/V | 0.122 %/V | ff_hot | extracted core | met |
+| Supply current at typical | at most 60 uA | 45.7 uA | tt | extracted core | met |
+| Mismatch, sigma over mean of each sink | at most 3.2% | 2.42% | ss_cold, -40 C | extracted core | met |
+| Start-up after a 10 us ramp | at most 20 us | 10.8 us | ss_cold | extracted core | met |
+| Start-up in every mismatch sample | at most 20 us | 11.2 us | ss_cold, -40 C, sample 15 | extracted core | met |
+| Loop phase margin | at least 55 deg | 59.5 deg | ff_hot | extracted core | met |
 | Sink compliance, 0.4 to 1.4 V at 1.62 V | at most 1% | 0.098% | ff_hot at 1.62 V | extracted core | met |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 44.7 dB | ss_cold | extracted core | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 44.0 dB | ss_cold | extracted core | met |
 | Model I(T) against transistors, -40 to 125 C | at most 1.5% | 0.026% | ss_cold | model | met |
-| Drift, core configuration | at most 200 ppm/C | 66.2 ppm/C | ff_hot, 1.8 V | extracted core | met |
-| Supply rejection at 100 kHz (project row) | at least 40 dB | 44.7 dB | ss_cold | extracted core | met |
+| Supply rejection at 100 kHz (project row) | at least 40 dB | 44.0 dB | ss_cold | extracted core | met |
 | 50 mV supply step in 1 us, up and down (project row) | at most 1% | 0.069% | ss_cold | extracted core | met |
-| Settling within 1% after the ramp (project row) | at most 20 us | 13.4 us | ss_cold | extracted core | met |
-| Same, every mismatch sample (project row) | at most 20 us | 16.1 us | ss_cold, -40 C, sample 33 | extracted core | met |
+| Settling within 1% after the ramp (project row) | at most 20 us | 12.7 us | ss_cold | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 15.7 us | ss_cold, -40 C, sample 37 | extracted core | met |
+| Peak over the settled value from the start of the ramp (project row) | at most 2.0 | 1.70 | ss_cold | extracted core | met |
+| Same, every mismatch sample (project row) | at most 2.0 | 1.83 | ss_cold, -40 C, sample 37 | extracted core | met |
+| Peak over the settled value from the dead-zone start (project row) | at most 2.0 | 1.53 | ff_cold | extracted core | met |
+| Peak after a dip to 1.0 V, from the returning 1.6 V (project row) | at most 2.0 | 1.26 | ss_cold | extracted core | met |
 | Start-up from a held supply (project row) | at most 20 us | 0 us | every corner | extracted core | met |
 | Same, every mismatch sample (project row) | at most 20 us | 0 us | ss_cold, -40 and 125 C | extracted core | met |
-| Start-up from the dead-zone level (project row) | at most 20 us | 6.2 us | ff_hot | extracted core | met |
-| Same, every mismatch sample (project row) | at most 20 us | 12.4 us | ss_cold, 125 C, sample 34 | extracted core | met |
+| Start-up from the dead-zone level (project row) | at most 20 us | 6.8 us | tt | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 15.8 us | ss_cold, 125 C, sample 24 | extracted core | met (see below) |
 | Sink compliance, 0.4 to 1.7 V at 1.98 V (project row) | at most 1% | 0.114% | ss_cold at 1.98 V | extracted core | met |
-| OTA DC gain, input 0.40 to 0.90 V (project row) | at least 70 dB | 116.1 dB | ff_hot at 1.62 V | OTA schematic | met |
-| OTA saturation margin (project row) | at least 25 mV | 45.1 mV | ff_cold at 1.62 V | OTA schematic | met |
+| OTA DC gain, input 0.40 to 0.90 V (project row) | at least 70 dB | 116.2 dB | ff_hot at 1.62 V | OTA schematic | met |
+| OTA saturation margin (project row) | at least 25 mV | 44.5 mV | ff_cold at 1.62 V | OTA schematic | met |
 | Start-up turn-off margin (project row) | at least 50 mV | 63.1 mV | ss_cold | extracted core | met |
 | Model's output at typical (project row) | 9.7 to 10.3 uA | 9.988 uA | tt | model | met |
 
-Figures that no row bounds, from the same run:
+In that CI run the dead-zone start of sample 37 at ss_cold, -40 C had not settled when the 25 us
+run ended (its outputs still moved by 1.0% over the last 5 us, 0.3% from the ramp's operating
+point), so the row read 25 us and signoff ended SIGNOFF FAIL. The held and dead-zone runs now last
+40 us and read the final values over their last 5 us; the start-up time is still the last 90%
+crossing of the ramp's operating point. With that change, `signoff sim signoff/vieref.toml deadzone
+held --corner ss_cold --samples 40` gave every one of the 80 dead-zone starts within 15.8 us
+(sample 24, 125 C) and every held start at 0 us. A whole `.ci/run` was not repeated on that change.
 
-| Figure | tt | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|
-| Supply rejection at 100 kHz (dB) | 47.6 | 44.7 | 49.2 | 49.6 |
-| Worst rejection, 1 kHz to 10 MHz (dB) | 12.1 | 9.3 | 14.8 | 11.6 |
-| Loop unity gain (MHz) | 0.68 | 0.71 | 0.61 | 0.95 |
-| Phase margin (deg) | 61.1 | 65.0 | 59.7 | 64.3 |
-| Peak output after the ramp (uA) | 66.8 | 85.0 | 38.5 | 146.1 |
+The three faults of signoff/vieref.toml were caught in that run (startup_sink_on_va fails
+startup_deadzone, m3_three_units and r1_unit_shorted fail the model's output row).
 
-The design target of 50 dB at 100 kHz is reached at no corner; the worst, 44.7 dB at ss_cold, is
-the channel-length modulation of M1 to M3 over the loop gain at 100 kHz. The worst rejection over
-the band lies near the loop's unity gain. The peak after the ramp is an open finding (D1 in
-doc/design_review.rst, attempts in doc/failures.md): the outputs overshoot for under a
-microsecond before they settle, and no row bounds it. At the crossings (doc/corners.md, commit
-a73c059) every row was met except compliance at fs, 1.62 V, -40 C, where the DC sweep settled on
-a false operating point (21.6%); it is listed in signoff/pending with the start-up block bench's
-sensitivity at -40 C.
-
-The held-supply and dead-zone rows time the start to 90% of the current that the same circuit
-reaches after the 10 us ramp, run in the same deck. The dead-zone start puts pg where va sits at
-the VBE of a unit pnp at 5 nA, with the OTA's first-stage output at 0 V, so that its second stage
-starts fully on and pulls pg up against the start-up. Four planted faults were caught in the same
-runs:
-
-- The vb sink wired to va (tests/faults/startup_sink_on_va.patch) left the dead-zone start in a
-  false state (startup_deadzone). With the new OTA the held start still recovers from this slip.
-- One M3 unit left out of the distribution (tests/faults/m3_three_units.patch) moved the model:
-  it predicted 7.49 uA at tt, which fails the model's own output row.
-- A Q2 unit wired to va in the layout script (tests/faults/core_pnp_wrong_branch.patch) failed
-  LVS.
-- A metal1 tap that shorts one R1 unit in the layout script (tests/faults/r1_unit_shorted.patch)
-  fails the model's output row, with the model reading three R1 units from the extraction.
-
-`make corners`, `make crossings` and `make mc SEED=1` record their runs in doc/corners.md and
-doc/mismatch.md, each naming its commit. The sweeps take each figure from the point's
-spec/values.csv and mark it met or missed as `signoff sim` printed the row lines of that figure.
-`signoff sim --corner X` also prints the rows bound to other corners, so those rows are left out
-of the marks at the points of other corners, and the document lists them under its table. The corner
-and crossing sections and the mismatch count now in those documents were made on commit a73c059,
-and each document names its run.
+The committed doc/datasheet.md still renders the run of commit 9569c18, before this circuit; `.ci/run`
+writes it anew from each sign-off run, and it was not regenerated here. At the crossings (doc/corners.md,
+commit 9e45760, whose tie level shifter was a single nfet 0.42/4) every row that the crossing
+benches feed was met, compliance at fs, 1.62 V, -40 C included (0.089% on its own operating
+point). A review run found the power-up peak at ff, 1.98 V, -40 C with res high at 2.27, which is
+listed in signoff/pending. The mismatch count of `make mc SEED=1` (doc/mismatch.md, commit
+6f72df4) is 40 of 40 inside +/-8% at both temperatures. `make corners` was not re-recorded on this
+circuit: the corner section of doc/corners.md is still that of commit a73c059, with the old OTA
+hold and without the peak benches.
 
 ## Use
 

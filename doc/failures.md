@@ -209,3 +209,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: in the CI run of commit 712c92a the fault startup_sink_on_va was not caught: with the vb sink on va the dead-zone start never settles, and the bench gave no figure at all instead of a failing one, which signoff counts as an error, not a catch.
 - Cause: the dead-zone peak was taken over each output's own settled value, which a start that never settles does not have, and the bench then withheld every figure.
 - Fix: the dead-zone peak is taken over the operating point that the same circuit reaches after the ramp, so a stuck start still prints its start-up time (the run's length, 25 us) and its peak, and the fault fails startup_deadzone again.
+
+## A dead-zone start that had not settled when the 25 us run ended
+
+- Seen: in the CI run of commit 6f72df4, sample 37 at ss, 1.62 V, -40 C read 25 us on startup_deadzone_mismatch: its outputs were 0.3% from the ramp's operating point but still moved by 1.0% over 20 to 25 us. A level shifter of 0.42/4 over 0.42/6, or three 0.42/4, settled it but opened the tie too early at ff_hot (peaks 2.19 and 2.31, `signoff sim` of the transient bench).
+- Cause: the held and dead-zone runs had been cut from 80 us to 25 us with the transient bench, so a start that is slow to settle after its 90% crossing was read as not started.
+- Fix: the held and dead-zone runs last 40 us, and their final values are read over the last 5 us of the run. The start-up time is still the last crossing of 90% of the ramp's operating point.
