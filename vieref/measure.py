@@ -549,6 +549,8 @@ def dip_low_ratios(time, currents, supply):
     check_resolution(time, crossings.down, crossings.up)
     highest, lowest = _peaks_over(time, currents, before, crossings.down, crossings.up)
     return _worst(highest), _worst(lowest, largest=False)
+
+
 # OPERATING POINT AGAINST A SETTLED TRANSIENT
 
 def settled_state(time, currents):
