@@ -1,4 +1,4 @@
-CELLS := vieref_core vieref_ota vieref_startup vieref_dist
+CELLS := vieref_core vieref_ota vieref_startup vieref_curv vieref_dist
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

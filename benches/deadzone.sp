@@ -4,6 +4,16 @@ vieref dead-zone start-up bench: pg starts where Q1 is starved, supply held, pea
 
 xdut vip 0 iout1 iout2 iout3 iout4 vieref
 
+* CORE CURRENT
+* Four units of the core's PMOS on its gate line, drains held at va, carry what M3 takes from the
+* core. The start is judged on this current too, because the curvature correction also feeds the
+* sinks' reference and could hold the outputs up while the core is still starved.
+xcore1 vcore xdut.pg vip vip sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+xcore2 vcore xdut.pg vip vip sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+xcore3 vcore xdut.pg vip vip sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+xcore4 vcore xdut.pg vip vip sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
+ecore vcore 0 xdut.va 0 1
+
 * SUPPLY
 * Held, with a second run on the 10 us ramp for the operating point to reach.
 vsup vsrc 0 pwl(0 {vdd} 10u {vdd})
@@ -58,13 +68,14 @@ echo "pg_dead_v = $pgstart"
 * the peak by under 0.02%.
 alterparam pgdead = $pgstart
 reset
-save vs1#branch vs2#branch vs3#branch vs4#branch
+save vs1#branch vs2#branch vs3#branch vs4#branch ecore#branch
 tran 1n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)
 let isink4 = i(vs4)
-write deadzone.raw isink1 isink2 isink3 isink4
+let icore = i(ecore)
+write deadzone.raw isink1 isink2 isink3 isink4 icore
 
 * REFERENCE RAMP
 * With the supply at 0 V at the start, .ic at 0 V on pg and the OTA output stage holds nothing.
@@ -72,12 +83,13 @@ write deadzone.raw isink1 isink2 isink3 isink4
 alterparam pgdead = 0
 reset
 alter @vsup[pwl] = [ 0 0 10u $supply ]
-save vs1#branch vs2#branch vs3#branch vs4#branch
+save vs1#branch vs2#branch vs3#branch vs4#branch ecore#branch
 tran 20n 40u
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)
 let isink4 = i(vs4)
-write ramp.raw isink1 isink2 isink3 isink4
+let icore = i(ecore)
+write ramp.raw isink1 isink2 isink3 isink4 icore
 .endc
 .end

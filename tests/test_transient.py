@@ -414,12 +414,16 @@ def test_restart_needs_a_running_reference():
         measure.restart_time(TIME, [np.full_like(TIME, 10e-6)] * 4, [10e-6] * 3)
 
 
-def restart_files(folder, bench, currents, reference=REFERENCE):
+def restart_files(folder, bench, currents, reference=REFERENCE, core=None):
+    """The ramp and the start; the core's own current follows output 1 unless given."""
     ramp = [delayed_exponential(3e-6, 1e-6, final) for final in reference]
+    core = currents[0] if core is None else core
     write_raw(folder / "ramp.raw",
-              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(ramp, 1)])
+              [("time", TIME)] + [(f"i(isink{number})", current) for number, current in enumerate(ramp, 1)]
+              + [("i(icore)", ramp[0])])
     write_raw(folder / f"{bench}.raw",
-              [("time", FINE)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)])
+              [("time", FINE)] + [(f"i(isink{number})", current) for number, current in enumerate(currents, 1)]
+              + [("i(icore)", core)])
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
@@ -464,7 +468,7 @@ def test_deadzone_on_a_coarse_step(tmp_path):
     restart_files(tmp_path, "deadzone", [np.full_like(FINE, value) for value in REFERENCE])
     plot = [("time", TIME)] + [(f"i(isink{number})", np.full_like(TIME, value))
                                for number, value in enumerate(REFERENCE, 1)]
-    write_raw(tmp_path / "deadzone.raw", plot)
+    write_raw(tmp_path / "deadzone.raw", plot + [("i(icore)", np.full_like(TIME, REFERENCE[0]))])
     result = run_post("deadzone", tmp_path)
     assert result.returncode == 1
     assert "startup_us" in figures(result.stdout)
@@ -521,3 +525,35 @@ def test_restart_reads_the_end_of_a_longer_run():
     assert notes == [] and seconds == pytest.approx(0)
     seconds, notes = measure.restart_time(time[time <= 25e-6], [current[time <= 25e-6]] * 4, [10e-6] * 4)
     assert seconds == pytest.approx(25e-6) and len(notes) == 4
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_waits_for_the_core(tmp_path, bench):
+    # the outputs sit at their reference from the start; the core rises from 4.4 uA at 6 us
+    currents = [np.full_like(FINE, value) for value in REFERENCE]
+    core = starved(6e-6, REFERENCE[0], tau=1e-6, time=FINE)
+    restart_files(tmp_path, bench, currents, core=core)
+    values = figures(run_post(bench, tmp_path).stdout)
+    assert values["core_startup_us"] == pytest.approx(6 + np.log((REFERENCE[0] - 4.4e-6) / (0.1 * REFERENCE[0])), abs=0.005)
+    assert values["startup_us"] == pytest.approx(values["core_startup_us"])
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_core_stuck_while_outputs_run(tmp_path, bench):
+    restart_files(tmp_path, bench, [np.full_like(FINE, value) for value in REFERENCE],
+                  core=np.full_like(FINE, 3e-6))
+    result = run_post(bench, tmp_path)
+    values = figures(result.stdout)
+    assert values["startup_us"] == pytest.approx(25)
+    assert values["core_startup_us"] == pytest.approx(25)
+    assert "the core ends at 3 uA" in result.stderr
+
+
+def test_restart_without_the_core_fails(tmp_path):
+    restart_files(tmp_path, "held", [np.full_like(FINE, value) for value in REFERENCE])
+    raw = (tmp_path / "held.raw").read_bytes()
+    write_raw(tmp_path / "held.raw", [("time", FINE)] + [(f"i(isink{number})", np.full_like(FINE, value))
+                                                         for number, value in enumerate(REFERENCE, 1)])
+    result = run_post("held", tmp_path)
+    assert result.returncode != 0
+    assert "icore" in result.stderr

@@ -9,6 +9,7 @@ from .measure import NoFigure
 from .raw import RawError, read_raw
 
 OUTPUTS = ("isink1", "isink2", "isink3", "isink4")
+CORE = "icore"  # four core units on pg, as M3
 
 
 def _currents(plot):
@@ -86,21 +87,30 @@ def transient(folder):
 def restart(folder, name, peak=False):
     """Start-up from a held supply, or from a starved state, against the same circuit's ramp.
 
-    With peak, also the outputs' peak from the start over the operating point that the ramp
-    reaches, which a start that never settles has too.
+    The start-up time is the later of the outputs' and the core's own current's, so an output
+    that the correction holds up does not pass for a started core. With peak, also the outputs'
+    peak from the start over the operating point that the ramp reaches, which a start that never
+    settles has too.
     """
     ramp = read_raw(folder / "ramp.raw")
     ramp_time = np.real(ramp.scale)
     ramp_currents = _currents(ramp)
+    ramp_core = np.real(ramp[CORE])
     measure.startup_time(ramp_time, ramp_currents)
-    reference = [measure.window_mean(ramp_time, current, *measure.final_window(ramp_time)) for current in ramp_currents]
+    window = measure.final_window(ramp_time)
+    reference = [measure.window_mean(ramp_time, current, *window) for current in ramp_currents]
+    core_reference = measure.window_mean(ramp_time, ramp_core, *window)
 
     plot = read_raw(folder / f"{name}.raw")
     time = np.real(plot.scale)
     currents = _currents(plot)
+    core = np.real(plot[CORE])
     seconds, notes = measure.restart_time(time, currents, reference)
+    core_seconds, core_notes = measure.restart_time(time, [core], [core_reference])
+    notes += [note.replace("output 1", "the core") for note in core_notes]
     finals = np.array([measure.window_mean(time, current, *measure.final_window(time)) for current in currents])
-    figures = {"startup_us": seconds * 1e6, "iout_min_ua": finals.min() * 1e6,
+    figures = {"startup_us": max(seconds, core_seconds) * 1e6, "core_startup_us": core_seconds * 1e6,
+               "iout_min_ua": finals.min() * 1e6,
                "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
 
     failures = []

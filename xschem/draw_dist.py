@@ -19,6 +19,11 @@ s.mos("nfet_01v8", "MCB", 1100, -420, p["Wr"], p["Lr"], "vcas", "vcas", "xb", "v
 s.mos("nfet_01v8", "MTB", 1100, -300, p["Wt"], p["Lt"], "xb", "vcas", "vss", "vss",
       f"W/L {p['Wt']}/{p['Lt']} in triode: bottom VDS 0.15 to 0.23 V")
 
+s.text(1800, -700, "OTA bias, one core unit, 2.5 uA", 0.3)
+s.mos(p["unit"], "MPO", 1900, -600, p["Wu"], p["Lu"], "nbo", "pg", "vdd", "vdd", "same unit")
+s.mos("nfet_01v8", "MNO", 1900, -420, 8, 4, "nbo", "nbo", "vss", "vss",
+      "W/L 8/4 diode: the density of the reference, without the correction in nb")
+
 s.text(0, -500, "reference, wide-swing: nb from the cascode drain", 0.3)
 s.mos("nfet_01v8", "MCR", 100, -420, p["Wc"], p["Lc"], "nb", "vcas", "xr", "vss",
       f"W/L {p['Wc']}/{p['Lc']}: Vdsat 0.07 to 0.11 V")
@@ -32,5 +37,5 @@ for k in range(1, 5):
     s.mos("nfet_01v8", f"MB{k}A", x, 60, 16, 4, f"x{k}", "nb", "vss", "vss")
     s.mos("nfet_01v8", f"MB{k}B", x + 200, 60, 16, 4, f"x{k}", "nb", "vss", "vss")
 
-s.ports(["vdd", "vss", "pg", "nb", "iout1", "iout2", "iout3", "iout4"], 0, 250)
+s.ports(["vdd", "vss", "pg", "nb", "nbo", "iout1", "iout2", "iout3", "iout4"], 0, 250)
 s.write(out)

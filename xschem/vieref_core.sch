@@ -27,19 +27,19 @@ C {sky130_fd_pr/pnp_05v5.sym} 500 0 0 0 {name=Q2[7:0] model=pnp_05v5_W3p40L3p40 
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l12 lab=ve}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l14 lab=vss}
-T {R1: four half units, VT ln 8 across it} 700 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 -100 0 0 {name=R1[3:0] L=21.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R1: four units, VT ln 8 across it. Every unit 1.41 x 27.4 um: 10 uA at tt with the correction} 700 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -100 0 0 {name=R1[3:0] L=27.4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -130 0 1 {name=l15 lab=vb,r1n[2:0]}
 C {devices/lab_pin.sym} 800 -70 0 1 {name=l16 lab=r1n[2:0],ve}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l17 lab=vss}
-T {R2a, R2b: 56 half units each, R2/R1 = 14.0, set on the drift bench} 1000 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1100 -100 0 0 {name=R2a[55:0] L=21.6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 -130 0 1 {name=l18 lab=va,r2an[54:0]}
-C {devices/lab_pin.sym} 1100 -70 0 1 {name=l19 lab=r2an[54:0],vss}
+T {R2a, R2b: 40 units each, R2/R1 = 10.0 with the curvature correction, set on the drift bench} 1000 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1100 -100 0 0 {name=R2a[39:0] L=27.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -130 0 1 {name=l18 lab=va,r2an[38:0]}
+C {devices/lab_pin.sym} 1100 -70 0 1 {name=l19 lab=r2an[38:0],vss}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -100 0 0 {name=R2b[55:0] L=21.6 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 -130 0 1 {name=l21 lab=vb,r2bn[54:0]}
-C {devices/lab_pin.sym} 1400 -70 0 1 {name=l22 lab=r2bn[54:0],vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 -100 0 0 {name=R2b[39:0] L=27.4 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l21 lab=vb,r2bn[38:0]}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=l22 lab=r2bn[38:0],vss}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l23 lab=vss}
 C {devices/iopin.sym} 0 200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 230 0 0 {name=p2 lab=vss}
