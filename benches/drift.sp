@@ -17,7 +17,18 @@ rsup vsrc vip 10
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch
+
+* OPERATING POINTS
+* Each temperature's operating point is found by a 20 us supply ramp held to 60 us (optran), the start
+* that the circuit makes itself. A temperature sweep solves every point afresh, and plain iteration
+* and gmin stepping landed on the zero-current state or on false solutions at some temperatures once
+* the curvature correction was in. A finer step is tried where the first one stalls.
+optran 0 0 0 100n 60u 20u
 dc temp -40 125 5
+if length(i(vs1)) < 34
+  optran 0 0 0 50n 60u 20u
+  dc temp -40 125 5
+end
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)

@@ -4,10 +4,11 @@ vieref loop bench: Tian's double injection in the pg line
 
 * The reference as in the top level, with the OTA output split from the pg loads by the probe
 xcore vip 0 pg va vb vieref_core
-xota vip 0 vb va pgo nb pdg vieref_ota
+xota vip 0 vb va pgo nbo pdg vieref_ota
 xstartup vip 0 pg va vb pdg vieref_startup
-xdist vip 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
-xwires 0 pg nb iout1 iout2 iout3 iout4 vieref_wires
+xcurv vip 0 pg va nb nbo vr vr vieref_curv
+xdist vip 0 pg nb nbo iout1 iout2 iout3 iout4 vieref_dist
+xwires 0 pg nb nbo vr iout1 iout2 iout3 iout4 vieref_wires
 
 * PROBE
 vprobe pgo pg dc 0 ac 1

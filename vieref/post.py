@@ -202,7 +202,7 @@ def dip(folder):
     return figures, failures, ", ".join(notes)
 
 
-def loop_bench(folder):
+def loop_bench(folder, node="pg"):
     dc = _operating_point(folder / "loop_op.raw")
     measure.check_operating(dc, "the loop operating point")
     voltage_run = _ac(folder / "loop_v.raw")
@@ -211,8 +211,8 @@ def loop_bench(folder):
     if voltage_run.points != current_run.points or not np.allclose(frequency, np.real(current_run.scale), rtol=1e-9):
         raise NoFigure("the two loop runs have different frequency grids")
 
-    gain = loop.tian_loop_gain(voltage_run["v(pg)"], voltage_run["i(vprobe)"],
-                               current_run["v(pg)"], current_run["i(vprobe)"])
+    gain = loop.tian_loop_gain(voltage_run[f"v({node})"], voltage_run["i(vprobe)"],
+                               current_run[f"v({node})"], current_run["i(vprobe)"])
     unity, margin, crossings = loop.unity_gain(frequency, gain)
     match = measure.operating_match(dc, _settled(folder / "loop_settle.raw"), "the loop operating point")
     note = f"{crossings} unity crossings, margin is the least; " if crossings > 1 else ""
@@ -220,7 +220,7 @@ def loop_bench(folder):
 
 
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
-           "loop": loop_bench, "psrr": psrr, "step": step,
+           "loop": loop_bench, "curv_loop": lambda folder: loop_bench(folder, "vrs"), "psrr": psrr, "step": step,
            "held": lambda folder: restart(folder, "held"),
            "deadzone": lambda folder: restart(folder, "deadzone", peak=True), "dip": dip}
 
