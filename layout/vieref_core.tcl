@@ -54,16 +54,16 @@ proc place {name device x y args} {
 }
 
 # RESISTOR ARRAY
-# Two rows of 60 units are centred on the origin. Each row holds a dummy at either end, R2a (A) and
+# Two rows of 44 units are centred on the origin. Each row holds a dummy at either end, R2a (A) and
 # R2b (B) interleaved and mirrored about the centre, and two R1 units in the middle columns.
 # Pad and guard ring positions here and below are where the generators draw them at these sizes.
-place resistors res_high_po_1p41 0 0 w 1.41 l 21.6 nx 60 m 2 guard 1 viagl 100 viagr 100
+place resistors res_high_po_1p41 0 0 w 1.41 l 27.4 nx 44 m 2 guard 1 viagl 100 viagr 100
 
-proc column {index} {expr {($index - 29.5) * 1.89}}
+proc column {index} {expr {($index - 21.5) * 1.89}}
 
 array set pad {
-    0,bottom {-25.99 -23.885}  0,top {-2.395 -0.29}
-    1,bottom {0.29 2.395}      1,top {23.885 25.99}
+    0,bottom {-31.79 -29.685}  0,top {-2.395 -0.29}
+    1,bottom {0.29 2.395}      1,top {29.685 31.79}
 }
 
 proc track {row side name} {
@@ -111,11 +111,11 @@ proc chain {name units entry} {
 
 set columns_a {}
 set columns_b {}
-for {set k 1} {$k <= 14} {incr k} {
+for {set k 1} {$k <= 10} {incr k} {
     lappend columns_a [expr {2 * $k - 1}]
     lappend columns_b [expr {2 * $k}]
 }
-for {set k 15} {$k <= 28} {incr k} {
+for {set k 11} {$k <= 20} {incr k} {
     lappend columns_a [expr {2 * $k + 2}]
     lappend columns_b [expr {2 * $k + 1}]
 }
@@ -126,10 +126,10 @@ foreach name {A B} columns [list $columns_a $columns_b] {
     foreach col [lreverse $columns] {lappend units [list 0 $col]}
     chain $name $units bottom
 }
-chain R1 {{0 30} {1 30} {1 29} {0 29}} bottom
+chain R1 {{0 22} {1 22} {1 21} {0 21}} bottom
 
 # DUMMIES AND VSS ENDS
-foreach col {0 59} edge {-57.0 57.0} {
+foreach col {0 43} edge {-41.9 41.9} {
     foreach zone [array names pad] {
         lassign $pad($zone) low high
         rect metal1 $edge [expr {$low + 0.3}] [column $col] [expr {$high - 0.3}]
@@ -140,8 +140,8 @@ jumper 0 top B 2 0
 
 # PMOS SOURCES
 # ABBA between dummies. Bottom gate contacts are left off so that the sources reach the well tie on metal1.
-set pmos_x -53.5
-set pmos_y -45.18
+set pmos_x -38.4
+set pmos_y -50.98
 set pmos_pitch 7.43
 set roles {dummy va vb vb va dummy}
 set drain_side {0 -1 -1 1 1 0}
@@ -169,8 +169,8 @@ rect metal1 [expr {$pmos_x - 3.69}] [expr {$pmos_y - 4.77}] [expr {$pmos_last + 
 
 # PNP ARRAY
 # 5 x 5 at the generator's own pitch, where neighbouring collector rings merge.
-set pnp_x 12.0
-set pnp_y -62.46
+set pnp_x 8.0
+set pnp_y -68.26
 set pnp_pitch 6.44
 array set pnp_track {vss 2.3 ve 3.35 va 4.4}
 for {set r 0} {$r < 5} {incr r} {
@@ -207,9 +207,9 @@ for {set r 0} {$r < 5} {incr r} {
 }
 
 # ROUTES
-set va_x -59.2
-set vb_x -58.2
-set channel_y -28.5
+set va_x -44.1
+set vb_x -43.1
+set channel_y -34.3
 
 # va: R2a end, M1 drains and Q1
 hwire metal2 $va_x [column 1] [track 1 bottom A]
@@ -223,14 +223,14 @@ hwire metal2 $vb_x [column 2] [track 1 bottom B]
 via1 [column 2] [track 1 bottom B]
 vwire metal2 $vb_x [expr {$pmos_y + 1.0}] [expr {[track 1 bottom B] + 0.25}]
 hwire metal2 $vb_x [expr {$pmos_x + 3 * $pmos_pitch + 3.145}] [expr {$pmos_y + 1.25}]
-vwire metal1 [column 29] [expr {$channel_y - 0.3}] -24.5 0.3
-via1 [column 29] $channel_y
-hwire metal2 $vb_x [column 29] $channel_y
+vwire metal1 [column 21] [expr {$channel_y - 0.3}] -30.3 0.3
+via1 [column 21] $channel_y
+hwire metal2 $vb_x [column 21] $channel_y
 
 # ve: R1 end to the eight Q2 emitters
-vwire metal1 [column 30] [expr {$channel_y - 0.3}] -24.5 0.3
-via1 [column 30] $channel_y
-hwire metal2 [column 30] $ve_x $channel_y
+vwire metal1 [column 22] [expr {$channel_y - 0.3}] -30.3 0.3
+via1 [column 22] $channel_y
+hwire metal2 [column 22] $ve_x $channel_y
 via2 $ve_x $channel_y
 vwire metal3 $ve_x [expr {$pnp_y + $pnp_pitch + $pnp_track(ve) - 0.25}] [expr {$channel_y + 0.25}]
 
@@ -238,10 +238,10 @@ vwire metal3 $ve_x [expr {$pnp_y + $pnp_pitch + $pnp_track(ve) - 0.25}] [expr {$
 hwire metal2 [expr {$pmos_x + $pmos_pitch}] [expr {$pmos_x + 4 * $pmos_pitch}] [expr {$pmos_y + 3.75}]
 
 # vss: pnp collectors to the resistor guard ring
-square mcon $vss_x -26.585 0.085
-rect metal1 [expr {$vss_x - 0.22}] -27.6 [expr {$vss_x + 0.22}] -26.47
-via1 $vss_x -27.3
-vwire metal2 $vss_x [expr {$pnp_y + $pnp_track(vss) - 0.25}] -27.05
+square mcon $vss_x -32.385 0.085
+rect metal1 [expr {$vss_x - 0.22}] -33.4 [expr {$vss_x + 0.22}] -32.27
+via1 $vss_x -33.1
+vwire metal2 $vss_x [expr {$pnp_y + $pnp_track(vss) - 0.25}] -32.85
 
 # PORTS
 proc port_label {name layer x1 y1 x2 y2} {
@@ -250,7 +250,7 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 port_label vdd metal1 [expr {$pmos_x - 3.0}] [expr {$pmos_y - 4.77}] [expr {$pmos_x - 2.0}] [expr {$pmos_y - 4.54}]
-port_label vss metal2 [expr {$vss_x - 0.25}] -30.0 [expr {$vss_x + 0.25}] -29.0
+port_label vss metal2 [expr {$vss_x - 0.25}] -35.8 [expr {$vss_x + 0.25}] -34.8
 port_label pg metal2 [expr {$pmos_x + 9.0}] [expr {$pmos_y + 3.5}] [expr {$pmos_x + 10.0}] [expr {$pmos_y + 4.0}]
 port_label va metal2 [expr {$va_x - 0.25}] -20.0 [expr {$va_x + 0.25}] -19.0
 port_label vb metal2 [expr {$vb_x - 0.25}] -20.0 [expr {$vb_x + 0.25}] -19.0
