@@ -22,6 +22,9 @@ rsup vsrc vip 10
 
 .control
 set num_threads=1
+* The first operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit
+* starts itself, because iteration from zero can land on the zero-current state.
+optran 0 0 0 100n 60u 20u
 save vs1#branch vs2#branch vs3#branch vs4#branch vrs vprobe#branch
 op
 let isink1 = i(vs1)

@@ -28,21 +28,21 @@ C {devices/lab_pin.sym} 420 -270 0 1 {name=l13 lab=o2}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l14 lab=va}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MT L=4 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MT L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -110 0 1 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 80 -80 0 0 {name=l18 lab=nbo}
 C {devices/lab_pin.sym} 120 -50 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 -80 0 1 {name=l20 lab=vss}
-T {tail 0.6 uA from nbo, not nb, because the correction itself flows in nb} 150 -120 0 0 0.2 0.2 {}
+T {tail 1.25 uA from nbo, not nb, because the correction itself flows in nb.} 150 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -240 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l21 lab=o2}
 C {devices/lab_pin.sym} 700 -210 0 1 {name=l22 lab=cz}
-T {MIM 30 x 30, about 1.8 pF, Miller across MPR: unity gain 0.11 to 0.24 MHz} 730 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 -80 0 0 {name=RZ[11:0] L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 -110 0 1 {name=l23 lab=cz,rz[10:0]}
-C {devices/lab_pin.sym} 700 -50 0 1 {name=l24 lab=rz[10:0],vr}
+T {MIM 30 x 30, about 1.8 pF, Miller across MPR. With a 0.6 uA tail the start settled in 18.8 us at tt.} 730 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 -80 0 0 {name=RZ[19:0] L=21 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -110 0 1 {name=l23 lab=cz,rz[18:0]}
+C {devices/lab_pin.sym} 700 -50 0 1 {name=l24 lab=rz[18:0],vr}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l25 lab=vdd}
-T {12 units, about 0.23 Mohm: zero against vr's pole, 61 degrees at ff, -40 C} 730 -120 0 0 0.2 0.2 {}
+T {20 units, about 0.4 Mohm: zero against vr's pole, 65 degrees at ff, -40 C} 730 -120 0 0 0.2 0.2 {}
 T {VBE/R divisor and copies, every unit lvt 4/16 on o2} 1000 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -400 0 0 {name=MPR[3:0] L=16 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l26 lab=vdd}
@@ -68,18 +68,18 @@ C {devices/lab_pin.sym} 1080 80 0 0 {name=l38 lab=o2}
 C {devices/lab_pin.sym} 1120 110 0 1 {name=l39 lab=dv}
 C {devices/lab_pin.sym} 1120 80 0 1 {name=l40 lab=vdd}
 T {I_div = I_D / 2} 1150 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 240 0 0 {name=MLO1[11:0] L=16 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 240 0 0 {name=MLO1[7:0] L=16 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 210 0 1 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 1080 240 0 0 {name=l42 lab=o2}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l43 lab=so1}
 C {devices/lab_pin.sym} 1120 240 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=MLO2[11:0] L=16 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 240 0 0 {name=MLO2[7:0] L=16 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 210 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1380 240 0 0 {name=l46 lab=o2}
 C {devices/lab_pin.sym} 1420 270 0 1 {name=l47 lab=so2}
 C {devices/lab_pin.sym} 1420 240 0 1 {name=l48 lab=vdd}
-T {Output limit: 12 copies in each source of the output mirror hold the correction under 3 I_D,} 1450 200 0 0 0.2 0.2 {}
-T {and at zero while the divisor is off. Both sides drop alike, so the mirror keeps its ratio.} 1450 215 0 0 0.2 0.2 {}
+T {Output limit: 8 copies in each source of the output mirror hold the correction under 2 I_D,} 1450 200 0 0 0.2 0.2 {}
+T {and at zero while the divisor is off. Both sides drop alike, so the mirror keeps its ratio. With 3 I_D the start overshot by 24%.} 1450 215 0 0 0.2 0.2 {}
 T {PTAT input} 1800 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -400 0 0 {name=MP[3:0] L=6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -430 0 1 {name=l49 lab=vdd,px[2:0]}
