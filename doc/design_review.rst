@@ -549,3 +549,112 @@ After this review, the signoff run of commit 9e45760 found two mismatch samples 
 far. The tie's level shifter on pdg was made weaker (two nfet 0.42/4 in series), see
 doc/failures.md. That change was not reviewed again. Its runs are the sign-off run named in the
 README and 34 mismatch samples of the transient and dead-zone benches at ss_cold.
+
+Review of the curvature correction
+----------------------------------
+
+P3 and P4 from the plan review set the correction's form. We sized it in scratch fits of the
+core's I(T) before drawing: with R2 at 42 units a T^2 / (R VBE) term left 9.6 ppm/C at tt, and the
+first circuit's own I_curv(T) left 12.8 ppm/C. That first circuit (a PMOS follower forcing the
+core's va over Rd, an lvt PMOS weak-inversion squarer with 10/1 units, and a PMOS limiter in the
+squarer's loop) went to one fresh reviewer with the specification and the plan, before the design.
+The reviewer simulated scratch copies of the netlists at tt, ss, ff, fs and sf with ngspice and
+reported C1 to C8. The design that followed is the one in ``xschem/vieref_curv.sch``: an NMOS
+follower, an nfet_01v8 squarer cascoded on n2, a divisor of 80 of the core's own resistor units, a
+1.8 pF Miller capacitor with a nulling resistor, and a limit in the sources of the output mirror.
+It was not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P3
+     - a flat divisor makes the correction follow T^2 / R^2: 28% of the output and R2/R1 near
+       2.6 would starve Q1 and break the start-up margin
+     - serious
+     - the divisor is a VBE/R current, va over Rd; R2a and R2b re-centred to 40 units
+       (R2/R1 = 10) and every unit stretched to 27.4 um for 10 uA at tt
+     - ``drift_project`` at every corner and supply; ``startup_margin``; ``model`` error_pct
+   * - P4
+     - I_IN^2 / I_O has no bound while the divisor is off, so an output-based start figure no
+       longer proves that the core started
+     - serious
+     - I_IN is four core units in series on pg less the VBE/R copy, so it is zero while the core
+       is; 8 divisor copies in each source of the output mirror hold I_curv under 2 I_D and at
+       zero while the follower is off; the held and dead-zone benches take four core units on pg
+       as the core's own current and judge its start with the outputs'
+     - ``startup_held``, ``startup_deadzone`` and their mismatch rows (the later of the outputs'
+       and the core's 90% times); ``tests/test_transient.py``
+   * - C1
+     - the correction's share of the output moved from 2.7% (ss, 1.62 V) to 5.1% (ff, 1.98 V) at
+       20 C; with the tt scale the drift read 289 ppm/C at ff and 955 at fs, 1.62 V
+     - serious
+     - the lvt PMOS squarer replaced by nfet_01v8 units in weak inversion (C2), cascodes on its
+       follower and output (C3), and Rd made of the core's own 1.41 um units: a 0.35 um Rd had
+       moved the divisor 3% against the output between ss and ff
+     - ``drift_project`` at tt, ss_cold, ff_hot and ff_cold at 1.62, 1.8 and 1.98 V;
+       ``make crossings``
+   * - C2
+     - at fs, 1.62 V, 125 C the lvt diodes sat at a VSG of 28 mV, so with I_IN forced to zero the
+       squarer still gave 1.78 uA (16% of the output); in the dead zone 1.87 uA of a 3.82 uA
+       output came from it
+     - serious
+     - nfet_01v8 12/8 units: 0.32 to 0.54 V of VGS at 0.3 uA over the corners, every unit in
+       weak inversion with its own p-well and source-tied body
+     - ``startup_deadzone`` with the core's current; ``curv`` block bench of the model
+   * - C3
+     - line sensitivity 3.19 %/V at tt and 6.34 %/V at fs, 125 C: MQC and MQD (L = 1 um) saw a
+       VSD that followed vdd, and I_curv moved 72 %/V
+     - serious
+     - L = 8 um units, and MQC and MQD cascoded from n2 (an lvt 24/4 on its own p-well for MQC,
+       an nfet 12/4 for MQD); the squarer's gain then moved 0.26% from 1.62 to 1.98 V
+     - ``line_sensitivity``, ``supply_rejection_project`` and ``supply_step`` at every corner
+   * - C4
+     - the follower loop had 10 to 27 degrees of margin and rang at 0.65 MHz after a 20 nA step
+     - serious
+     - NMOS pair, 1.8 pF across MPR with 20 units (0.4 Mohm) in series, tail 1.25 uA:
+       65.4 degrees at ff_cold and 68.3 at ss_cold in scratch runs
+     - new bench ``curv_loop`` (Tian probe between vr and the sense pin ``vrs``), row
+       ``curv_phase_margin`` at every corner
+   * - C5
+     - sf, 1.62 V, -40 C: the follower's first stage had 19 mV across MA1, loop gain 26 dB and
+       vr 22 mV off va
+     - minor
+     - an NMOS pair under an lvt PMOS load of the copies' own unit (4/16): under 0.5 mV of
+       offset at tt, ss, ff, fs and sf
+     - ``drift_project``; ``make crossings``
+   * - C6
+     - the forward temperature sweep landed on false solutions of 1.2 to 4.5 uA at five of six
+       corners, which a transient from the same solution left within 5 us
+     - minor
+     - every DC bench now finds its first operating point, and the drift bench every
+       temperature's, by a 20 us supply ramp (ngspice's optran), with a finer step if the first
+       stalls; the settled-transient check stays
+     - drift, line, compliance, psrr, loop and ``curv_loop`` benches with ``operating_match``
+   * - C7
+     - stretching every unit by 1.2 moved the tt drift from 13.7 to 17.1 ppm/C, and to 34.8 with
+       Rd left short
+     - minor
+     - Rd made of the same units as R2 and re-fitted after the stretch (R2 at 40 units)
+     - ``drift_project`` at tt
+   * - C8
+     - I_curv sigma/mean 16 to 28% over 40 samples, because I_IN is a difference of 0.58 and
+       0.31 uA on 2/4 mirrors; drift over samples at tt had a mean of 44.7 and a worst of
+       100 ppm/C (the core alone: 84 and 123)
+     - minor
+     - the subtraction and divisor mirrors at 4/16 in strong inversion, the copies at 4/16, the
+       squarer in 12/8 units
+     - ``drift_mismatch`` (40 samples at ss_cold, 1.62 V, worst printed); ``make mc SEED=1``
+
+Found sound by the reviewer, on the first circuit: the follower's recovery from o2 held at
+either rail, the ramp start at five corners with peaks no worse than without the cell, the core
+loop with the new load on va (58.9 degrees at tt), the nbo change (the OTA's offset, the core
+loop's margin and the rejection unchanged within 1 degree and 1.1 dB), the supply current at tt
+(49.6 uA), and output sigma of 2.96% at ss, 1.62 V, -40 C with 40 of 40 samples inside +/-8%.
+The reviewer did not check the extracted core, start-up over mismatch, restart after a dip,
+noise or the trim.

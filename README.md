@@ -8,6 +8,11 @@ the PTAT and VBE terms as currents in one core:
 
     I = VT ln(8) / R1 + VBE / R2
 
+A PTAT-squared correction ("Chapter 2. Current Sources", sections 6.4 and 6.5) is added to the
+distribution's reference, so the outputs carry the core's copy plus I_IN^2 / I_div, with I_IN the
+core's PTAT part and I_div a VBE/R current. It removes the dome that the resistors' tc2 and the
+curvature of VBE leave in the linear correction, about 64 ppm/C without it.
+
 ## Block diagram
 
 ```
@@ -15,17 +20,21 @@ the PTAT and VBE terms as currents in one core:
         │                      │                         │                      │
   ┌─────┴───────┐  va, vb ┌────┴──────────┐   pg    ┌─────┴──────────┐   pg   ┌──┴───────────────┐
   │ vieref_core │────────>│  vieref_ota   │────────>│  vieref_dist   │        │  vieref_startup  │
-  │ M1 M2 on pg │         │ folded cascode│   nb    │ M3, wide-swing │        │ va against a VBE │
+  │ M1 M2 on pg │         │ folded cascode│   nbo   │ M3, wide-swing │        │ va against a VBE │
   │ Q1, Q2 x8   │<────────│ PMOS 2nd stage│<────────│ cascode sinks  │        │ pg pull-down     │
-  │ R1 R2a R2b  │   pg    │ out=pg        │  pdg    └─┬──┬──┬──┬─────┘        │ vb sink, pdg     │
-  └─────────────┘         └───────────────┘<─────────────────────────────────────┤                  │
-                                                      │  │  │  │              └──────────────────┘
-                                                  iout1 2  3  4  (10 uA sinks)   va in; pg, vb pulled down
+  │ R1 R2a R2b  │   pg    │ out=pg        │  pdg    │ nbo for the OTA│        │ vb sink, pdg     │
+  └──────┬──────┘         └───────────────┘<────────┴─┬──┬──┬──┬─────┴────────┤                  │
+         │ va                                    nb ^ │  │  │  │              └──────────────────┘
+         │      ┌────────────────────────────┐        │ iout1 2  3  4  (10 uA sinks)
+         └─────>│ vieref_curv                │────────┘
+          pg ──>│ VBE/R follower, PTAT input,│  I_curv into nb
+                │ weak-inversion squarer     │
+                └────────────────────────────┘
 ```
 
 The OTA drives pg until va equals vb, so both R2 carry VBE/R2 and R1 carries VT ln 8 / R1.
-The OTA takes its bias from nb, the gate line of the distribution's bottom devices, so it comes
-up with the core. The start-up compares va with the VBE of its own weakly biased pnps. While va
+The OTA takes its bias from nbo, a diode fed by one more copy of the core in the distribution, so
+it comes up with the core. It no longer takes it from nb, because the correction flows in nb. The start-up compares va with the VBE of its own weakly biased pnps. While va
 is below it, a weak NMOS pulls pg down, which starts the core from zero current, and a second
 one sinks current from vb. Pulling vb below va makes the OTA itself lower pg, so the OTA's offset
 cannot hold the core in its dead zone. The sink acts on vb, not va, so that the comparator's own
@@ -36,13 +45,44 @@ the hand-off described below.
 |---|---|---|
 | vieref | spice/vieref.spice (hand-written) | vdd vss iout1 iout2 iout3 iout4 |
 | vieref_core | xschem/vieref_core.sch (hand-written); layout/vieref_core.tcl | vdd vss pg va vb |
-| vieref_ota | xschem/vieref_ota.sch (hand-written) | vdd vss inp inn out nb pdg |
+| vieref_ota | xschem/vieref_ota.sch (hand-written) | vdd vss inp inn out nb pdg (nb is wired to nbo) |
 | vieref_startup | xschem/vieref_startup.sch (hand-written) | vdd vss pg va vb pdg |
-| vieref_dist | xschem/vieref_dist.sch (typed out by xschem/draw_dist.py, a regular array without size overrides) | vdd vss pg nb iout1 iout2 iout3 iout4 |
+| vieref_curv | xschem/vieref_curv.sch (hand-written) | vdd vss pg va nb nbo vr vrs |
+| vieref_dist | xschem/vieref_dist.sch (typed out by xschem/draw_dist.py, a regular array without size overrides) | vdd vss pg nb nbo iout1 iout2 iout3 iout4 |
+
+## Curvature correction
+
+vieref_curv makes I_curv = (4 x 9) / (3 x 2) I_IN^2 / I_div and feeds it into nb, ahead of the
+reference's cascode, so the sinks carry their copy of M3 and the correction alike:
+
+- **Divisor.** An NMOS-input follower forces vr, the top of Rd, to the core's own va, so its PMOS
+  copies on o2 carry I_D = VBE1 / Rd. Rd is 80 of the core's own resistor units (2 R2a), so the
+  divisor follows the core's VBE/R2 term over corners as well as temperature.
+- **PTAT input.** Four core units in series on pg give an eighth of the core's branch current,
+  VT ln 8 / 8 R1 + VBE1 / 8 R2a. A quarter of I_D, exactly the second term, is taken out at n2,
+  so I_IN is the core's PTAT part. It is zero whenever the core is off.
+- **Squarer.** nfet_01v8 units of 12/8 in weak inversion, each in its own p-well with source and
+  body tied, close the loop VGS(A) + VGS(B) = VGS(C) + VGS(D). I_IN runs through A and B, I_div
+  through the follower C, and D's current is the correction. C and D are cascoded from n2, so
+  their VDS does not follow vdd.
+- **Limit.** Eight divisor copies in each source of the output mirror hold I_curv under 2 I_D,
+  and at zero while the follower is off. Both sides drop alike, so the mirror keeps its ratio.
+
+R2a and R2b were re-centred from 56 to 40 units (R2/R1 = 10), because the correction adds a
+positive slope, and every resistor unit of the core was stretched from 21.6 to 27.4 um to keep
+the output at 10 uA at tt. The correction is about 2.4% of the output at -40 C, 4.8% at 27 C and
+10% at 125 C. Its follower loop has its own bench, `curv_loop`, with the probe between vr and the
+follower's sense pin vrs, which the top level ties to vr.
+
+Over mismatch samples the drift spreads much more than over corners, because mismatch moves the
+core's linear terms, which the correction does not follow: the OTA's offset, R1 against R2, and
+Q1 against Q2 shift the PTAT part of the core's current, and the correction's own mirrors and
+squarer move its size. The project row for samples (`drift_mismatch`) therefore holds each sample
+to the specification's 200 ppm/C and prints the worst; the 25 ppm/C row holds at the corners.
 
 ## Start-up hand-off
 
-The OTA takes its bias from nb, so it wakes only once the core conducts. Left alone, its second
+The OTA takes its bias from nbo, so it wakes only once the core conducts. Left alone, its second
 stage would hand the loop over badly: the first stage's output, first, sits far above MP2's
 threshold while the OTA has no bias, and on its way down it drags pg with it through the Miller
 capacitor while MP2 is still off. The second-stage sink, a copy of nb, meanwhile switches on at
@@ -84,13 +124,15 @@ the way.
 ## Layout of the core
 
 The core (pnp array, resistors and PMOS sources) is drawn by one Magic script,
-layout/vieref_core.tcl, from the kit's device generators. It measures 116.7 x 89.3 um, and
-`signoff run signoff/vieref_core.toml` on commit 2461740 reports an area of 10,415 um2. The nine active pnps form a 3 x 3 common centroid with Q1
-in the centre, ringed by 16 dummies. The 116 resistor units lie in two rows of 60, R2a and R2b
-interleaved unit by unit, R1 in a 2 x 2 block in the middle and a dummy at each end. M1 and M2
-are placed M1 M2 M2 M1 between two dummies. Every bench simulates the core from its extraction
-(capacitance only, 330 fF of wiring); the OTA, the start-up and the distribution are simulated
-from their schematics with estimated wire loads on pg, nb and the outputs.
+layout/vieref_core.tcl, from the kit's device generators. It measures 86.5 x 100.9 um (8,720 um2,
+from the generated cell on branch layout, commit 23122f6). The nine active pnps form a 3 x 3
+common centroid with Q1 in the centre, ringed by 16 dummies. The 84 resistor units (1.41 x 27.4 um)
+lie in two rows of 44, R2a and R2b interleaved unit by unit and mirrored about the centre, R1 in a
+2 x 2 block in the middle and a dummy at each end. M1 and M2 are placed M1 M2 M2 M1 between two
+dummies. Every bench simulates the core from its extraction (capacitance only, 270 fF of wiring);
+the OTA, the start-up, the correction and the distribution are simulated from their schematics
+with estimated wire loads on pg, nb, nbo, vr and the outputs. doc/vieref_core.png was redrawn from
+this layout by `make png`.
 
 ![Core layout](doc/vieref_core.png)
 

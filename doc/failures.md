@@ -215,3 +215,39 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: in the CI run of commit 6f72df4, sample 37 at ss, 1.62 V, -40 C read 25 us on startup_deadzone_mismatch: its outputs were 0.3% from the ramp's operating point but still moved by 1.0% over 20 to 25 us. A level shifter of 0.42/4 over 0.42/6, or three 0.42/4, settled it but opened the tie too early at ff_hot (peaks 2.19 and 2.31, `signoff sim` of the transient bench).
 - Cause: the held and dead-zone runs had been cut from 80 us to 25 us with the transient bench, so a start that is slow to settle after its 90% crossing was read as not started.
 - Fix: the held and dead-zone runs last 40 us, and their final values are read over the last 5 us of the run. The start-up time is still the last crossing of 90% of the ramp's operating point.
+
+## The correction's current fed back into the OTA's bias through nb
+
+- Seen: with the first correction summed into nb, a DC temperature sweep at tt found a second operating state 9% above the first (scratch run of the schematic core with R2 at 43 units).
+- Cause: the OTA took its bias from nb, so its bias rose with I_curv, which follows the core current squared, and moved the core with it.
+- Fix: the OTA is biased from its own line nbo (MPO, one core unit on pg, into MNO 8/4 in the distribution). With nbo the sweep had one state from -40 to 125 C.
+
+## The lvt PMOS squarer left weak inversion at the fast, hot corners
+
+- Seen: the reviewer found the first squarer's share of the output moving from 2.7% (ss) to 5.1% (ff) at 20 C, 16% of the output left with I_IN forced to zero at fs, 125 C, and line sensitivity of 3.2 %/V at tt (design review C1 to C3).
+- Cause: lvt PMOS diodes sat at a VSG of 28 to 69 mV at 125 C on the fast PMOS corners, so they were not saturated, while at -40 C they sat in moderate inversion (slope factor 2.4 to 2.6). MQC and MQD, 1 um long, saw a VSD that followed vdd. A stack of standard PMOS needed 1.1 V a device at ss, -40 C and did not fit in 1.62 V.
+- Fix: an nfet_01v8 squarer in 12/8 units, each in its own p-well with source and body tied (0.32 to 0.54 V of VGS and a slope factor of 1.6 over the corners), with MQC and MQD cascoded from n2. The squarer's gain then held within 2% over the corners and 0.26% over the supply range (scratch runs).
+
+## A limiter inside the squarer's loop flattened the correction
+
+- Seen: with the limit as an NMOS copy of the divisor in MQD's source, I_curv rose nearly linearly with temperature and the best drift at tt was 43 ppm/C.
+- Cause: the limiter's drop grew from 3 to 20 mV with I_curv and temperature and came straight off MQD's VGS, so the squarer's gain fell by 23% from -40 to 125 C.
+- Fix: the limit moved to the sources of the output mirror (MLO1 and MLO2, equal drops on both sides), outside the translinear loop. The gain then held within 0.7% over temperature.
+
+## A divisor of narrow resistor units did not follow the output over corners
+
+- Seen: with Rd as 0.35 um units, the correction wanted 1.04 times the tt scale at ss and 0.95 at ff, and the best common scale left 27.7 ppm/C at ff, 1.62 V (scratch runs).
+- Cause: I_D over the output moved by +2.9% at ss and -3.0% at ff, with the follower's offset under 0.5 mV. The kit models each resistor width with its own corner, so the 0.35 um units did not track the core's 1.41 um units.
+- Fix: Rd is 80 of the core's own 1.41 x 27.4 um units. The minimax over tt, ss and ff at the three supplies then fell to 13.6 ppm/C (scratch runs).
+
+## The drift sweep landed on false states once the correction was in
+
+- Seen: the drift bench at tt, 1.98 V read 5,083 ppm/C: the sweep jumped between 10.02 uA, a false 10.29 uA and a starved 3.4 uA from one temperature to the next. The operating-point check at -40 C passed.
+- Cause: a temperature sweep solves every point afresh, plain iteration failed at every point (also before the correction), and gmin stepping landed where it did. A transient at 40 C from the ramp settled on 10.02 uA.
+- Fix: the drift bench finds every temperature's operating point with optran, a 20 us supply ramp held to 60 us, and retries at a finer step if the first stalls (one scratch sweep at sf, 1.62 V stalled at 100 ns). The other DC benches find their first point the same way.
+
+## The correction overshot after the ramp and slowed the settling
+
+- Seen: with a 0.6 uA follower tail the ramp's output overshot by 20% and settled in 18.8 us at tt; with 2.5 uA the follower's margin fell to 49 degrees at ff_cold.
+- Cause: vr follows va only as fast as the follower slews its 1.8 pF, so the divisor lags the PTAT input and I_IN^2 / I_div overshoots up to the output limit (3 I_D then).
+- Fix: a 1.25 uA tail, 20 units in series with the Miller capacitor for the margin, and the limit at 2 I_D. At ss_cold the settling then read 16.7 us (scratch run), against 13.4 us before the correction.
