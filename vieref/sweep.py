@@ -25,6 +25,7 @@ FIGURES = {
     "drift": ("drift_ppm",),
     "line": ("line_pct_per_v",),
     "loop": ("phase_margin_deg", "unity_mhz"),
+    "curv_loop": ("phase_margin_deg", "unity_mhz"),
     "compliance": ("deviation_pct", "deviation_wide_pct"),
     "psrr": ("psrr_100k_db", "psrr_min_db"),
     "step": ("step_pct",),
@@ -38,13 +39,14 @@ FIGURES = {
 # Tabulated where the configuration has them, and skipped quietly where it does not yet
 OPTIONAL = {"step", "transient.settle_us", "transient.iout_peak_ua", "psrr.psrr_min_db", "step.step_pct"}
 
-CORNER_BENCHES = ("transient", "drift", "line", "loop", "compliance", "psrr", "step", "held", "deadzone", "dip")
+CORNER_BENCHES = ("transient", "drift", "line", "loop", "curv_loop", "compliance", "psrr", "step", "held", "deadzone", "dip")
 
 BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
     "OTA": ("ota_block", "loop", "psrr", "step"),
     "start-up": ("startup_block", "held", "deadzone", "dip"),
     "distribution": ("compliance",),
+    "correction": ("curv_loop",),
 }
 
 # CORNER POINTS
