@@ -39,6 +39,9 @@ def test_design_counts_from_netlist(tmp_path):
     assert design.fold.area == pytest.approx(128.0)
     assert design.mirror.area == pytest.approx(128.0)
     assert design.mirror.device == "pfet_01v8"
+    assert design.divisor_units == 6
+    assert [design.curv[name].units for name in ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpr")] == [3, 2, 1, 1, 2, 2]
+    assert design.curv["xma1"].device == "nfet_01v8_lvt"
 
 
 def test_strap_across_an_r1_unit_leaves_three(tmp_path):
@@ -54,11 +57,17 @@ def test_pnp_moved_to_the_other_branch(tmp_path):
 @pytest.mark.parametrize("edits", [
     [("X14 b1 b2", "X14 b1 open")],
     [("X1 vss vss va", "X1 vss vss vss")],
-    [("X19 r1c ve vss sky130_fd_pr__res_high_po_1p41 l=21.6", "X19 r1c ve vss sky130_fd_pr__res_high_po_1p41 l=20")],
+    [("X19 r1c ve vss sky130_fd_pr__res_high_po_1p41 l=27.4", "X19 r1c ve vss sky130_fd_pr__res_high_po_1p41 l=20")],
     [("X0 vss vss ve sky130_fd_pr__pnp_05v5_W3p40L3p40", "X0 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68")],
     [("X31 vdd pg va vdd", "X31 vdd vdd va vdd")],
     [(".subckt vieref_dist", ".subckt vieref_other")],
     [("XMB4A x4 nb", "XMB4A x4 vss")],
+    [(".subckt vieref_curv", ".subckt vieref_other")],
+    [("XMO2 nb od", "XMO2 nbx od")],
+    [("XRD[2] rd[1] rd[2]", "XRD[2] rd[1] open")],
+    [("XMQA[2] n1 n1 vss vss sky130_fd_pr__nfet_01v8 L=8 W=12 nf=1 mult=1 m=1\n", "")],
+    [("XMV2 x dv vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 mult=1 m=1\n", "")],
+    [("XRD[3] rd[2] rd[3] vss sky130_fd_pr__res_high_po_1p41 L=27.4", "XRD[3] rd[2] rd[3] vss sky130_fd_pr__res_high_po_1p41 L=20")],
 ])
 def test_broken_design_fails(tmp_path, edits):
     with pytest.raises(ModelError):
@@ -106,6 +115,19 @@ def test_branch_current_needs_a_larger_q2():
         model.branch_current(27.0, UNIT, UNIT, 20.5e3, 292e3, 292e3, offset=0.0)
 
 
+def test_output_adds_the_correction_over_the_untrimmed_ratio():
+    ratio = np.array([[2.0, 2.0], [2.02, 1.98]])
+    currents = model.output_currents(ratio, np.array([4.7e-6, 4.5e-6]), np.array([0.2e-6, 0.8e-6]), 2.0)
+    np.testing.assert_allclose(currents, [[9.6e-6, 9.8e-6], [9.696e-6, 9.702e-6]], rtol=1e-12)
+
+
+def test_prediction_carries_the_correction():
+    design_ = design()
+    bare = model.predict_temperature(blocks(correction=0.0), design_)
+    corrected = model.predict_temperature(blocks(correction=0.5e-6), design_)
+    np.testing.assert_allclose(corrected - bare, 0.5e-6, rtol=1e-9)
+
+
 def test_skew_of_m2_moves_the_current():
     base = model.branch_current(27.0, UNIT, UNIT.scaled(8), 20.5e3, 292e3, 292e3, offset=0.0)
     more = model.branch_current(27.0, UNIT, UNIT.scaled(8), 20.5e3, 292e3, 292e3, offset=0.0, skew=0.01)
@@ -128,6 +150,37 @@ def test_garbled_raw_fails(tmp_path):
     (tmp_path / "pnp.raw").write_bytes(b"Title: x\nNo. Garbage\n")
     with pytest.raises(ModelError):
         Run(tmp_path, tmp_path / "h", tmp_path / "n").raw("pnp.raw")
+
+
+def correction_raw(folder, current, celsius=CELSIUS):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_raw(folder / "curv.raw", [("temp-sweep", celsius), ("icurv", current)], "DC transfer characteristic")
+    return Run(folder, folder / "h", folder / "n").raw("curv.raw")
+
+
+def test_correction_read_from_its_bench(tmp_path):
+    current = 0.45e-6 * ((CELSIUS + ZERO_CELSIUS) / 300.15) ** 2
+    plot = correction_raw(tmp_path, current)
+    np.testing.assert_array_equal(model.read_correction(plot, CELSIUS, np.full_like(CELSIUS, 4.7e-6)), current)
+
+
+@pytest.mark.parametrize("current, celsius", [
+    (np.where(CELSIUS == 60.0, -0.1e-6, 0.45e-6), CELSIUS),
+    (np.where(CELSIUS == 60.0, 5e-6, 0.45e-6), CELSIUS),
+    (np.full_like(CELSIUS, 0.45e-6), CELSIUS + 1),
+])
+def test_correction_out_of_range_fails(tmp_path, current, celsius):
+    plot = correction_raw(tmp_path, current, celsius)
+    with pytest.raises(ModelError):
+        model.read_correction(plot, CELSIUS, np.full_like(CELSIUS, 4.7e-6))
+
+
+def test_correction_bench_without_its_current_fails(tmp_path):
+    tmp_path.mkdir(exist_ok=True)
+    write_raw(tmp_path / "curv.raw", [("temp-sweep", CELSIUS), ("ibranch", 4.7e-6 + 0 * CELSIUS)])
+    plot = Run(tmp_path, tmp_path / "h", tmp_path / "n").raw("curv.raw")
+    with pytest.raises(ModelError):
+        model.read_correction(plot, CELSIUS, np.full_like(CELSIUS, 4.7e-6))
 
 
 def test_raw_without_the_vector_fails(tmp_path):
@@ -208,26 +261,39 @@ def test_operating_match_needs_the_settled_run(bench_folder):
 
 # MISMATCH AND YIELD
 
-def blocks(gmid=10.0):
+def blocks(gmid=10.0, correction=0.4e-6):
     resistor = UnitResistor(Quadratic(4975.0, 507e-6, 1.22e-6), Quadratic(278.0, 1e-4, 0.0))
     gmids = {name: np.full_like(CELSIUS, gmid) for name in ("m3", "ref", "sink")}
     gmids.update({f"gm_{name}": np.full_like(CELSIUS, gmid * 1e-6) for name in ("pair", "fold", "mirror")})
+    curv = dict(core_va=0.65, subtract=0.33e-6, divisor=0.66e-6, square_n1=0.46, square_n2=0.46 * 2 + np.log(1.5) / 24,
+                gmid_drive=8.0, gmid_subtract=15.0, gmid_divisor=12.0, gmid_mirror=11.0, load_over_pair=0.5)
+    gmids.update({f"curv_{name}": np.full_like(CELSIUS, value) for name, value in curv.items()})
     return Blocks(celsius=CELSIUS, unit=UNIT, array_unit=UNIT, resistor=resistor,
                   ratio=np.full((4, len(CELSIUS)), 2.0), offset=np.zeros_like(CELSIUS), gmid=gmids,
                   supply=np.array([1.62, 1.8, 1.98]), supply_ratio=np.full((4, 3), 2.0),
-                  supply_offset=np.zeros(3))
+                  supply_offset=np.zeros(3), correction=np.full_like(CELSIUS, correction),
+                  supply_correction=np.full(3, correction))
+
+
+CURV = {name: Group([(12.0, 8.0)] * units, "nfet_01v8") for name, units in
+        (("xmqa", 3), ("xmqb", 2), ("xmqc", 4), ("xmqd", 9), ("xms1", 1), ("xms2", 1), ("xmv1", 1), ("xmv2", 1))}
+CURV.update({name: Group([(4.0, 16.0)] * units, "pfet_01v8_lvt") for name, units in
+             (("xmp", 4), ("xmpr", 4), ("xmps", 1), ("xmpv", 2), ("xml1", 1), ("xml2", 1))})
+CURV.update(xma1=Group([(4.0, 2.0)], "nfet_01v8_lvt"), xma2=Group([(4.0, 2.0)], "nfet_01v8_lvt"),
+            xmo1=Group([(4.0, 8.0)], "pfet_01v8"), xmo2=Group([(4.0, 8.0)], "pfet_01v8"))
 
 
 def design(sink_area=64.0):
     sink = Group([(16.0, sink_area / 16)])
-    return model.Design(q1_units=1, q2_units=8, r1_units=4, r2a_units=56, r2b_units=56,
+    return model.Design(q1_units=1, q2_units=8, r1_units=4, r2a_units=40, r2b_units=40,
                         m1=Group([(8.0, 6.0)] * 2), m2=Group([(8.0, 6.0)] * 2), m3=Group([(8.0, 6.0)] * 4),
                         reference=Group([(16.0, 4.0)]), sinks=[sink] * 4, pair_p=Group([(50.0, 2.0)] * 4),
                         pair_n=Group([(50.0, 2.0)] * 4), fold=Group([(8.0, 8.0)] * 2),
-                        mirror=Group([(16.0, 4.0)] * 2, "pfet_01v8"))
+                        mirror=Group([(16.0, 4.0)] * 2, "pfet_01v8"), divisor_units=80, curv=CURV)
 
 
-KIT = model.KitMismatch(vth={"pfet_01v8_lvt": 1.089e-2, "nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3},
+KIT = model.KitMismatch(vth={"pfet_01v8_lvt": 1.089e-2, "nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3,
+                             "nfet_01v8_lvt": 5.456e-3},
                         resistor_body=2.06e-2, resistor_head=6.3e-2, pnp_is=2.16e-3)
 
 
@@ -248,6 +314,34 @@ def test_mismatch_is_repeatable_by_seed():
     first = model.mismatch_samples(blocks(), design(), KIT, 27.0, 50, 7)
     again = model.mismatch_samples(blocks(), design(), KIT, 27.0, 50, 7)
     np.testing.assert_array_equal(first, again)
+
+
+def squarer_only():
+    curv = {name: Group([(1e6, 1e6)], group.device) if name not in ("xmqa", "xmqb", "xmqc", "xmqd") else group
+            for name, group in CURV.items()}
+    return model.Design(**{**design().__dict__, "curv": curv})
+
+
+def test_squarer_mismatch_follows_pelgrom():
+    rng = np.random.default_rng(5)
+    draw = lambda group, sigma: rng.standard_normal(20000) * sigma
+    spread = model.correction_spread(blocks(), squarer_only(), KIT, 27.0, draw, np.zeros(20000), 0.0)
+    expected = 24 * 3.356e-3 * np.sqrt(sum(1 / CURV[name].area for name in ("xmqa", "xmqb", "xmqc", "xmqd")))
+    assert spread.std() == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("square_n2", [0.92, 0.90, np.nan])
+def test_squarer_out_of_weak_inversion_fails(square_n2):
+    garbled = blocks()
+    garbled.gmid["curv_square_n2"] = np.full_like(CELSIUS, square_n2)
+    draw = lambda group, sigma: np.zeros(10)
+    with pytest.raises(ModelError):
+        model.correction_spread(garbled, design(), KIT, 27.0, draw, np.zeros(10), 0.0)
+
+
+def test_correction_adds_to_the_output_spread():
+    alone = model.mismatch_samples(blocks(), design(), KIT, 27.0, 20000, 3, only="correction")
+    assert 0 < np.max(alone.std(axis=0) / alone.mean(axis=0)) < 0.01
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -1,12 +1,14 @@
 """Model of the reference: the core's equation with every term taken from block benches.
 
-    Iout_k(T) = A_k(T) I(T),   I = Iq1 + VBE1(Iq1) / R2a = Iq2 + vb / R2b,
+    Iout_k(T) = A_k(T) (I(T) + I_curv(T) / A_0),   I = Iq1 + VBE1(Iq1) / R2a = Iq2 + vb / R2b,
     vb = VBE1(Iq1) + Vos = VBE2(Iq2) + Iq2 R1
 
 which for Vos = 0 and R2a = R2b is I = VT ln(Is2 / Is1) / R1 + VBE1 / R2. The pnps come from a fit
 of VBE(T) at two currents, the resistors from a fit of one unit, and the copy ratio A_k and the
 OTA's offset Vos from a bench of the core, M3, the distribution and the OTA around an ideal servo.
-Unit counts and device sizes are read from the netlist that signoff hands to the bench.
+I_curv is the correction's current into nb from its own bench around the same servo, and A_0 the
+copy ratio at 27 C. Unit counts and device sizes are read from the netlist that signoff hands to
+the bench.
 """
 import argparse
 import json
@@ -38,7 +40,7 @@ PNP_DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_CURRENTS = (1.5e-6, 4e-6)  # A, emitter
 PNP_ARRAY_UNITS = 8
 RESISTOR_DEVICE = "sky130_fd_pr__res_high_po_1p41"
-RESISTOR_LENGTH = 21.6  # um
+RESISTOR_LENGTH = 27.4  # um
 RESISTOR_WIDTH = 1.41  # um
 OUTPUTS = 4
 
@@ -95,11 +97,13 @@ class Design:
     pair_n: Group
     fold: Group  # the folding sinks, both sides
     mirror: Group  # the PMOS mirror over the cascodes, both sides
+    divisor_units: int  # the correction's resistor from vr
+    curv: dict  # the correction's MOS groups by instance name
 
     def summary(self):
         return {"q1_units": self.q1_units, "q2_units": self.q2_units, "r1_units": self.r1_units,
                 "r2a_units": self.r2a_units, "r2b_units": self.r2b_units, "m1_units": self.m1.units,
-                "m2_units": self.m2.units, "m3_units": self.m3.units}
+                "m2_units": self.m2.units, "m3_units": self.m3.units, "divisor_units": self.divisor_units}
 
 
 @dataclass
@@ -284,14 +288,49 @@ def read_ota(instances):
                 mirror=Group([_size(item) for item in mirror], devices.pop()))
 
 
+CURV_GROUPS = ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpr", "xmps", "xmpv", "xms1", "xms2", "xmv1", "xmv2",
+               "xmo1", "xmo2", "xma1", "xma2", "xml1", "xml2")
+
+
+def read_curv(instances, ports):
+    """The correction's divisor resistor and MOS groups, and a check that its output reaches nb.
+
+    The cell is simulated from its schematic, so its groups are found by xschem's instance names.
+    """
+    if "nb" not in ports or not any("nb" in item.nodes[:1] for item in instances
+                                    if item.device.startswith("sky130_fd_pr__pfet")):
+        raise ModelError("correction: no PMOS drain on its nb port")
+    resistors = [item for item in instances if item.device == RESISTOR_DEVICE.lower()
+                 and item.nodes[0] != item.nodes[1]]
+    for item in resistors:
+        if abs(_number(item, "l") - RESISTOR_LENGTH) > 1e-6:
+            raise ModelError(f"correction resistor {item.name} is {_number(item, 'l')} um long; the core's unit is "
+                             f"{RESISTOR_LENGTH} um")
+    chains = _chains_from(resistors, "vr", {"vss"})
+    if set(chains) != {"vss"}:
+        raise ModelError(f"correction: the divisor from vr ends at {sorted(chains)}")
+    groups = {}
+    for item in instances:
+        if item.device.startswith(("sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+            group = groups.setdefault(item.name.split("[")[0], Group(device=item.device.removeprefix("sky130_fd_pr__")))
+            group.sizes.append(_size(item))
+    missing = [name for name in CURV_GROUPS if name not in groups]
+    if missing:
+        raise ModelError(f"correction: no {', '.join(missing)}")
+    if groups["xmqa"].units == groups["xmqb"].units:
+        raise ModelError("correction: the squarer's two diodes have the same unit count")
+    return dict(divisor_units=chains["vss"], curv={name: groups[name] for name in CURV_GROUPS})
+
+
 def read_design(netlist):
     cells = read_subcircuits(netlist)
-    missing = [name for name in ("vieref_core", "vieref_dist", "vieref_ota") if name not in cells]
+    missing = [name for name in ("vieref_core", "vieref_dist", "vieref_ota", "vieref_curv") if name not in cells]
     if missing:
         raise ModelError(f"{netlist}: no subcircuit {', '.join(missing)}")
     return Design(**read_core(cells["vieref_core"][1]),
                   **read_distribution(cells["vieref_dist"][1], cells["vieref_dist"][0]),
-                  **read_ota(cells["vieref_ota"][1]))
+                  **read_ota(cells["vieref_ota"][1]),
+                  **read_curv(cells["vieref_curv"][1], cells["vieref_curv"][0]))
 
 
 # BENCHES
@@ -372,6 +411,13 @@ class Blocks:
     supply: np.ndarray
     supply_ratio: np.ndarray
     supply_offset: np.ndarray
+    correction: np.ndarray  # A, I_curv into nb over temperature
+    supply_correction: np.ndarray  # A, I_curv over the supply sweep
+
+    @property
+    def untrimmed_ratio(self):
+        """A_0, the mean copy ratio of the outputs at 27 C."""
+        return float(np.mean(self.ratio[:, int(np.argmin(np.abs(self.celsius - 27)))]))
 
     def parameters(self):
         values = {}
@@ -384,13 +430,14 @@ class Blocks:
         nominal = int(np.argmin(np.abs(self.celsius - 27)))
         values["ratio_27c"] = float(np.mean(self.ratio[:, nominal]))
         values["offset_27c_uv"] = float(self.offset[nominal] * 1e6)
+        values["correction_27c_ua"] = float(self.correction[nominal] * 1e6)
         return values
 
 
 def run_blocks(run, simulate=True):
     """Fit the block benches of one run folder, running them first unless they already ran there."""
     if simulate:
-        for name in ("pnp", "resistor", "bias"):
+        for name in ("pnp", "resistor", "bias", "curv"):
             run.simulate(name)
     pnp = run.raw("pnp.raw")
     celsius = _vector(pnp, pnp.scale_name)
@@ -413,14 +460,44 @@ def run_blocks(run, simulate=True):
         raise ModelError(str(error)) from None
     gmid = {name: _vector(temp_plot, f"gmid_{name}") for name in ("m3", "ref", "sink")}
     gmid.update({f"gm_{name}": _vector(temp_plot, f"gm_{name}") for name in ("pair", "fold", "mirror")})
+    curv_plot = run.raw("curv.raw")
+    correction = read_correction(curv_plot, celsius, branch)
+    gmid.update({f"curv_{name}": _vector(curv_plot, name) for name in CURV_VECTORS})
+    correction_supply = read_correction(run.raw("curv_supply.raw"), _vector(supply_plot, supply_plot.scale_name),
+                                        _vector(supply_plot, "ibranch"))
     return Blocks(celsius=celsius, unit=unit, array_unit=array.scaled(1 / PNP_ARRAY_UNITS), resistor=resistor,
                   ratio=_sinks(temp_plot) / branch, offset=_vector(temp_plot, "offset"), gmid=gmid,
                   supply=_vector(supply_plot, supply_plot.scale_name),
                   supply_ratio=_sinks(supply_plot) / _vector(supply_plot, "ibranch"),
-                  supply_offset=_vector(supply_plot, "offset"))
+                  supply_offset=_vector(supply_plot, "offset"), correction=correction,
+                  supply_correction=correction_supply)
+
+
+CURV_VECTORS = ("core_va", "subtract", "divisor", "square_n1", "square_n2", "gmid_drive", "gmid_subtract",
+                "gmid_divisor", "gmid_mirror", "load_over_pair")
+
+
+def read_correction(plot, sweep, branch):
+    """I_curv from the correction's bench, on the same sweep as the bias bench.
+
+    A current that is not positive, or not below the core's own branch current, is a false state
+    of the squarer or its follower, not a correction.
+    """
+    if not np.allclose(_vector(plot, plot.scale_name), sweep):
+        raise ModelError(f"{plot.path}: the correction bench swept other points than the bias bench")
+    current = _vector(plot, "icurv")
+    if np.any(current <= 0) or np.any(current >= branch):
+        worst = current[np.argmax(np.abs(current / branch - 0.5))]
+        raise ModelError(f"{plot.path}: the correction reads {worst * 1e6:.4g} uA, outside 0 to the core's branch current")
+    return current
 
 
 # EQUATION
+
+def output_currents(ratio, branch, correction, untrimmed_ratio):
+    """Iout_k = A_k (I + I_curv / A_0), one row an output, one column a point of the sweep."""
+    return np.asarray(ratio) * (np.asarray(branch) + np.asarray(correction) / untrimmed_ratio)
+
 
 def branch_current(celsius, q1, q2, r1, r2a, r2b, offset, skew=0.0, iterations=80):
     """M1's current, from va = VBE1(Iq1), I = Iq1 + va / R2a, vb = va + offset,
@@ -467,14 +544,14 @@ def core_devices(blocks, design, celsius):
 def predict_temperature(blocks, design):
     """Output currents over the bench's temperatures, one row an output."""
     branch = branch_current(blocks.celsius, offset=blocks.offset, **core_devices(blocks, design, blocks.celsius))
-    return blocks.ratio * branch
+    return output_currents(blocks.ratio, branch, blocks.correction, blocks.untrimmed_ratio)
 
 
 def predict_supply(blocks, design, celsius):
     """Output currents over the bench's supply sweep at one temperature."""
     devices = core_devices(blocks, design, celsius)
     branch = branch_current(np.full_like(blocks.supply, celsius), offset=blocks.supply_offset, **devices)
-    return blocks.supply_ratio * branch
+    return output_currents(blocks.supply_ratio, branch, blocks.supply_correction, blocks.untrimmed_ratio)
 
 
 # MISMATCH
@@ -518,7 +595,7 @@ class KitMismatch:
             raise ModelError(f"kit model file: {error.strerror}") from None
         source = files["models_global.spice"]
         vth = {device: _kit_parameter(global_text, f"sw_mm_vth0_sky130_fd_pr__{device}", source)
-               for device in ("pfet_01v8_lvt", "nfet_01v8", "pfet_01v8")}
+               for device in ("pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")}
         subcircuit = re.search(rf"(?is)\.subckt\s+{PNP_DEVICE}\b(.*?)\.ends", bjt_text)
         factor = subcircuit and re.search(r"mm_is\s*=\s*\{\s*([0-9.eE+-]+)\s*\*\s*(sw_mm_\w+)", subcircuit.group(1))
         if not factor:
@@ -587,10 +664,56 @@ def mismatch_samples(blocks, design, kit, celsius, count, seed, only=None):
     ratio = np.array([np.interp(celsius, blocks.celsius, row) for row in blocks.ratio])
     copy = 1 + gmid_p * (vth_m1 - vth_m3)
     sinks = 1 + gmid_n * (vth_ref[:, None] - vth_sinks)
-    return (branch * copy)[:, None] * ratio[None, :] * sinks
+    # The correction joins in nb, after M3, so M3's copy error leaves it alone.
+    spread = correction_spread(blocks, design, kit, celsius, draw, vth_m1, resistor_unit)
+    core = branch * copy + _at(blocks, "correction", celsius) * (1 + spread) / blocks.untrimmed_ratio
+    return core[:, None] * ratio[None, :] * sinks
 
 
-CONTRIBUTIONS = ("ota_offset", "pmos_sources", "output_copy", "sinks", "resistors", "pnps")
+def correction_spread(blocks, design, kit, celsius, draw, vth_m1, resistor_unit):
+    """Relative error of I_curv in each sample, from the correction's own devices and M1's share.
+
+    I_curv = (C D) / (A B) I_IN^2 / I_div with I_IN = I_MP - I_MS2, where MP copies M1 and MS2 takes
+    a VBE/R current from the follower, as does the divisor I_div.
+    """
+    curv = design.curv
+
+    def vth(name):
+        group = curv[name]
+        if group.device not in kit.vth:
+            raise ModelError(f"correction: the kit's mismatch for {group.device} ({name}) is not read")
+        return draw("correction", kit.vth[group.device] / np.sqrt(group.area))
+
+    def value(name):
+        return _at(blocks, f"curv_{name}", celsius)
+
+    # In weak inversion the diodes A and B differ in VGS by n VT ln(A / B), which gives gm/Id.
+    diode_a, diode_b = curv["xmqa"].units, curv["xmqb"].units
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gmid_square = np.log(diode_a / diode_b) / (value("square_n2") - 2 * value("square_n1"))
+    if not 0 < gmid_square < 1 / thermal_voltage(celsius + ZERO_CELSIUS):
+        raise ModelError(f"correction bench: the squarer's diodes give a gm/Id of {gmid_square:.4g} /V at {celsius:g} C")
+    square = gmid_square * (vth("xmqa") + vth("xmqb") - vth("xmqc") - vth("xmqd"))
+
+    follower = vth("xma1") - vth("xma2") + value("load_over_pair") * (vth("xml1") - vth("xml2"))
+    drive = (follower / value("core_va") - draw("correction", resistor_unit / np.sqrt(design.divisor_units))
+             + value("gmid_drive") * vth("xmpr"))
+    subtract = drive - value("gmid_drive") * vth("xmps") + value("gmid_subtract") * (vth("xms1") - vth("xms2"))
+    divisor = drive - value("gmid_drive") * vth("xmpv") + value("gmid_divisor") * (vth("xmv1") - vth("xmv2"))
+
+    # I_IN comes from the squarer's ideal relation, which reads about 5% below the simulated one. MP
+    # runs at M1's current density, so it takes M1's gm/Id.
+    ratio = curv["xmqc"].units * curv["xmqd"].units / (diode_a * diode_b)
+    current_in = np.sqrt(_at(blocks, "correction", celsius) * value("divisor") / ratio)
+    current_mp = current_in + value("subtract")
+    stack = _at(blocks, "m3", celsius) * (vth_m1 - vth("xmp"))
+    current = (current_mp * stack - value("subtract") * subtract) / current_in
+
+    mirror = value("gmid_mirror") * (vth("xmo1") - vth("xmo2"))
+    return 2 * current - divisor + square + mirror
+
+
+CONTRIBUTIONS = ("ota_offset", "pmos_sources", "output_copy", "sinks", "resistors", "pnps", "correction")
 
 
 def mismatch_report(blocks, design, kit, celsius):

@@ -1,7 +1,8 @@
 vieref model bench: mirror ratio and OTA offset around the drawn core
 * An ideal servo holds va and vb equal in place of the OTA, so the core, M3 and the distribution
 * sit where the whole reference puts them. The OTA runs beside it, its inp servoed until its
-* output meets pg, which reads its offset at the real common mode, output level and bias.
+* output meets pg, which reads its offset at the real common mode, output level and bias. The
+* correction is left out, so the sinks over the branch current give the copy ratio alone.
 
 * SUPPLY
 vsup vsrc 0 {vdd}
@@ -10,8 +11,8 @@ rsup vsrc vdd 10
 * BLOCKS
 vcore vdd vddcore 0
 xcore vddcore 0 pg va vb vieref_core
-xdist vdd 0 pg nb iout1 iout2 iout3 iout4 vieref_dist
-xota vdd 0 inp va pgota nb pdg vieref_ota
+xdist vdd 0 pg nb nbo iout1 iout2 iout3 iout4 vieref_dist
+xota vdd 0 inp va pgota nbo pdg vieref_ota
 * The servo also holds the core's zero-current state, so the start-up stays in to rule it out.
 xstartup vdd 0 pg va vb pdg vieref_startup
 

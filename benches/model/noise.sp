@@ -22,7 +22,10 @@ hsense sense 0 vs1 1
 set num_threads=1
 
 * OPERATING POINT
-* .noise solves the same operating point again, so this one stands for it.
+* .noise solves the same operating point again, so this one stands for it. Both start from a 20 us
+* supply ramp held to 60 us (optran), because source stepping fails on the whole reference with
+* the correction in.
+optran 0 0 0 100n 60u 20u
 op
 let isink1 = i(vs1)
 let isink2 = i(vs2)

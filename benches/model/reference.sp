@@ -17,7 +17,16 @@ rsup vsrc vip 10
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch
+
+* OPERATING POINTS
+* Found as in the drift bench: a 20 us supply ramp held to 60 us at each temperature, and a finer
+* step where the first one stalls, because plain iteration lands on false states with the correction.
+optran 0 0 0 100n 60u 20u
 dc temp -40 125 5
+if length(i(vs1)) < 34
+  optran 0 0 0 50n 60u 20u
+  dc temp -40 125 5
+end
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)

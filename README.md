@@ -98,17 +98,19 @@ from their schematics with estimated wire loads on pg, nb and the outputs.
 
 vieref/model.py is the core's equation with each term taken from a block bench at the same corner:
 
-    Iout_k(T) = A_k(T) I(T),   I = Iq1 + VBE1(Iq1) / R2a = Iq2 + vb / R2b,
+    Iout_k(T) = A_k(T) (I(T) + I_curv(T) / A_0),   I = Iq1 + VBE1(Iq1) / R2a = Iq2 + vb / R2b,
     vb = VBE1(Iq1) + Vos = VBE2(Iq2) + Iq2 R1
 
-With Vos = 0 and R2a = R2b this is I = VT ln(8 Is_unit / Is_Q1) / R1 + VBE1 / R2. The benches are
-in benches/model/:
+With Vos = 0 and R2a = R2b this is I = VT ln(8 Is_unit / Is_Q1) / R1 + VBE1 / R2. I_curv is the
+correction's current into nb, and A_0 the mean copy ratio at 27 C, since the correction joins
+after M3. The benches are in benches/model/:
 
 | Bench | What it gives |
 |---|---|
 | pnp | VBE from -40 to 125 C at 1.5 and 4 uA on the unit pnp and on an array of eight, fitted to Is0, XTI, Eg and the ideality |
 | resistor | one res_high_po unit and one of twice its length, fitted to body and heads, each R0 (1 + tc1 dT + tc2 dT^2) |
 | bias | the drawn core, the distribution and the start-up around an ideal servo on pg, with the OTA beside them in its own offset servo: the copy ratio A_k and the OTA's offset Vos against temperature and supply, and gm/Id of the matched devices |
+| curv | the correction on the bias bench's servo, its nb pin fed into the distribution through an ammeter: I_curv against temperature and supply, and the levels and gm/Id that its mismatch needs |
 | reference | the whole reference from -40 to 125 C, for comparison |
 | noise | .noise on the whole reference, for the output current noise estimate |
 
@@ -116,14 +118,21 @@ The unit counts (Q1, Q2, R1, R2a, R2b) and the sizes of the matched devices are 
 netlist that signoff hands to the bench, so a slip in the drawn core moves the model as well as
 the transistors. The mismatch sigma comes from the kit's Pelgrom coefficients for those sizes,
 read from the kit's model files, through the same equation, and the yield is counted on 10,000
-samples of the model. The bench `model` in signoff/vieref.toml runs pnp, resistor, bias and
-reference at each corner and prints error_pct, the largest |Imodel / Itransistor - 1| over the
+samples of the model. The correction's mismatch enters as its own contribution. Its squarer's
+gm/Id is taken from the VGS difference of its two diodes, because ngspice cannot read the
+parameters of the arrays' bracketed instances. The bench `model` in signoff/vieref.toml runs pnp,
+resistor, bias, curv and reference at each corner and prints error_pct, the largest |Imodel / Itransistor - 1| over the
 four outputs and -40 to 125 C. `make model` runs it at ss_cold and adds mismatch, yield and
 noise; doc/datasheet.md has its report.
 
 The bias bench is a characterisation fixture. Its ideal servo on pg stands in for the OTA there
 only, so that the copy ratio and the OTA's offset are taken apart, and it keeps the start-up,
-because an ideal amplifier also holds the core's zero-current state. Every row of the
+because an ideal amplifier also holds the core's zero-current state. The bias bench leaves the
+correction out, so its sinks give the copy ratio alone. Its DC sweeps and those of the curv bench
+find their points by plain iteration from a nodeset. optran stopped on a too small time step
+around the ideal servo, and plain iteration gave smooth sweeps whose sinks agree with the whole
+reference to 0.03%. The reference bench finds its points with optran, as the drift bench does.
+Every row of the
 reference's own function, and the model's transistor comparison, runs the whole circuit.
 
 ## Results
