@@ -181,6 +181,151 @@ def test_sources(tmp_path):
         datasheet.bench_source(tmp_path, "line")
 
 
+# CORRECTION CUT
+
+TEMPS = np.arange(-40.0, 126.0, 5.0)
+DOME = 1e-6  # /C^2 about 27 C for the corrected case
+SLOPES = (-480e-6, -501e-6, -495e-6, -490e-6)  # /C for the cut case, output 2 the worst
+# The dome's box is its rise from 25 C (the lowest point) to 125 C over I(27 C), which lies 2/5 of the way
+# from 25 to 30 C.
+DOME_PPM = DOME * (98**2 - 2**2) / (1 + DOME * (2**2 + 0.4 * (3**2 - 2**2))) / 165 * 1e6
+
+
+def corrected_currents(temps=TEMPS):
+    return np.array([10e-6 * (1 + DOME * share * (temps - 27) ** 2) for share in (1.0, 0.9, 0.95, 0.8)])
+
+
+def cut_currents(temps=TEMPS):
+    return np.array([9.4e-6 * (1 + slope * (temps - 27)) for slope in SLOPES])
+
+
+def test_ppm_curve_known():
+    assert DOME_PPM == pytest.approx(58.18, abs=0.01)
+    worst, temps, ppm = datasheet.ppm_curve(TEMPS, cut_currents())
+    assert worst == (pytest.approx(501.0), 2)
+    assert temps == pytest.approx(TEMPS)
+    assert ppm == pytest.approx(SLOPES[1] * (TEMPS - 27) * 1e6)
+    worst, _, ppm = datasheet.ppm_curve(TEMPS, corrected_currents())
+    assert worst == (pytest.approx(DOME_PPM, rel=1e-9), 1)
+    assert ppm[0] == pytest.approx((67**2 - 6) * DOME / (1 + 6 * DOME) * 1e6)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (2, 0, 3, 1)])
+@pytest.mark.parametrize("reverse", [False, True], ids=["rising", "falling"])
+def test_ppm_curve_in_any_order(order, reverse):
+    temps = TEMPS[::-1] if reverse else TEMPS
+    worst, sorted_temps, ppm = datasheet.ppm_curve(temps, cut_currents(temps)[list(order)])
+    assert worst == (pytest.approx(501.0), list(order).index(1) + 1)
+    assert sorted_temps == pytest.approx(TEMPS)
+    assert ppm == pytest.approx(SLOPES[1] * (TEMPS - 27) * 1e6)
+
+
+def write_cut(folder, temps=TEMPS, corrected=None, cut=None, settled=True):
+    corrected = corrected_currents(temps) if corrected is None else corrected
+    cut = cut_currents(temps) if cut is None else cut
+    names = [*OUTPUTS, *datasheet.CUT_OUTPUTS]
+    currents = np.concatenate([corrected, cut])
+    write_raw(folder / "curv_cut.raw", [("temp-sweep", temps), *zip(names, currents)],
+              plotname="DC transfer characteristic")
+    if settled:
+        time = np.linspace(0, 80e-6, 81)
+        coldest = currents[:, int(np.argmin(temps))]
+        write_raw(folder / "curv_cut_settle.raw", [("time", time), *((name, value + 0 * time)
+                                                                      for name, value in zip(names, coldest))])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["corrected first", "cut first"])
+def test_read_cut(tmp_path, reverse):
+    corrected, cut = corrected_currents(), cut_currents()
+    write_cut(tmp_path, corrected=cut if reverse else corrected, cut=corrected if reverse else cut)
+    found = datasheet.read_cut(tmp_path)
+    assert (found.cut if reverse else found.corrected).value == pytest.approx(DOME_PPM, rel=1e-9)
+    assert (found.corrected if reverse else found.cut) == (pytest.approx(501.0), 2)
+    assert found.match.value == pytest.approx(0, abs=1e-9)
+    assert found.temps_c == pytest.approx(TEMPS)
+
+
+@pytest.mark.parametrize("damage, error", [
+    (lambda folder: (folder / "curv_cut.raw").unlink(), RawError),
+    (lambda folder: (folder / "curv_cut_settle.raw").unlink(), RawError),
+    (lambda folder: (folder / "curv_cut.raw").write_bytes((folder / "curv_cut.raw").read_bytes()[:-50]), RawError),
+    (lambda folder: write_cut(folder, TEMPS[:-4], settled=False), NoFigure),
+    (lambda folder: write_cut(folder, cut=cut_currents() * np.nan, settled=False), NoFigure),
+    (lambda folder: write_raw(folder / "curv_cut.raw", [("temp-sweep", TEMPS), *zip(OUTPUTS, corrected_currents())]),
+     RawError),
+    (lambda folder: write_cut(folder, cut=cut_currents() * 0.1), NoFigure),
+], ids=["no sweep", "no settled transient", "truncated", "short of 125 C", "nan", "no cut outputs", "no current"])
+def test_read_cut_of_broken_files_fails(tmp_path, damage, error):
+    write_cut(tmp_path)
+    damage(tmp_path)
+    with pytest.raises(error):
+        datasheet.read_cut(tmp_path)
+
+
+def test_read_cut_from_another_state_fails(tmp_path):
+    write_cut(tmp_path)
+    currents = corrected_currents()
+    currents[:, 0] *= 1.01
+    write_cut(tmp_path, corrected=currents, settled=False)
+    with pytest.raises(NoFigure, match="settled"):
+        datasheet.read_cut(tmp_path)
+
+
+def test_cut_copy_of_the_committed_top_level():
+    datasheet.check_cut_copy((ROOT / datasheet.TOP_LEVEL).read_text(), (ROOT / datasheet.CUT_DECK).read_text())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xdist vdd vss pg nb nbo", "xdist vdd vss pg ncut nbo"),
+    ("xcurv vdd vss pg va ncut", "xcurv vdd vss pg va nb"),
+    ("sky130_fd_pr__nfet_01v8 L=4 W=16", "sky130_fd_pr__nfet_01v8 L=4 W=8"),
+    ("xwires vss", "* xwires vss"),
+], ids=["distribution on the diode", "correction on nb", "diode size", "no wire loads"])
+def test_cut_copy_that_differs_fails(old, new):
+    deck = (ROOT / datasheet.CUT_DECK).read_text()
+    assert old in deck
+    with pytest.raises(DatasheetError, match="vieref_cut"):
+        datasheet.check_cut_copy((ROOT / datasheet.TOP_LEVEL).read_text(), deck.replace(old, new, 1))
+
+
+CUT_DECK_TEXT = "- correction cut: benches/datasheet/curv_cut.sp"
+DRIFT_HEADER = "* run at tt, 1.8 V, 27 C\n.lib models.spice tt\n.temp 27\n.param vdd=1.8\n"
+
+
+def write_drift(run, header=DRIFT_HEADER):
+    folder = run / "spec" / "drift" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(header + ".include cells.spice\nxdut vip 0 iout1 iout2 iout3 iout4 vieref\n.end\n")
+    (folder / "cells.spice").write_text(cells_text("drift"))
+    (run / "spice").mkdir(exist_ok=True)
+    (run / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '/elsewhere' )\n")
+    return folder
+
+
+def test_prepare_cut(tmp_path):
+    drift = write_drift(tmp_path / "run")
+    cells = datasheet.prepare_cut(drift, tmp_path / "cut", ROOT)
+    assert cells == {"vieref_core": True, "vieref_ota": False}
+    assert (tmp_path / "cut" / "header.spice").read_text() == DRIFT_HEADER
+    assert (tmp_path / "cut" / "cells.spice").read_text() == cells_text("drift")
+    assert (tmp_path / "cut" / ".spiceinit").read_text() == \
+        f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+
+
+@pytest.mark.parametrize("damage", [
+    lambda drift: (drift / "run.sp").write_text(DRIFT_HEADER.replace("tt, 1.8 V", "ss, 1.62 V")
+                                                + ".include cells.spice\n"),
+    lambda drift: (drift / "run.sp").write_text(DRIFT_HEADER),
+    lambda drift: (drift / "cells.spice").write_text("* a deck\n"),
+    lambda drift: (drift.parents[2] / "spice" / ".spiceinit").unlink(),
+], ids=["other corner", "no cells included", "garbled cells", "no settings"])
+def test_prepare_cut_of_a_broken_drift_folder_fails(tmp_path, damage):
+    drift = write_drift(tmp_path / "run")
+    damage(drift)
+    with pytest.raises(DatasheetError):
+        datasheet.prepare_cut(drift, tmp_path / "cut", ROOT)
+
+
 # WHOLE DATASHEET
 
 def write_corner(spec, corner):
@@ -229,6 +374,7 @@ def make_run(folder):
     for corner in CORNERS:
         write_corner(spec, corner)
     write_samples(spec)
+    write_drift(folder)
     values = [("startup", corner, 8.4, "us") for corner in CORNERS]
     values += [("line_sensitivity", "tt", 0.2, "%/V"), ("line_sensitivity", "ss_cold", 0.3, "%/V"),
                ("phase_margin", "ss_cold", 92.5, "deg"), ("supply_rejection", "ss_cold", 33.98, "dB"),
@@ -272,10 +418,18 @@ def png_size(path):
     return struct.unpack(">II", data[16:24])
 
 
-def generate(run, tmp_path, monkeypatch, model_report=MODEL_REPORT_CASE):
+def fake_ngspice(deck, folder):
+    assert deck.resolve() == ROOT / datasheet.CUT_DECK
+    assert {"header.spice", "cells.spice", ".spiceinit"} <= {path.name for path in folder.iterdir()}
+    write_cut(folder)
+
+
+def generate(run, tmp_path, monkeypatch, model_report=MODEL_REPORT_CASE, ngspice=fake_ngspice):
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "run_ngspice", ngspice)
     return datasheet.main(["--config", CONFIG, "--run", str(run), "--model-report", str(model_report),
-                           "--document", str(tmp_path / "doc" / "datasheet.md")])
+                           "--document", str(tmp_path / "doc" / "datasheet.md"),
+                           "--cut-folder", str(tmp_path / "cut")])
 
 
 def test_datasheet(run, tmp_path, monkeypatch):
@@ -287,6 +441,14 @@ def test_datasheet(run, tmp_path, monkeypatch):
                                                   "SIGNOFF OPEN" in text
     assert "a case written for the tests and not made by a model run" in text
     assert '"Chapter 2. Current Sources", section 6.3' in text
+    assert '"Chapter 2. Current Sources", sections 6.4 and 6.5 |' in text
+    assert "R2/R1 is 10.0" in text and "56 half units in each R2" not in text
+    assert "| vieref_curv |" in text and "| vieref_dist | M3, cascode bias, four cascoded sinks, the OTA's bias " \
+                                          "diode nbo | vdd vss pg nb nbo iout1 iout2 iout3 iout4 |" in text
+    assert "| With the correction | 58.2 ppm/C | iout1 |" in text
+    assert "| Correction cut | 501.0 ppm/C | iout2 |" in text
+    assert f"the cells (vieref_core from the layout extraction; vieref_ota from the schematic) of {run}/spec/drift/tt" \
+        in text
     assert r"| Start-up after a 10 us ramp \| to 90% | at most 20 | 8.4 us | tt | extracted core | " \
            "met on the schematic |" in text
     assert "| supply_rejection | at least 40 | 33.98 dB | ss_cold | extracted core | " \
@@ -319,6 +481,51 @@ def test_missing_input_writes_nothing(tmp_path, monkeypatch, capsys, damage, mes
     assert generate(run, tmp_path, monkeypatch) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
+
+
+def ngspice_fails(deck, folder):
+    raise DatasheetError(f"{deck}: ngspice ended with status 1")
+
+
+def ngspice_writes_nothing(deck, folder):
+    pass
+
+
+def ngspice_stops_early(deck, folder):
+    write_cut(folder, TEMPS[:20])
+
+
+def ngspice_truncates(deck, folder):
+    write_cut(folder)
+    (folder / "curv_cut.raw").write_bytes((folder / "curv_cut.raw").read_bytes()[:-8])
+
+
+@pytest.mark.parametrize("ngspice, message", [
+    (ngspice_fails, "ngspice ended with status 1"), (ngspice_writes_nothing, "curv_cut.raw: cannot read"),
+    (ngspice_stops_early, "temperature sweep spans -40 to 55"), (ngspice_truncates, "curv_cut.raw"),
+], ids=["failed", "no data", "short sweep", "truncated"])
+def test_failed_cut_run_writes_nothing(run, tmp_path, monkeypatch, capsys, ngspice, message):
+    assert generate(run, tmp_path, monkeypatch, ngspice=ngspice) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_stale_cut_results_are_not_read(run, tmp_path, monkeypatch, capsys):
+    (tmp_path / "cut").mkdir()
+    write_cut(tmp_path / "cut")
+    assert generate(run, tmp_path, monkeypatch, ngspice=ngspice_writes_nothing) == 1
+    assert "curv_cut.raw: cannot read" in capsys.readouterr().err
+
+
+def test_drift_folder_by_argument(run, tmp_path, monkeypatch):
+    drift = write_drift(tmp_path / "sim")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(datasheet, "run_ngspice", fake_ngspice)
+    assert datasheet.main(["--config", CONFIG, "--run", str(run), "--model-report", str(MODEL_REPORT_CASE),
+                           "--document", str(tmp_path / "doc" / "datasheet.md"), "--cut-folder", str(tmp_path / "cut"),
+                           "--drift", str(drift)]) == 0
+    assert f"{CUT_DECK_TEXT} on the cells of {drift}, in {tmp_path / 'cut'}." in \
+        (tmp_path / "doc" / "datasheet.md").read_text()
 
 
 def test_garbled_model_report_writes_nothing(run, tmp_path, monkeypatch, capsys):

@@ -6,6 +6,8 @@ import json
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,9 +28,16 @@ MODEL_REPORT = "build/model/ss_cold/report.json"
 DOCUMENT = "doc/datasheet.md"
 CORE_PICTURE = "doc/vieref_core.png"
 MODEL_BENCH = "model"
+DRIFT_FOLDER = "spec/drift/tt"  # inside a run folder
+TOP_LEVEL = "spice/vieref.spice"
+CUT_DECK = "benches/datasheet/curv_cut.sp"
+CUT_FOLDER = "build/datasheet/curv_cut"
+CUT_HEADER = re.compile(r"\* run at tt, 1\.8 V, 27 C")
+CUT_TIMEOUT = 1800  # s, about 90 s at tt on one thread
 
 PICTURES = {
     "temperature": "datasheet_temperature.png",
+    "model": "datasheet_model.png",
     "line": "datasheet_line.png",
     "startup": "datasheet_startup.png",
     "mismatch": "datasheet_mismatch.png",
@@ -201,7 +210,10 @@ def bench_source(spec, bench):
     netlists = {tuple(sorted(read_cells(path).items())) for path in files}
     if len(netlists) != 1:
         raise DatasheetError(f"{Path(spec) / bench}: its runs simulate different netlists")
-    cells = dict(netlists.pop())
+    return cells_source(dict(netlists.pop()), bench)
+
+
+def cells_source(cells, bench=None):
     extracted = [name for name, from_layout in cells.items() if from_layout]
     drawn = [name for name, from_layout in cells.items() if not from_layout]
     label = "extracted " + ", ".join(name.removeprefix("vieref_") for name in extracted) if extracted else "schematic"
@@ -210,6 +222,138 @@ def bench_source(spec, bench):
     parts = [f"{', '.join(extracted)} from the layout extraction"] * bool(extracted)
     parts += [f"{', '.join(drawn)} from the schematic"] * bool(drawn)
     return label, "; ".join(parts)
+
+
+# CORRECTION CUT
+
+CUT_OUTPUTS = ("icut1", "icut2", "icut3", "icut4")
+CUT_NODE = "ncut"
+CUT_DIODE = ["xcut", CUT_NODE, CUT_NODE, "vss", "vss", "sky130_fd_pr__nfet_01v8"]
+
+
+@dataclass(frozen=True)
+class Cut:
+    temps_c: np.ndarray
+    corrected_ppm: np.ndarray  # the corrected reference's worst output against its own 27 C value
+    cut_ppm: np.ndarray
+    corrected: measure.Worst  # box drift in ppm/C and its output
+    cut: measure.Worst
+    match: measure.Worst  # DC point against the settled transient at -40 C, in percent
+
+
+def subcircuit(text, name, path):
+    """The statements of one subcircuit, each as its lower-case words."""
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        inside = inside or words[:2] == [".subckt", name]
+        if inside:
+            found.append(words)
+            if words[0] == ".ends":
+                return found
+    raise DatasheetError(f"{path}: no whole subcircuit {name}")
+
+
+def check_cut_copy(top_text, deck_text, top_path=TOP_LEVEL, deck_path=CUT_DECK):
+    """vieref_cut must be vieref with the correction's nb pin moved to its own diode, and nothing else."""
+    top = subcircuit(top_text, "vieref", top_path)
+    cut = subcircuit(deck_text, "vieref_cut", deck_path)
+    diodes = [words for words in cut if words[0] == CUT_DIODE[0]]
+    if len(diodes) != 1 or diodes[0][:6] != CUT_DIODE or not {"w=16", "l=4"} <= set(diodes[0][6:]):
+        raise DatasheetError(f"{deck_path}: vieref_cut lacks its one nfet_01v8 diode (W 16, L 4) from {CUT_NODE} "
+                             "to vss")
+
+    expected = []
+    for words in top:
+        if words[0] in (".subckt", ".ends") and len(words) > 1:
+            words = [words[0], "vieref_cut", *words[2:]]
+        elif words[0] == "xcurv":
+            words = [CUT_NODE if word == "nb" else word for word in words]
+        expected.append(words)
+    kept = [words for words in cut if words[0] != CUT_DIODE[0]]
+    if CUT_NODE not in next((words for words in expected if words[0] == "xcurv"), []):
+        raise DatasheetError(f"{top_path}: vieref has no correction xcurv on nb")
+    if kept != expected:
+        different = next((" ".join(words) for words, wanted in zip(kept, expected) if words != wanted),
+                         f"{len(kept)} statements against {len(expected)}")
+        raise DatasheetError(f"{deck_path}: vieref_cut is not a copy of vieref in {top_path} with the correction's "
+                             f"nb pin on {CUT_NODE} ({different})")
+
+
+def prepare_cut(drift, folder, root="."):
+    """Copy the drift run's corner header, cells and ngspice settings into folder, and clear older results."""
+    drift, folder, root = Path(drift), Path(folder), Path(root)
+    try:
+        lines = (drift / "run.sp").read_text().splitlines()
+        settings = (drift.resolve().parents[2] / "spice" / ".spiceinit").read_text().splitlines()
+        check_cut_copy((root / TOP_LEVEL).read_text(), (root / CUT_DECK).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{error.filename}: cannot read ({error.strerror})") from None
+    if not lines or not CUT_HEADER.fullmatch(lines[0].strip()) or ".include cells.spice" not in lines:
+        raise DatasheetError(f"{drift / 'run.sp'}: not a signoff deck at tt, 1.8 V that includes its cells.spice")
+    cells = read_cells(drift / "cells.spice")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("curv_cut.raw", "curv_cut_settle.raw", "run.log"):
+        (folder / name).unlink(missing_ok=True)
+    (folder / "header.spice").write_text("\n".join(lines[:lines.index(".include cells.spice")]) + "\n")
+    shutil.copyfile(drift / "cells.spice", folder / "cells.spice")
+    # The deck's own .include lines name files of the work tree, so the tree goes on the search path in place of
+    # the run's.
+    settings = [line for line in settings if "sourcepath" not in line]
+    settings.append(f"setcs sourcepath = ( $sourcepath '{root.resolve()}' )")
+    (folder / ".spiceinit").write_text("\n".join(settings) + "\n")
+    return cells
+
+
+def run_ngspice(deck, folder):
+    try:
+        with open(Path(folder) / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=CUT_TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise DatasheetError(f"{deck}: ngspice did not finish ({error})") from None
+    if result.returncode != 0:
+        raise DatasheetError(f"{deck}: ngspice ended with status {result.returncode}, see {Path(folder) / 'run.log'}")
+
+
+def ppm_curve(temperature, currents):
+    """The box drift of the worst output, with that output in ppm of its own 27 C value, by rising temperature."""
+    worst = measure.drift_ppm(temperature, currents)
+    temperature = np.real(np.asarray(temperature)).astype(float)
+    order = np.argsort(temperature, kind="stable")
+    current = np.real(np.asarray(currents))[worst.output - 1][order]
+    temperature = temperature[order]
+    return worst, temperature, (current / np.interp(measure.TEMP_NOMINAL, temperature, current) - 1) * 1e6
+
+
+def read_cut(folder):
+    folder = Path(folder)
+    plot = read_raw(folder / "curv_cut.raw")
+    settled = read_raw(folder / "curv_cut_settle.raw")
+    temperature = np.real(plot.scale)
+    coldest = np.flatnonzero(np.abs(temperature - measure.TEMP_RANGE[0]) < 1e-6)
+    if coldest.size == 0:
+        raise NoFigure(f"{folder / 'curv_cut.raw'}: the sweep has no point at {measure.TEMP_RANGE[0]:g} C")
+
+    curves, matches = [], []
+    for names in (OUTPUTS, CUT_OUTPUTS):
+        currents = np.array([np.real(plot[name]) for name in names])
+        curves.append(ppm_curve(temperature, currents))
+        state = measure.settled_state(np.real(settled.scale), np.array([np.real(settled[name]) for name in names]))
+        matches.append(measure.operating_match(currents[:, coldest[0]], state, f"{measure.TEMP_RANGE[0]:g} C"))
+    (corrected, temps, corrected_ppm), (cut, _, cut_ppm) = curves
+    return Cut(temps, corrected_ppm, cut_ppm, corrected, cut, max(matches, key=lambda match: match.value))
+
+
+def simulate_cut(drift, folder, root="."):
+    """The correction cut run on the drift run's cells, and (label, what it stands for) of those cells."""
+    folder = Path(folder)
+    cells = prepare_cut(drift, folder, root)
+    run_ngspice(Path(root) / CUT_DECK, folder)
+    return read_cut(folder), cells_source(cells)
 
 
 # CURVES
@@ -276,7 +420,23 @@ def _title(corner, *parts):
     return ": ".join([corner, ", ".join(shown)]) if shown else corner
 
 
-def plot_temperature(curves, path):
+def plot_temperature(cut, path):
+    corrected = (cut.corrected_ppm, "o-", "C0",
+                 f"with the correction, iout{cut.corrected.output}: {cut.corrected.value:.1f} ppm/C")
+    removed = (cut.cut_ppm, "o--", "C3", f"correction cut, iout{cut.cut.output}: {cut.cut.value:.1f} ppm/C")
+    with matplotlib.rc_context(STYLE):
+        figure, (both, alone) = _grid(2)
+        for axis, curves, title in ((both, (corrected, removed), "tt, 1.8 V"),
+                                    (alone, (corrected,), "tt, 1.8 V, with the correction")):
+            for ppm, style, color, label in curves:
+                axis.plot(cut.temps_c, ppm, style, markersize=2, color=color, label=label)
+            axis.axvline(measure.TEMP_NOMINAL, color="0.4", linestyle=":")
+            axis.set(title=title, xlabel="Temperature (C)", ylabel="Output against its 27 C value (ppm)")
+        both.legend(loc="lower left")
+        _save(figure, path)
+
+
+def plot_model(curves, path):
     with matplotlib.rc_context(STYLE):
         figure, axes = _grid(len(curves))
         for axis, (corner, model, error) in zip(axes, curves):
@@ -365,8 +525,12 @@ def plot_rejection(curves, path):
 # DOCUMENT
 
 PLOT_TEXT = {
-    "temperature": ("Output against temperature", "The model bench's transistor I(T) ({model}) as points, and the "
-                    "model as dashed lines."),
+    "temperature": ("Output against temperature", "The correction cut run ({curv_cut}). Each curve is the output "
+                    "that drifts most in its reference, against its own value at 27 C (dotted line). The dashed "
+                    "curve is the copy with the correction cut, and the right-hand panel shows the corrected curve "
+                    "alone at its own scale."),
+    "model": ("Model against temperature", "The model bench's transistor I(T) ({model}) as points, and the model "
+              "as dashed lines."),
     "line": ("Line sensitivity", "The line bench's outputs ({line}) as points, and the model's line curve at the "
              "corner's temperature as dashed lines."),
     "startup": ("Start-up", "The transient bench ({transient}). The supply ramps from 0 V over the first 10 us, and "
@@ -397,11 +561,25 @@ carries
 
 The resistors are res_high_po, whose own temperature coefficient is part of the cancellation. Because
 I = N(T) / R1(T), the numerator N = VT ln 8 + (R1/R2) VBE must rise at the resistors' rate, not stay flat.
-R2/R1 is 14.0 (56 half units in each R2 against 4 in R1), centred with the drift bench on the whole reference.
-What remains is the curvature of VBE and the resistors' second-order coefficient.
+Every resistor unit is res_high_po_1p41, 1.41 x 27.4 um. R2a and R2b have 40 units each against 4 in R1, so
+R2/R1 is 10.0. This is below the ratio that cancels the linear terms alone, because the curvature correction
+adds a positive slope of its own.
 
 A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, which mirrors 10 uA into each
-sink. The OTA takes its bias from the distribution's gate line nb, so it comes up with the core. The start-up
+sink. The curvature correction (vieref_curv) adds a PTAT-squared current to nb, the distribution's reference,
+ahead of its cascode, so every sink carries the copy of M3 and the correction alike:
+
+    I_curv = (4 x 9) / (3 x 2) I_IN^2 / I_div
+
+An NMOS-input follower forces va across Rd, 80 of the core's own resistor units, and its PMOS copies carry
+I_D = va / Rd. The divisor I_div is half of I_D, so it follows the core's VBE/R2 term over corners as well as
+temperature. I_IN is the core's PTAT part, taken from four core units in series on pg less a quarter of I_D, so
+it is zero while the core is off. The squarer is a loop of nfet_01v8 units in weak inversion, and divisor copies
+in the sources of its output mirror hold I_curv under 2 I_D. The correction is about 2.4% of the output at
+-40 C, 4.8% at 27 C and 10% at 125 C.
+
+The OTA takes its bias from nbo, a diode fed by one more copy of M3 in the distribution, so it comes up with
+the core. It does not use nb, because the correction flows there. The start-up
 compares va with the VBE of its own weakly biased pnps. While va is below it, the start-up pulls pg down and
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
 dead zone. Meanwhile its output pdg ties the OTA's first-stage output through roughly 100 kohm to a replica of
@@ -415,15 +593,16 @@ VSG of M1, M2 and M3.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| vieref | the four cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
-| vieref_core | M1, M2, Q1, Q2 (eight units), R1, R2a, R2b | vdd vss pg va vb |
-| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb pdg |
+| vieref | the five cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
+| vieref_core | M1, M2, Q1, Q2 (eight units), R1 (4 units), R2a and R2b (40 units each) | vdd vss pg va vb |
+| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg, nb = nbo | vdd vss inp inn out nb pdg |
 | vieref_startup | VBE comparison, pg pull-down, vb sink | vdd vss pg va vb pdg |
-| vieref_dist | M3, cascode bias, four cascoded sinks | vdd vss pg nb iout1 iout2 iout3 iout4 |
+| vieref_curv | VBE/R follower and divisor Rd, PTAT input, weak-inversion squarer, output limit, I_curv into nb | vdd vss pg va nb nbo vr vrs |
+| vieref_dist | M3, cascode bias, four cascoded sinks, the OTA's bias diode nbo | vdd vss pg nb nbo iout1 iout2 iout3 iout4 |
 
 The core is drawn (below). The nine active pnps form a 3 x 3 common centroid with Q1 in the centre, ringed by
-dummies. The resistor units of R2a and R2b are interleaved, with R1 in the middle, and M1 and M2 are placed
-M1 M2 M2 M1 between dummies.
+dummies. The 84 resistor units lie in two rows, R2a and R2b interleaved unit by unit, with R1 in the middle,
+and M1 and M2 are placed M1 M2 M2 M1 between dummies.
 
 ![Core layout]({core})
 """
@@ -445,7 +624,7 @@ CHANGES = """\
 |---|---|---|
 | The PTAT and VBE terms are summed as currents in one core, each pnp branch shunted by its own R2 | a bandgap-sized voltage cannot sit in series at 1.8 V when the corner is slow and cold, and the stack is now only VBE plus one PMOS saturation voltage | specification |
 | Substrate pnp_05v5 devices in a 1:8 common-centroid array with dummies | the kit's bipolar, matched by layout | specification |
-| The cancellation includes the temperature coefficient of res_high_po | the current is a voltage over a resistor, so the resistors' own drift enters, and R2/R1 comes out near 14 | specification |
+| The cancellation includes the temperature coefficient of res_high_po | the current is a voltage over a resistor, so the resistors' own drift enters, and R2/R1 comes out near 14 without a curvature correction | specification |
 | A start-up circuit | the core has a zero-current state | specification |
 | A two-stage Miller OTA forces va and vb equal, with an lvt input pair at L of 0.35 um or more | its input range must cover VBE from cold to hot | specification |
 | A PMOS copy feeds a wide-swing cascode distribution with four NMOS sinks | four outputs with 1% compliance down to 0.4 V | specification |
@@ -456,6 +635,10 @@ CHANGES = """\
 | A wider input pair (400 um2 a side) | the pair lost saturation at sf, 1.62 V, -40 C | review R11, O1 |
 | A folded-cascode first stage and a PMOS second stage referenced to vdd, with the pair's well on its tail and M1, M2 and M3 left without cascodes | with an NMOS output stage pg followed vss above the loop bandwidth, and supply rejection at 100 kHz was near 0 dB | review R5, P1, F1 to F8 |
 | The start-up holds the OTA's second stage off while it pulls pg down | without bias the second stage pulled pg up against the start-up | review F4 |
+| A PTAT-squared correction current into nb (vieref_curv), after "Chapter 2. Current Sources", sections 6.4 and 6.5 | the linear correction left a dome of about 64 ppm/C from the resistors' tc2 and the curvature of VBE | review P3, P4 |
+| The correction's divisor is a VBE/R current through 80 of the core's own units, and its squarer nfet_01v8 units in weak inversion, cascoded | a flat divisor would have made the correction 28% of the output; with a divisor of narrower units and an lvt PMOS squarer its share moved from 2.7% to 5.1% between ss and ff, it gave 16% of the output at fs, 125 C with no input, and it moved 72 %/V with the supply | review P3, C1, C2, C3 |
+| R2a and R2b re-centred from 56 half units to 40 units (R2/R1 = 10.0), every unit stretched to 1.41 x 27.4 um | the correction adds a positive slope, and the longer units keep the output at 10 uA at tt | review P3, C7 |
+| The OTA takes its bias from its own diode nbo in the distribution | the correction flows in nb | review of the correction |
 
 The findings are recorded with their failing cases in doc/design_review.rst.
 """
@@ -571,6 +754,32 @@ def model_sections(path, report, values, config):
     ]
 
 
+def cut_section(sheet):
+    cut, (_, parts) = sheet["cut"], sheet["cut_source"]
+    low, high = measure.TEMP_RANGE
+    return [
+        "### Correction cut",
+        "",
+        "The correction cut run holds the whole reference twice at tt, 1.8 V: once as built, and once as a copy of "
+        "the top level in which the correction's nb pin goes into its own nfet_01v8 diode (W/L 16/4) to vss, so "
+        "the correction still runs but no longer reaches the distribution. Both copies have the drift bench's "
+        "supply and loads, and every temperature's operating point is found by the supply ramp of the drift "
+        f"bench (optran). The run is `ngspice -b {CUT_DECK}` in {sheet['cut_folder']}, on the corner header and "
+        f"the cells ({parts}) of {sheet['drift']}. At {low:g} C its DC points lie within {cut.match.value:.4f}% "
+        "of a settled transient.",
+        "",
+        document.table(["Reference", f"Box drift, {low:g} to {high:g} C", "Worst output"], [
+            ["With the correction", f"{cut.corrected.value:.1f} ppm/C", f"iout{cut.corrected.output}"],
+            ["Correction cut", f"{cut.cut.value:.1f} ppm/C", f"iout{cut.cut.output}"],
+        ]),
+        "",
+        "Note that the cut copy does not show the dome that the linear correction alone left, because R2/R1 was "
+        "re-centred for the correction's positive slope. Its drift therefore holds that slope as well as the "
+        "curvature.",
+        "",
+    ]
+
+
 def render(sheet):
     sources = sheet["sources"]
     notes = [f"- {label}: {note} ({', '.join(benches)})." for (label, note), benches in sheet["labels"].items()]
@@ -599,10 +808,11 @@ def render(sheet):
         "",
         "## Results",
         "",
-        "The figures come from two runs:",
+        "The figures come from three runs:",
         "",
         f"- sign-off: {sheet['run']}.",
         f"- model: the report of `make model`, {sheet['model_path']}.",
+        f"- correction cut: {CUT_DECK} on the cells of {sheet['drift']}, in {sheet['cut_folder']}.",
         "",
         "The table is signoff's own (spec/table.md of the sign-off run), with each row's worst figure over the "
         "corners, supplies, temperatures and samples where it holds, and its status as signoff wrote it. The "
@@ -625,13 +835,16 @@ def render(sheet):
         *[f"- {note}" for note in sheet["report"]["checks"]["spec"].get("notes", [])],
         "",
         *sheet["model"],
+        *cut_section(sheet),
         "## Plots",
         "",
-        f"Every plot is drawn from the sign-off run's own files at {', '.join(sheet['corners'])}. The figures in "
-        "the titles are taken from its values.csv.",
+        "The temperature plot is drawn from the correction cut run, with the box drifts above. Every other plot "
+        f"is drawn from the sign-off run's own files at {', '.join(sheet['corners'])}, and the figures in its "
+        "titles are taken from the run's values.csv.",
         "",
     ]
     labels = {bench: label.removeprefix("model against ") for bench, (label, _) in sources.items()}
+    labels["curv_cut"] = sheet["cut_source"][0]
     for name, (title, text) in PLOT_TEXT.items():
         parts += [f"### {title}", "", text.format(**labels), "", f"![{title}]({sheet['pictures'][name]})", ""]
     return "\n".join(parts)
@@ -639,8 +852,11 @@ def render(sheet):
 
 # GENERATION
 
-def collect(config_path, run_folder, model_path, root="."):
-    """Read every input and draw nothing, so that a missing one stops the datasheet before it is written."""
+def collect(config_path, run_folder, model_path, root=".", drift=None, cut_folder=CUT_FOLDER):
+    """Read every input and draw nothing, so that a missing one stops the datasheet before it is written.
+
+    The correction cut run comes last, because it takes minutes.
+    """
     config = limits.load(config_path, root)
     run_folder, spec = Path(run_folder), Path(run_folder) / "spec"
     report = read_report(run_folder / "report.json")
@@ -664,7 +880,7 @@ def collect(config_path, run_folder, model_path, root="."):
         raise DatasheetError(f"{spec}: no run of the bench {', '.join(missing)}")
 
     models = {corner: read_model(spec / MODEL_BENCH / corner / "model.json") for corner in corners}
-    curves = {"temperature": [(corner, models[corner], at("model.error_pct", corner)) for corner in corners],
+    curves = {"model": [(corner, models[corner], at("model.error_pct", corner)) for corner in corners],
               "line": [], "startup": [], "loop": [], "rejection": []}
     for corner in corners:
         plot = read_raw(spec / "line" / corner / "line.raw")
@@ -688,14 +904,20 @@ def collect(config_path, run_folder, model_path, root="."):
     except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise DatasheetError(f"{model_path}: garbled model report ({error!r})") from None
 
+    # A row that the configuration lacks fails here rather than after the long run.
+    results_table(config, table, sources)
+    drift = Path(drift) if drift is not None else run_folder / DRIFT_FOLDER
+    curves["temperature"], cut_source = simulate_cut(drift, cut_folder, root)
+
     sheet = {"config": config, "report": report, "table": table, "sources": sources, "labels": labels,
              "model": model, "model_path": model_path, "corners": corners,
-             "run": run_text(report, run_folder, config_path, root)}
+             "run": run_text(report, run_folder, config_path, root),
+             "cut": curves["temperature"], "cut_source": cut_source, "drift": drift, "cut_folder": cut_folder}
     return sheet, curves
 
 
-PLOTS = {"temperature": plot_temperature, "line": plot_line, "startup": plot_startup, "mismatch": plot_mismatch,
-         "loop": plot_loop, "rejection": plot_rejection}
+PLOTS = {"temperature": plot_temperature, "model": plot_model, "line": plot_line, "startup": plot_startup,
+         "mismatch": plot_mismatch, "loop": plot_loop, "rejection": plot_rejection}
 ERRORS = (DatasheetError, limits.ConfigError, RawError, NoFigure, SampleError, document.DocumentError)
 
 
@@ -704,6 +926,9 @@ def main(arguments=None):
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--run", default=RUN, help="folder of one signoff run of the configuration")
     parser.add_argument("--model-report", default=MODEL_REPORT)
+    parser.add_argument("--drift", help=f"drift folder at tt whose cells the correction cut run takes, by default "
+                                        f"the run's own {DRIFT_FOLDER}")
+    parser.add_argument("--cut-folder", default=CUT_FOLDER, help="where the correction cut run is made")
     parser.add_argument("--document", default=DOCUMENT)
     parser.add_argument("--core", default=CORE_PICTURE, help="the drawn core's picture, which `make png` writes")
     options = parser.parse_args(arguments)
@@ -714,7 +939,8 @@ def main(arguments=None):
         return 1
     folder = document_path.parent
     try:
-        sheet, curves = collect(options.config, options.run, options.model_report)
+        sheet, curves = collect(options.config, options.run, options.model_report, drift=options.drift,
+                                cut_folder=options.cut_folder)
         sheet["pictures"] = PICTURES
         sheet["core"] = os.path.relpath(options.core, folder)
         text = render(sheet)
