@@ -27,6 +27,10 @@ rf2 f2 n2 1e10
 rf3 f3 n3 1e10
 rf4 f4 n4 1e10
 
+* A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
+* singular matrix; it draws about 1 pA a node.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 * The first operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit

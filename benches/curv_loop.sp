@@ -20,6 +20,10 @@ vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 .csparam vramp={vdd}
 
+* A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
+* singular matrix; it draws about 1 pA a node.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 * The first operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit

@@ -14,6 +14,10 @@ vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 .csparam vramp={vdd}
 
+* A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
+* singular matrix; it draws about 1 pA a node.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch
@@ -22,11 +26,15 @@ save vs1#branch vs2#branch vs3#branch vs4#branch
 * Each temperature's operating point is found by a 20 us supply ramp held to 60 us (optran), the start
 * that the circuit makes itself. A temperature sweep solves every point afresh, and plain iteration
 * and gmin stepping landed on the zero-current state or on false solutions at some temperatures once
-* the curvature correction was in. A finer step is tried where the first one stalls.
+* the curvature correction was in. Other steps are tried where the first one stalls.
 optran 0 0 0 100n 60u 20u
 dc temp -40 125 5
 if length(i(vs1)) < 34
   optran 0 0 0 50n 60u 20u
+  dc temp -40 125 5
+end
+if length(i(vs1)) < 34
+  optran 0 0 0 200n 80u 30u
   dc temp -40 125 5
 end
 let isink1 = i(vs1)

@@ -13,6 +13,10 @@ xdut vip 0 iout1 iout2 iout3 iout4 vieref
 vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 
+* A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
+* singular matrix; it draws about 1 pA a node.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 * The first operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit

@@ -560,9 +560,9 @@ core's va over Rd, an lvt PMOS weak-inversion squarer with 10/1 units, and a PMO
 squarer's loop) went to one fresh reviewer with the specification and the plan, before the design.
 The reviewer simulated scratch copies of the netlists at tt, ss, ff, fs and sf with ngspice and
 reported C1 to C8. The design that followed is the one in ``xschem/vieref_curv.sch``: an NMOS
-follower, an nfet_01v8 squarer cascoded on n2, a divisor of 80 of the core's own resistor units, a
-1.8 pF Miller capacitor with a nulling resistor, and a limit in the sources of the output mirror.
-It was not reviewed again.
+amplifier driving a source follower into Rd, a PMOS diode and cascoded copies for the divisor, an
+nfet_01v8 squarer cascoded on n2, a divisor of 80 of the core's own resistor units, and a limit in
+the sources of the output mirror. It was not reviewed again.
 
 .. list-table::
    :header-rows: 1
@@ -617,16 +617,17 @@ It was not reviewed again.
    * - C4
      - the follower loop had 10 to 27 degrees of margin and rang at 0.65 MHz after a 20 nA step
      - serious
-     - NMOS pair, 1.8 pF across MPR with 20 units (0.4 Mohm) in series, tail 1.25 uA:
-       65.4 degrees at ff_cold and 68.3 at ss_cold in scratch runs
+     - an NMOS pair (16/8, cascoded from n2) driving MNR, a source follower into Rd, with 3.9 pF
+       on its output and a 2.5 uA tail: 62.3 degrees at ff_cold and 65.7 at tt in scratch runs. A Miller capacitor across a PMOS driver had first given 62 to 68 degrees,
+       but it carried supply ripple into vr (doc/failures.md)
      - new bench ``curv_loop`` (Tian probe between vr and the sense pin ``vrs``), row
        ``curv_phase_margin`` at every corner
    * - C5
      - sf, 1.62 V, -40 C: the follower's first stage had 19 mV across MA1, loop gain 26 dB and
        vr 22 mV off va
      - minor
-     - an NMOS pair under an lvt PMOS load of the copies' own unit (4/16): under 0.5 mV of
-       offset at tt, ss, ff, fs and sf
+     - an NMOS pair under an lvt PMOS load (4/16), driving a source follower on its own
+       p-well, so the amplifier's output no longer has to reach a PMOS gate near vdd
      - ``drift_project``; ``make crossings``
    * - C6
      - the forward temperature sweep landed on false solutions of 1.2 to 4.5 uA at five of six

@@ -40,7 +40,7 @@ def test_design_counts_from_netlist(tmp_path):
     assert design.mirror.area == pytest.approx(128.0)
     assert design.mirror.device == "pfet_01v8"
     assert design.divisor_units == 6
-    assert [design.curv[name].units for name in ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpr")] == [3, 2, 1, 1, 2, 2]
+    assert [design.curv[name].units for name in ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpd")] == [3, 2, 1, 1, 2, 2]
     assert design.curv["xma1"].device == "nfet_01v8_lvt"
 
 
@@ -278,7 +278,7 @@ def blocks(gmid=10.0, correction=0.4e-6):
 CURV = {name: Group([(12.0, 8.0)] * units, "nfet_01v8") for name, units in
         (("xmqa", 3), ("xmqb", 2), ("xmqc", 4), ("xmqd", 9), ("xms1", 1), ("xms2", 1), ("xmv1", 1), ("xmv2", 1))}
 CURV.update({name: Group([(4.0, 16.0)] * units, "pfet_01v8_lvt") for name, units in
-             (("xmp", 4), ("xmpr", 4), ("xmps", 1), ("xmpv", 2), ("xml1", 1), ("xml2", 1))})
+             (("xmp", 4), ("xmpd", 4), ("xmps", 1), ("xmpv", 2), ("xml1", 1), ("xml2", 1))})
 CURV.update(xma1=Group([(4.0, 2.0)], "nfet_01v8_lvt"), xma2=Group([(4.0, 2.0)], "nfet_01v8_lvt"),
             xmo1=Group([(4.0, 8.0)], "pfet_01v8"), xmo2=Group([(4.0, 8.0)], "pfet_01v8"))
 

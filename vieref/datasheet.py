@@ -569,10 +569,10 @@ A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, w
 sink. The curvature correction (vieref_curv) adds a PTAT-squared current to nb, the distribution's reference,
 ahead of its cascode, so every sink carries the copy of M3 and the correction alike:
 
-    I_curv = (4 x 9) / (3 x 2) I_IN^2 / I_div
+    I_curv = (4 x 10) / (3 x 2) I_IN^2 / I_div
 
-An NMOS-input follower forces va across Rd, 80 of the core's own resistor units, and its PMOS copies carry
-I_D = va / Rd. The divisor I_div is half of I_D, so it follows the core's VBE/R2 term over corners as well as
+An NMOS-input amplifier drives a source follower that forces va across Rd, 80 of the core's own resistor units,
+and PMOS copies of its current, I_D = va / Rd, sit on a diode to vdd. The divisor I_div is half of I_D, so it follows the core's VBE/R2 term over corners as well as
 temperature. I_IN is the core's PTAT part, taken from four core units in series on pg less a quarter of I_D, so
 it is zero while the core is off. The squarer is a loop of nfet_01v8 units in weak inversion, and divisor copies
 in the sources of its output mirror hold I_curv under 2 I_D. The correction is about 2.4% of the output at

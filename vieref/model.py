@@ -288,7 +288,7 @@ def read_ota(instances):
                 mirror=Group([_size(item) for item in mirror], devices.pop()))
 
 
-CURV_GROUPS = ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpr", "xmps", "xmpv", "xms1", "xms2", "xmv1", "xmv2",
+CURV_GROUPS = ("xmqa", "xmqb", "xmqc", "xmqd", "xmp", "xmpd", "xmps", "xmpv", "xms1", "xms2", "xmv1", "xmv2",
                "xmo1", "xmo2", "xma1", "xma2", "xml1", "xml2")
 
 
@@ -697,7 +697,7 @@ def correction_spread(blocks, design, kit, celsius, draw, vth_m1, resistor_unit)
 
     follower = vth("xma1") - vth("xma2") + value("load_over_pair") * (vth("xml1") - vth("xml2"))
     drive = (follower / value("core_va") - draw("correction", resistor_unit / np.sqrt(design.divisor_units))
-             + value("gmid_drive") * vth("xmpr"))
+             + value("gmid_drive") * vth("xmpd"))
     subtract = drive - value("gmid_drive") * vth("xmps") + value("gmid_subtract") * (vth("xms1") - vth("xms2"))
     divisor = drive - value("gmid_drive") * vth("xmpv") + value("gmid_divisor") * (vth("xmv1") - vth("xmv2"))
 

@@ -28,7 +28,7 @@ save vcore#branch vcurv#branch vs1#branch vs2#branch vs3#branch vs4#branch va vr
 + @m.xcurv.xmps.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xcurv.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcurv.xms1.msky130_fd_pr__nfet_01v8[gm] @m.xcurv.xms1.msky130_fd_pr__nfet_01v8[id]
 + @m.xcurv.xmv1.msky130_fd_pr__nfet_01v8[gm] @m.xcurv.xmv1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8[gm] @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8[id]
++ @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcurv.xma1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xcurv.xml1.msky130_fd_pr__pfet_01v8_lvt[gm]
 
 * TEMPERATURE SWEEP
@@ -52,7 +52,7 @@ let square_n2 = v(xcurv.n2)
 let gmid_drive = @m.xcurv.xmps.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xcurv.xmps.msky130_fd_pr__pfet_01v8_lvt[id])
 let gmid_subtract = @m.xcurv.xms1.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xcurv.xms1.msky130_fd_pr__nfet_01v8[id])
 let gmid_divisor = @m.xcurv.xmv1.msky130_fd_pr__nfet_01v8[gm] / abs(@m.xcurv.xmv1.msky130_fd_pr__nfet_01v8[id])
-let gmid_mirror = @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8[gm] / abs(@m.xcurv.xmo1.msky130_fd_pr__pfet_01v8[id])
+let gmid_mirror = @m.xcurv.xmo1.msky130_fd_pr__pfet_01v8_lvt[gm] / abs(@m.xcurv.xmo1.msky130_fd_pr__pfet_01v8_lvt[id])
 let load_over_pair = @m.xcurv.xml1.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xcurv.xma1.msky130_fd_pr__nfet_01v8_lvt[gm]
 write curv.raw ibranch icurv isink1 isink2 isink3 isink4 follower core_va subtract divisor square_n1 square_n2
 + gmid_drive gmid_subtract gmid_divisor gmid_mirror load_over_pair

@@ -69,8 +69,9 @@ XMB4A x4 nb vss vss sky130_fd_pr__nfet_01v8 l=4 w=16 nf=1 mult=1 m=1
 XMA1 dl vrs tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 mult=1 m=1
 XMA2 o2 va tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 mult=1 m=1
 XMT tail nbo vss vss sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=1 m=1
-XMPR[1] vr o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
-XMPR[0] vr o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
+XMPD[1] dmr dmr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
+XMPD[0] dmr dmr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
+XMNR dmr o2 vr vr sky130_fd_pr__nfet_01v8_lvt L=8 W=32 nf=1 mult=1 m=1
 XRD[5] rd[4] vr vss sky130_fd_pr__res_high_po_1p41 L=27.4 mult=1 m=1
 XRD[4] rd[3] rd[4] vss sky130_fd_pr__res_high_po_1p41 L=27.4 mult=1 m=1
 XRD[3] rd[2] rd[3] vss sky130_fd_pr__res_high_po_1p41 L=27.4 mult=1 m=1
@@ -80,8 +81,8 @@ XRD[0] vss rd[0] vss sky130_fd_pr__res_high_po_1p41 L=27.4 mult=1 m=1
 XRZ[0] vr cz vdd sky130_fd_pr__res_high_po_0p35 L=21 mult=1 m=1
 XML1 dl dl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
 XML2 o2 dl vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
-XMPS ds o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
-XMPV[0] dv o2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
+XMPS ds dmr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
+XMPV[0] dv dmr vdd vdd sky130_fd_pr__pfet_01v8_lvt L=16 W=4 nf=1 mult=1 m=1
 XMP[1] px[0] pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 mult=1 m=1
 XMP[0] n2 pg px[0] vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=8 nf=1 mult=1 m=1
 XMS1 ds ds vss vss sky130_fd_pr__nfet_01v8 L=16 W=4 nf=1 mult=1 m=1

@@ -52,12 +52,15 @@ the hand-off described below.
 
 ## Curvature correction
 
-vieref_curv makes I_curv = (4 x 9) / (3 x 2) I_IN^2 / I_div and feeds it into nb, ahead of the
+vieref_curv makes I_curv = (4 x 10) / (3 x 2) I_IN^2 / I_div and feeds it into nb, ahead of the
 reference's cascode, so the sinks carry their copy of M3 and the correction alike:
 
-- **Divisor.** An NMOS-input follower forces vr, the top of Rd, to the core's own va, so its PMOS
-  copies on o2 carry I_D = VBE1 / Rd. Rd is 80 of the core's own resistor units (2 R2a), so the
-  divisor follows the core's VBE/R2 term over corners as well as temperature.
+- **Divisor.** An NMOS-input amplifier, its pair cascoded from n2, drives MNR, a source follower
+  into Rd, so that vr, the top of Rd, equals the core's own va. MNR's current, I_D = VBE1 / Rd,
+  runs through MPD, a diode to vdd, and its copies (MPS, MPV and the output limit) sit on that
+  diode, cascoded where their drains would follow vdd, so the copies hold under supply ripple.
+  Rd is 80 of the core's own resistor units (2 R2a), so the divisor follows the core's VBE/R2
+  term over corners as well as temperature.
 - **PTAT input.** Four core units in series on pg give an eighth of the core's branch current,
   VT ln 8 / 8 R1 + VBE1 / 8 R2a. A quarter of I_D, exactly the second term, is taken out at n2,
   so I_IN is the core's PTAT part. It is zero whenever the core is off.
