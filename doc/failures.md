@@ -251,3 +251,19 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with a 0.6 uA follower tail the ramp's output overshot by 20% and settled in 18.8 us at tt; with 2.5 uA the follower's margin fell to 49 degrees at ff_cold.
 - Cause: vr follows va only as fast as the follower slews its 1.8 pF, so the divisor lags the PTAT input and I_IN^2 / I_div overshoots up to the output limit (3 I_D then).
 - Fix: a 1.25 uA tail, 20 units in series with the Miller capacitor for the margin, and the limit at 2 I_D. At ss_cold the settling then read 16.7 us (scratch run), against 13.4 us before the correction.
+
+## The correction carried supply ripple into the outputs
+
+- Seen: the first whole run with the correction (`signoff run` of commit 88c0c28, stopped before its mismatch samples) read supply rejection at 100 kHz of 13.7 to 24.9 dB, against 44 to 49 dB before and the 40 dB project row. With the correction's output cut into its own diode, a scratch run read 48.0 dB at tt and 46.0 dB at ss_cold.
+- Cause, found step by step with scratch AC runs at 100 kHz:
+  - The Miller capacitor ran from o2, which follows vdd through the copies' gates, to vr, so every volt of ripple pushed about 1 uA into vr.
+  - With Rd driven by a source follower instead and the copies on a PMOS diode, the copies' own channel-length modulation (16/4) still moved I_D by 6.6% a volt, and the squarer makes about four times that of it.
+  - With the copies cascoded, the follower's pair (lvt 4/2) still moved vr by 8 mV a volt, because its diode-side drain follows vdd and the pair's DIBL turns that into an offset.
+  - At ss, -40 C, MO1 (pfet_01v8 4/8) needed 1.23 V of VSG and left MQDC in triode, and the source follower with its body on vss ran o2 out of range.
+- Fix: MNR, a source follower on its own p-well, drives Rd; MPD, a diode to vdd, carries I_D, and its copies sit on it with cascodes on vcp; the pair is 16/8 with its drains cascoded from n2; MO1 and MO2 are lvt 16/8. Scratch runs then read 40.9 to 44.8 dB at the four corners. The follower's output capacitor became 3.9 pF to vss and its tail 2.5 uA (62 degrees at ff, -40 C).
+
+## The model lost the follower's drive device
+
+- Seen: after the follower change, the model bench stopped with "correction: no xmpr".
+- Cause: the model's mismatch roll-up for the correction named MPR, the PMOS that fed Rd, and the follower now feeds Rd through MNR with MPD as its diode.
+- Fix: the model takes MPD as the copies' reference, and its bench reads the output mirror as the lvt device it now is.
