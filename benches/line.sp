@@ -10,8 +10,11 @@ xdut vip 0 iout1 iout2 iout3 iout4 vieref
 * that ngspice falls back to when a DC point fails, which then starts from a dead supply. Its DC
 * value goes to 0 V for the transient, because the HSPICE compatibility mode starts a transient
 * from the DC value where one is given.
-vsup vsrc 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
+vsup vset 0 dc {vdd} pwl(0 {vdd} 10u {vdd})
+vline vsrc vset dc 0
 rsup vsrc vip 10
+.csparam vdrop={1.62-vdd}
+.csparam vrise={1.98-vdd}
 
 * A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
 * singular matrix; it draws about 1 pA a node.
@@ -19,11 +22,16 @@ rsup vsrc vip 10
 
 .control
 set num_threads=1
-* The first operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit
-* starts itself, because iteration from zero can land on the zero-current state.
+* OPERATING POINTS
+* Every point comes from a 20 us supply ramp held to 60 us (optran), because plain continuation
+* landed on false states once the curvature correction was in. optran ramps a source to its
+* transient value, which for vsup is the held vdd of its PWL, so the sweep steps vline, a plain
+* DC source in series, and the scale is set back to the supply node.
 optran 0 0 0 100n 60u 20u
-save vs1#branch vs2#branch vs3#branch vs4#branch
-dc vsup 1.62 1.98 0.01
+save vs1#branch vs2#branch vs3#branch vs4#branch vsrc
+dc vline $&vdrop $&vrise 0.01
+let supply = v(vsrc)
+setscale supply
 let isink1 = i(vs1)
 let isink2 = i(vs2)
 let isink3 = i(vs3)

@@ -267,3 +267,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: after the follower change, the model bench stopped with "correction: no xmpr".
 - Cause: the model's mismatch roll-up for the correction named MPR, the PMOS that fed Rd, and the follower now feeds Rd through MNR with MPD as its diode.
 - Fix: the model takes MPD as the copies' reference, and its bench reads the output mirror as the lvt device it now is.
+
+## optran held the line sweep at vdd (found, fixed on this branch)
+
+- Seen: in the CI run of commit 75339e5 (stopped early) the line bench read 1e-6 to 4e-4 %/V at the four corners: every point of the supply sweep gave the same output to eight digits.
+- Cause: optran ramps each source to its transient value, and vsup's transient value is the PWL held at vdd, so every sweep point was solved at vdd. Without optran, plain continuation landed on false states (169 %/V at tt, 28 %/V at ff_hot).
+- Fix: the sweep steps vline, a plain DC source in series with vsup, and the plot's scale is set to the supply node. `signoff sim` then read 0.058 (tt), 0.099 (ss_cold), 0.041 (ff_hot) and 0.095 %/V (ff_cold).
+
+## The follower's pair cascodes on n2 latched the correction off (open)
+
+- Seen: in the same CI run the dead-zone starts at ff_hot and ff_cold ended with the core started (3.5 and 4.7 us) but the outputs 10.1% and 2.3% under the ramp's, which is the correction's own share at those temperatures, and the held and dead-zone starts of samples 2, 10, 11, 18 and 29 at ss, -40 C gave no figure, because their ramps still moved by 1.0 to 1.4% from 20 to 25 us. The transient bench's settling in those samples read up to 19.3 us.
+- Cause: the cascodes on the follower's pair take their gate from n2, the squarer's input node, which sits at zero while the core is off. In the dead-zone start the follower stays without its pair, o2 holds its charge on 3.9 pF, MNR stays off, and with no divisor the output limit holds the correction at zero. Without the cascodes (scratch runs of the same netlist) the dead-zone starts at ff_hot and ff_cold settled in 7.0 and 3.6 us.
+- Status: open. The cascodes need a bias that exists whenever the core runs (from nbo, for example) and a start from every state shown again; the rejection at ff_hot without them was 40.1 dB in a scratch AC run, with no margin. The ramp's late settling in the slow samples also needs a faster correction, or a settled window that the start-up rows can stand.
