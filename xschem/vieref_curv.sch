@@ -21,19 +21,19 @@ C {devices/lab_pin.sym} 120 -270 0 1 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 80 -240 0 0 {name=l10 lab=va}
 C {devices/lab_pin.sym} 120 -210 0 1 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 120 -240 0 1 {name=l12 lab=vss}
-T {NMOS lvt pair 16/8, drains cascoded from vcn: with 4/2 and dl following vdd, the pair's DIBL} 150 -280 0 0 0.2 0.2 {}
+T {NMOS lvt pair 16/8, drains cascoded from n2: with 4/2 and dl following vdd, the pair's DIBL} 150 -280 0 0 0.2 0.2 {}
 T {moved vr by 8 mV a volt of ripple at 100 kHz, and rejection fell under 40 dB} 150 -265 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -240 0 0 {name=MA2 L=8 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l13 lab=d2}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l14 lab=vrs}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -320 0 0 {name=MAC1 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -350 0 1 {name=l101 lab=dl}
-C {devices/lab_pin.sym} 80 -320 0 0 {name=l102 lab=vcn}
+C {devices/lab_pin.sym} 80 -320 0 0 {name=l102 lab=n2}
 C {devices/lab_pin.sym} 120 -290 0 1 {name=l103 lab=d1}
 C {devices/lab_pin.sym} 120 -320 0 1 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -320 0 0 {name=MAC2 L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l105 lab=o2}
-C {devices/lab_pin.sym} 380 -320 0 0 {name=l106 lab=vcn}
+C {devices/lab_pin.sym} 380 -320 0 0 {name=l106 lab=n2}
 C {devices/lab_pin.sym} 420 -290 0 1 {name=l107 lab=d2}
 C {devices/lab_pin.sym} 420 -320 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l15 lab=tail}
@@ -194,24 +194,6 @@ C {devices/lab_pin.sym} 4420 -430 0 1 {name=l97 lab=so2}
 C {devices/lab_pin.sym} 4380 -400 0 0 {name=l98 lab=od}
 C {devices/lab_pin.sym} 4420 -370 0 1 {name=l99 lab=nb}
 C {devices/lab_pin.sym} 4420 -400 0 1 {name=l100 lab=vdd}
-T {cascode bias} 0 440 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 560 0 0 {name=MPB[3:0] L=6 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 530 0 1 {name=l126 lab=vdd,pb[2:0]}
-C {devices/lab_pin.sym} 80 560 0 0 {name=l127 lab=pg}
-C {devices/lab_pin.sym} 120 590 0 1 {name=l128 lab=pb[2:0],vcn}
-C {devices/lab_pin.sym} 120 560 0 1 {name=l129 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 560 0 0 {name=MNB1 L=8 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 530 0 1 {name=l130 lab=vcn}
-C {devices/lab_pin.sym} 380 560 0 0 {name=l131 lab=vcn}
-C {devices/lab_pin.sym} 420 590 0 1 {name=l132 lab=nb1}
-C {devices/lab_pin.sym} 420 560 0 1 {name=l133 lab=nb1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MNB0 L=8 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 690 0 1 {name=l134 lab=nb1}
-C {devices/lab_pin.sym} 380 720 0 0 {name=l135 lab=nb1}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l136 lab=vss}
-C {devices/lab_pin.sym} 420 720 0 1 {name=l137 lab=vss}
-T {vcn: two squarer units as diodes on four core units in series, about n2's level whenever the core runs.} 450 520 0 0 0.2 0.2 {}
-T {With the cascodes on n2 itself the follower stayed off after the dead-zone start at ff.} 450 535 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 0 130 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} 0 160 0 0 {name=p3 lab=pg}
