@@ -279,3 +279,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: in the same CI run the dead-zone starts at ff_hot and ff_cold ended with the core started (3.5 and 4.7 us) but the outputs 10.1% and 2.3% under the ramp's, which is the correction's own share at those temperatures, and the held and dead-zone starts of samples 2, 10, 11, 18 and 29 at ss, -40 C gave no figure, because their ramps still moved by 1.0 to 1.4% from 20 to 25 us. The transient bench's settling in those samples read up to 19.3 us.
 - Cause: the cascodes on the follower's pair take their gate from n2, the squarer's input node, which sits at zero while the core is off. In the dead-zone start the follower stays without its pair, o2 holds its charge on 3.9 pF, MNR stays off, and with no divisor the output limit holds the correction at zero. Without the cascodes (scratch runs of the same netlist) the dead-zone starts at ff_hot and ff_cold settled in 7.0 and 3.6 us.
 - Status: open. The cascodes need a bias that exists whenever the core runs (from nbo, for example) and a start from every state shown again; the rejection at ff_hot without them was 40.1 dB in a scratch AC run, with no margin. The ramp's late settling in the slow samples also needs a faster correction, or a settled window that the start-up rows can stand.
+
+## A separate cascode bias slowed the hot starts (reverted)
+
+- Seen: with the pair cascodes biased from vcn, two squarer units as diodes on four core units in series (commit 3589b9f), the dead-zone starts at ff_hot and ff_cold settled in 7.6 and 3.6 us and rejection read 41.6 dB at ff_hot, but 39.5 dB at ss_cold, and `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` gave no figure for all 40 samples at 125 C (the ramp still moved by 8.2% from 20 to 25 us) and for 18 at -40 C.
+- Cause: not analysed. At 125 C vcn sits near 0.7 V, which leaves the pair about 0.15 V.
+- Status: reverted; the cascode bias stays open with the item above.
