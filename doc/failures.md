@@ -285,3 +285,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Seen: with the pair cascodes biased from vcn, two squarer units as diodes on four core units in series (commit 3589b9f), the dead-zone starts at ff_hot and ff_cold settled in 7.6 and 3.6 us and rejection read 41.6 dB at ff_hot, but 39.5 dB at ss_cold, and `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` gave no figure for all 40 samples at 125 C (the ramp still moved by 8.2% from 20 to 25 us) and for 18 at -40 C.
 - Cause: not analysed. At 125 C vcn sits near 0.7 V, which leaves the pair about 0.15 V.
 - Status: reverted; the cascode bias stays open with the item above.
+
+## Without the pair cascodes the slow samples still miss (open)
+
+- Seen: the curv design with the follower's pair cascodes removed settled the dead-zone starts at ff, but `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` gave no figure for 45 of 80 runs (ramps still moving by up to 1.6% from 20 to 25 us), and rejection at 100 kHz read 39.7 dB (ss_cold), 40.0 (ff_hot) and 40.6 (tt), against the 40 dB row.
+- Status: open. The correction needs to settle faster in the slow samples and to reject the supply with more margin.
