@@ -30,6 +30,10 @@ rf4 f4 n4 1e10
 * A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
 * singular matrix; it draws about 1 pA a node.
 .options rshunt=1e12
+* 500 iterations a point in place of 50 and 100: with the defaults, the sweep at ss, 1.98 V, -40 C
+* failed to converge at one point, and each point after it fell back to a transient from a dead
+* supply, which failed on the pnps.
+.options itl1=500 itl2=500
 
 .control
 set num_threads=1

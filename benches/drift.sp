@@ -17,6 +17,9 @@ rsup vsrc vip 10
 * A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
 * singular matrix; it draws about 1 pA a node.
 .options rshunt=1e12
+* 500 iterations a point in place of 50 and 100: with the defaults the sweep at ss, 1.62 V failed
+* at -15 C, and the transient that ngspice then falls back to starts from a dead supply.
+.options itl1=500 itl2=500
 
 .control
 set num_threads=1

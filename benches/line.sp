@@ -19,6 +19,9 @@ rsup vsrc vip 10
 * A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
 * singular matrix; it draws about 1 pA a node.
 .options rshunt=1e12
+* 500 iterations a point in place of 50 and 100, as in the other DC sweeps: a point that fails
+* falls back to a transient from a dead supply.
+.options itl1=500 itl2=500
 
 .control
 set num_threads=1

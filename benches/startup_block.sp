@@ -27,11 +27,22 @@ vvbprobe vbprobe 0 0.5
 * side.
 .nodeset v(pdgprobe)={vdd} v(xprobe.vt)=0.9
 
+* A shunt of 1e12 ohm on every node keeps the ramp's first steps, where every pnp is off, from a
+* singular matrix; it draws about 1 pA a node.
+.options rshunt=1e12
+* 500 iterations a point in place of 50 and 100: with the defaults the threshold sweep at ss_cold
+* failed at one point, and the transient that ngspice then falls back to starts from a dead supply.
+.options itl1=500 itl2=500
+
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch xdut.va xdut.pg xdut.xstartup.vt xprobe.vt
 save vaprobe vpgprobe#branch @m.xdut.xstartup.xmpd.msky130_fd_pr__nfet_01v8[id]
 
+* The operating point comes from a 20 us supply ramp held to 60 us (optran), as the circuit starts
+* itself: at ff plain iteration stalled in gmin stepping, and once it ended on a state 10% off the
+* settled transient.
+optran 0 0 0 100n 60u 20u
 op
 
 * GUARD

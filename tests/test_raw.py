@@ -111,7 +111,7 @@ def test_missing_vector(tmp_path):
 
 # THROUGH THE POST SCRIPT
 
-@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "step", "held", "deadzone"])
+@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "step", "held", "deadzone", "curvstart"])
 def test_post_fails_without_raw(tmp_path, bench):
     result = run_post(bench, tmp_path)
     assert result.returncode != 0
@@ -119,13 +119,14 @@ def test_post_fails_without_raw(tmp_path, bench):
     assert "cannot read" in result.stderr
 
 
-@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "step", "held", "deadzone"])
+@pytest.mark.parametrize("bench", ["transient", "drift", "line", "compliance", "loop", "psrr", "step", "held", "deadzone", "curvstart"])
 def test_post_fails_on_garbled_raw(tmp_path, bench):
     names = {"transient": ["transient"], "drift": ["drift", "drift_settle"], "line": ["line", "line_settle"],
              "compliance": [f"compliance{n}" for n in range(1, 5)] + ["compliance_settle"],
              "loop": ["loop_op", "loop_v", "loop_i", "loop_settle"], "psrr": ["psrr", "psrr_op", "psrr_settle"],
              "step": ["step"],
-             "held": ["held", "ramp"], "deadzone": ["deadzone", "ramp"]}[bench]
+             "held": ["held", "ramp"], "deadzone": ["deadzone", "ramp"],
+             "curvstart": ["curvlow", "curvhigh", "ramp"]}[bench]
     for name in names:
         data = good_binary(tmp_path / f"{name}.raw")
         (tmp_path / f"{name}.raw").write_bytes(data[:-20])

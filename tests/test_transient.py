@@ -557,3 +557,46 @@ def test_restart_without_the_core_fails(tmp_path):
     result = run_post("held", tmp_path)
     assert result.returncode != 0
     assert "icore" in result.stderr
+
+
+# CORRECTION START-UP FROM ITS STARVED STATES
+
+def curvstart_files(folder, low, high):
+    """The ramp and the two starts, each output rising from 4.4 uA to its reference at its own time."""
+    restart_files(folder, "curvlow", [starved(low, value, time=FINE) for value in REFERENCE])
+    write_raw(folder / "curvhigh.raw",
+              [("time", FINE)] + [(f"i(isink{number})", starved(high, value, time=FINE))
+                                  for number, value in enumerate(REFERENCE, 1)]
+              + [("i(icore)", np.full_like(FINE, REFERENCE[0]))])
+
+
+@pytest.mark.parametrize("low, high", [(6e-6, 2e-6), (2e-6, 6e-6)])
+def test_curvstart_takes_the_slower_state(tmp_path, low, high):
+    curvstart_files(tmp_path, low, high)
+    result = run_post("curvstart", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    # 90% of a reference F from 4.4 uA takes 1 us x ln((F - 4.4) / 0.1 F) after the later start,
+    # 6 us; output 3 at 10.1 uA takes the longest, ln(5.7 / 1.01)
+    assert values["startup_us"] == pytest.approx(6 + np.log(5.7 / 1.01), abs=0.005)
+    assert values["offset_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_curvstart_stuck_in_one_state(tmp_path):
+    curvstart_files(tmp_path, 2e-6, 2e-6)
+    write_raw(tmp_path / "curvhigh.raw",
+              [("time", FINE)] + [(f"i(isink{number})", np.full_like(FINE, 9.0e-6)) for number in range(1, 5)]
+              + [("i(icore)", np.full_like(FINE, REFERENCE[0]))])
+    result = run_post("curvstart", tmp_path)
+    values = figures(result.stdout)
+    assert values["startup_us"] == pytest.approx(25)
+    assert values["iout_min_ua"] == pytest.approx(9.0, rel=1e-4)
+    assert "o2 at vdd" in result.stderr
+
+
+def test_curvstart_without_one_state_fails(tmp_path):
+    curvstart_files(tmp_path, 2e-6, 2e-6)
+    (tmp_path / "curvhigh.raw").unlink()
+    result = run_post("curvstart", tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""

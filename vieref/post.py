@@ -219,10 +219,27 @@ def loop_bench(folder, node="pg"):
     return {"phase_margin_deg": margin, "unity_mhz": unity / 1e6}, [], note + _agreement(match)
 
 
+def curvstart(folder):
+    """The correction's two starved states, each against the same circuit's ramp.
+
+    The follower's output starts at vss (curvlow) and at vdd (curvhigh). The figures are the
+    slower start's, the lower output and the larger offset of the two.
+    """
+    results = [(label, restart(folder, name)) for label, name in (("o2 at vss", "curvlow"), ("o2 at vdd", "curvhigh"))]
+    figures = {"startup_us": max(result[0]["startup_us"] for _, result in results),
+               "core_startup_us": max(result[0]["core_startup_us"] for _, result in results),
+               "iout_min_ua": min(result[0]["iout_min_ua"] for _, result in results),
+               "offset_pct": max(result[0]["offset_pct"] for _, result in results)}
+    failures = [f"{label}: {failure}" for label, result in results for failure in result[1]]
+    notes = [f"{label}: {result[2]}" for label, result in results if result[2]]
+    return figures, failures, "; ".join(notes)
+
+
 BENCHES = {"transient": transient, "drift": drift, "line": line, "compliance": compliance,
            "loop": loop_bench, "curv_loop": lambda folder: loop_bench(folder, "vrs"), "psrr": psrr, "step": step,
            "held": lambda folder: restart(folder, "held"),
-           "deadzone": lambda folder: restart(folder, "deadzone", peak=True), "dip": dip}
+           "deadzone": lambda folder: restart(folder, "deadzone", peak=True), "dip": dip,
+           "curvstart": curvstart}
 
 
 def main(arguments=None):

@@ -207,28 +207,28 @@ C {devices/lab_pin.sym} 4120 -300 0 1 {name=l140 lab=vss}
 T {W/L 24/4 at nb: 7.5 uA, pulls pg down as fast as the loop needs} 4150 -340 0 0 0.2 0.2 {}
 T {Above the loop bandwidth the Miller capacitor closes MP2 into a diode to vdd, so pg follows vdd.} 4100 -200 0 0 0.2 0.2 {}
 T {Miller compensation} 5000 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5100 -1000 0 0 {name=RZ1 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5100 -1000 0 0 {name=RZ1 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5100 -1030 0 1 {name=l157 lab=first}
 C {devices/lab_pin.sym} 5100 -970 0 1 {name=l158 lab=rz1}
 C {devices/lab_pin.sym} 5080 -1000 0 0 {name=l159 lab=vdd}
-T {6 half units, about 35 kohm: zero near the crossover, 61 to 65 degrees} 5150 -1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5200 -1000 0 0 {name=RZ2 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {6 units of L=32, about 53 kohm: zero near the crossover. At L=21 the loop kept 53.5 degrees at ff, 125 C with the correction on pg} 5150 -1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5200 -1000 0 0 {name=RZ2 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5200 -1030 0 1 {name=l160 lab=rz1}
 C {devices/lab_pin.sym} 5200 -970 0 1 {name=l161 lab=rz2}
 C {devices/lab_pin.sym} 5180 -1000 0 0 {name=l162 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5300 -1000 0 0 {name=RZ3 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5300 -1000 0 0 {name=RZ3 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5300 -1030 0 1 {name=l163 lab=rz2}
 C {devices/lab_pin.sym} 5300 -970 0 1 {name=l164 lab=rz3}
 C {devices/lab_pin.sym} 5280 -1000 0 0 {name=l165 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -1000 0 0 {name=RZ4 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5400 -1000 0 0 {name=RZ4 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5400 -1030 0 1 {name=l166 lab=rz3}
 C {devices/lab_pin.sym} 5400 -970 0 1 {name=l167 lab=rz4}
 C {devices/lab_pin.sym} 5380 -1000 0 0 {name=l168 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5500 -1000 0 0 {name=RZ5 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5500 -1000 0 0 {name=RZ5 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5500 -1030 0 1 {name=l169 lab=rz4}
 C {devices/lab_pin.sym} 5500 -970 0 1 {name=l170 lab=rz5}
 C {devices/lab_pin.sym} 5480 -1000 0 0 {name=l171 lab=vdd}
-C {sky130_fd_pr/res_high_po_1p41.sym} 5600 -1000 0 0 {name=RZ6 L=21 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 5600 -1000 0 0 {name=RZ6 L=32 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5600 -1030 0 1 {name=l172 lab=rz5}
 C {devices/lab_pin.sym} 5600 -970 0 1 {name=l173 lab=zero}
 C {devices/lab_pin.sym} 5580 -1000 0 0 {name=l174 lab=vdd}

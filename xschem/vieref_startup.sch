@@ -44,18 +44,18 @@ C {devices/lab_pin.sym} 1120 -30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 1120 -60 0 1 {name=l23 lab=vss}
 T {W/L 1/2 diode} 1150 -100 0 0 0.2 0.2 {}
 T {release and pg pull-down} 1600 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 0 0 {name=MWL[12:0] L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.4833 nrs=0.4833 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -420 0 0 {name=MWL[12:0] L=20 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.78 ps=2.78 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -390 0 1 {name=l24 lab=wl[11:0],pdg}
 C {devices/lab_pin.sym} 1680 -420 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1720 -450 0 1 {name=l26 lab=vdd,wl[11:0]}
 C {devices/lab_pin.sym} 1720 -420 0 1 {name=l27 lab=vdd}
-T {hold-up, 13 in series: 0.6 to 1 x the tail} 1750 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=MNL[1:0] L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {hold-up, 13 in series of 1.2/20: 1.2 to 2 x the tail. Doubled along with MNL, so the trip point holds} 1750 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -60 0 0 {name=MNL[1:0] L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -90 0 1 {name=l28 lab=pdg}
 C {devices/lab_pin.sym} 1680 -60 0 0 {name=l29 lab=dt}
 C {devices/lab_pin.sym} 1720 -30 0 1 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 1720 -60 0 1 {name=l31 lab=vss}
-T {2 x MNT: trips near vt, pdg fades over microseconds} 1750 -100 0 0 0.2 0.2 {}
+T {2/2 each, 4 x MNT. With 1/2 units and half the hold-up, pdg faded so slowly at ss, -40 C that the core still moved 1.4% at 20 us. MNL doubled alone lowered the trip, and two samples at 125 C held the core at 1.8 uA} 1750 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -240 0 0 {name=MPD L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -270 0 1 {name=l32 lab=pg}
 C {devices/lab_pin.sym} 2080 -240 0 0 {name=l33 lab=pdg}

@@ -55,8 +55,11 @@ the hand-off described below.
 vieref_curv makes I_curv = (4 x 10) / (3 x 2) I_IN^2 / I_div and feeds it into nb, ahead of the
 reference's cascode, so the sinks carry their copy of M3 and the correction alike:
 
-- **Divisor.** An NMOS-input amplifier, its pair cascoded from n2, drives MNR, a source follower
-  into Rd, so that vr, the top of Rd, equals the core's own va. MNR's current, I_D = VBE1 / Rd,
+- **Divisor.** An NMOS-input amplifier, its pair cascoded from vcn, drives MNR, a source follower
+  into Rd, so that vr, the top of Rd, equals the core's own va. vcn is two squarer units as
+  diodes on four core units in series, so it stands whenever the core runs, whatever the follower
+  does: with the cascodes on n2, a follower that started with vr high took all of I_IN out of n2,
+  cut off its own pair and held the correction off. MNR's current, I_D = VBE1 / Rd,
   runs through MPD, a diode to vdd, and its copies (MPS, MPV and the output limit) sit on that
   diode, cascoded where their drains would follow vdd, so the copies hold under supply ripple.
   Rd is 80 of the core's own resistor units (2 R2a), so the divisor follows the core's VBE/R2
@@ -64,10 +67,12 @@ reference's cascode, so the sinks carry their copy of M3 and the correction alik
 - **PTAT input.** Four core units in series on pg give an eighth of the core's branch current,
   VT ln 8 / 8 R1 + VBE1 / 8 R2a. A quarter of I_D, exactly the second term, is taken out at n2,
   so I_IN is the core's PTAT part. It is zero whenever the core is off.
-- **Squarer.** nfet_01v8 units of 12/8 in weak inversion, each in its own p-well with source and
+- **Squarer.** nfet_01v8 units of 6/4 in weak inversion, each in its own p-well with source and
   body tied, close the loop VGS(A) + VGS(B) = VGS(C) + VGS(D). I_IN runs through A and B, I_div
   through the follower C, and D's current is the correction. C and D are cascoded from n2, so
-  their VDS does not follow vdd.
+  their VDS does not follow vdd. The units are small because x, C's source and D's gate, swings
+  back only at I_div after a start: with 12/8 units it held the ramp's output 7% high for 4 us at
+  ss, 125 C.
 - **Limit.** Eight divisor copies in each source of the output mirror hold I_curv under 2 I_D,
   and at zero while the follower is off. Both sides drop alike, so the mirror keeps its ratio.
 
@@ -75,7 +80,10 @@ R2a and R2b were re-centred from 56 to 40 units (R2/R1 = 10), because the correc
 positive slope, and every resistor unit of the core was stretched from 21.6 to 27.4 um to keep
 the output at 10 uA at tt. The correction is about 2.4% of the output at -40 C, 4.8% at 27 C and
 10% at 125 C. Its follower loop has its own bench, `curv_loop`, with the probe between vr and the
-follower's sense pin vrs, which the top level ties to vr.
+follower's sense pin vrs, which the top level ties to vr. Its own start has one too, `curvstart`:
+with the supply held and the core running, the follower's output starts at vss (divisor and
+limit at zero) and then at vdd (vr far above va, no squarer input), and each start is judged
+against the ramp's operating point like the held start, at every corner and in 40 samples.
 
 Over mismatch samples the drift spreads much more than over corners, because mismatch moves the
 core's linear terms, which the correction does not follow: the OTA's offset, R1 against R2, and
