@@ -26,6 +26,11 @@ rsup vsrc vip 10
 .param o2start=0
 .ic v(xdut.xcurv.o2)={o2start}
 
+* 500 iterations for the operating point in place of 50: at ss, -40 C one mismatch sample's
+* operating point failed gmin and source stepping, and the transient that ngspice then falls back
+* to had not finished after 30 minutes.
+.options itl1=500 itl2=500
+
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch ecore#branch vsrc

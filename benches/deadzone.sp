@@ -29,6 +29,11 @@ xqdead 0 0 dead sky130_fd_pr__pnp_05v5_W3p40L3p40
 .param pgdead=0
 .ic v(xdut.pg)={pgdead} v(xdut.xota.first)=0
 
+* 500 iterations for the operating point in place of 50: at ss, -40 C one mismatch sample's
+* operating point failed gmin and source stepping, and the transient that ngspice then falls back
+* to had not finished after 30 minutes.
+.options itl1=500 itl2=500
+
 .control
 set num_threads=1
 save dead xdut.pg vsrc

@@ -20,6 +20,11 @@ ecore vcore 0 xdut.va 0 1
 vsup vsrc 0 pwl(0 {vdd} 10u {vdd})
 rsup vsrc vip 10
 
+* 500 iterations for the operating point in place of 50: at ss, -40 C one mismatch sample's
+* operating point failed gmin and source stepping, and the transient that ngspice then falls back
+* to had not finished after 30 minutes.
+.options itl1=500 itl2=500
+
 .control
 set num_threads=1
 save vs1#branch vs2#branch vs3#branch vs4#branch ecore#branch vsrc

@@ -659,3 +659,15 @@ loop's margin and the rejection unchanged within 1 degree and 1.1 dB), the suppl
 (49.6 uA), and output sigma of 2.96% at ss, 1.62 V, -40 C with 40 of 40 samples inside +/-8%.
 The reviewer did not check the extracted core, start-up over mismatch, restart after a dip,
 noise or the trim.
+
+After this review, `signoff sim` runs of the curv design over 40 mismatch samples found the ramp's
+output still moving at 20 us at ss, 125 C (the squarer's node x came back only at I_div) and at
+ss, -40 C (the start-up's slow release), and the dead-zone starts at ff holding the correction off
+(the pair's cascodes on n2); doc/failures.md has each with its cause. Commit 983fc46 changed the
+squarer units from 12/8 to 6/4 (the C2 and C3 fixes above name the old size), the follower's pair
+from 16/8 to 8/4 and its load from 4/16 to 2/8 with 1.8 pF in place of 3.9 pF (C4, C5), the pair's
+cascodes from n2 to vcn, a bias on pg of its own, the start-up's release and hold-up, and the
+OTA's zero resistor. It added the bench ``curvstart``, which starts the correction from both of
+its starved states (the follower's output at vss and at vdd) with the core running, and its rows
+``startup_curv`` at every corner and ``startup_curv_mismatch`` in 40 samples. These changes were
+not reviewed again.

@@ -33,20 +33,22 @@ FIGURES = {
     "startup_block": ("margin_mv",),
     "held": ("startup_us",),
     "deadzone": ("startup_us", "peak_ratio"),
+    "curvstart": ("startup_us",),
     "dip": ("peak_ratio", "low_peak_ratio", "low_min_ratio"),
 }
 
 # Tabulated where the configuration has them, and skipped quietly where it does not yet
 OPTIONAL = {"step", "transient.settle_us", "transient.iout_peak_ua", "psrr.psrr_min_db", "step.step_pct"}
 
-CORNER_BENCHES = ("transient", "drift", "line", "loop", "curv_loop", "compliance", "psrr", "step", "held", "deadzone", "dip")
+CORNER_BENCHES = ("transient", "drift", "line", "loop", "curv_loop", "compliance", "psrr", "step", "held", "deadzone", "dip",
+                  "curvstart")
 
 BLOCKS = {  # each block's shortest benches, for the crossings
     "core": ("drift",),
     "OTA": ("ota_block", "loop", "psrr", "step"),
     "start-up": ("startup_block", "held", "deadzone", "dip"),
     "distribution": ("compliance",),
-    "correction": ("curv_loop",),
+    "correction": ("curv_loop", "curvstart"),
 }
 
 # CORNER POINTS

@@ -274,19 +274,63 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: optran ramps each source to its transient value, and vsup's transient value is the PWL held at vdd, so every sweep point was solved at vdd. Without optran, plain continuation landed on false states (169 %/V at tt, 28 %/V at ff_hot).
 - Fix: the sweep steps vline, a plain DC source in series with vsup, and the plot's scale is set to the supply node. `signoff sim` then read 0.058 (tt), 0.099 (ss_cold), 0.041 (ff_hot) and 0.095 %/V (ff_cold).
 
-## The follower's pair cascodes on n2 latched the correction off (open)
+## The follower's pair cascodes on n2 latched the correction off (fixed)
 
 - Seen: in the same CI run the dead-zone starts at ff_hot and ff_cold ended with the core started (3.5 and 4.7 us) but the outputs 10.1% and 2.3% under the ramp's, which is the correction's own share at those temperatures, and the held and dead-zone starts of samples 2, 10, 11, 18 and 29 at ss, -40 C gave no figure, because their ramps still moved by 1.0 to 1.4% from 20 to 25 us. The transient bench's settling in those samples read up to 19.3 us.
 - Cause: the cascodes on the follower's pair take their gate from n2, the squarer's input node, which sits at zero while the core is off. In the dead-zone start the follower stays without its pair, o2 holds its charge on 3.9 pF, MNR stays off, and with no divisor the output limit holds the correction at zero. Without the cascodes (scratch runs of the same netlist) the dead-zone starts at ff_hot and ff_cold settled in 7.0 and 3.6 us.
-- Status: open. The cascodes need a bias that exists whenever the core runs (from nbo, for example) and a start from every state shown again; the rejection at ff_hot without them was 40.1 dB in a scratch AC run, with no margin. The ramp's late settling in the slow samples also needs a faster correction, or a settled window that the start-up rows can stand.
+- Seen again in a scratch dead-zone run at ff_hot with every node saved: the DC solution before the start had vr at 1.51 V and o2 at 1.92 V, so I_D/4 took all of I_IN out of n2, n2 sat at 0.02 V, the cascodes cut off the pair, and nothing pulled o2 down.
+- Fix (commit 983fc46): the cascodes take their gate from vcn, two squarer units as diodes on four core units in series on pg, which stands whenever the core runs, whatever the follower does. `signoff sim` of that design read dead-zone starts of 5.0 us (ff_cold) and 5.7 us (ff_hot) within 0.0001% of the ramp, and the new `curvstart` bench starts the follower from o2 at vss and at vdd at every corner (at most 2.2 us, at ff_hot).
 
 ## A separate cascode bias slowed the hot starts (reverted)
 
 - Seen: with the pair cascodes biased from vcn, two squarer units as diodes on four core units in series (commit 3589b9f), the dead-zone starts at ff_hot and ff_cold settled in 7.6 and 3.6 us and rejection read 41.6 dB at ff_hot, but 39.5 dB at ss_cold, and `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` gave no figure for all 40 samples at 125 C (the ramp still moved by 8.2% from 20 to 25 us) and for 18 at -40 C.
-- Cause: not analysed. At 125 C vcn sits near 0.7 V, which leaves the pair about 0.15 V.
-- Status: reverted; the cascode bias stays open with the item above.
+- Cause, found later: the hot samples failed in the same way without vcn (all 40 at ss, 125 C, in a `signoff sim` of commit 9e966b8), because of the squarer's slow node x (next notes but one), and the cold ones because of the start-up's slow release. vcn was not the cause.
+- Status: vcn came back in commit 983fc46, with its diodes at the squarer's new 6/4 size.
 
 ## Without the pair cascodes the slow samples still miss (open)
 
 - Seen: the curv design with the follower's pair cascodes removed settled the dead-zone starts at ff, but `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` gave no figure for 45 of 80 runs (ramps still moving by up to 1.6% from 20 to 25 us), and rejection at 100 kHz read 39.7 dB (ss_cold), 40.0 (ff_hot) and 40.6 (tt), against the 40 dB row.
-- Status: open. The correction needs to settle faster in the slow samples and to reject the supply with more margin.
+- Status: closed by the two notes that follow. After them, `signoff sim signoff/vieref.toml held deadzone transient drift --corner ss_cold --samples 40` of commit 983fc46 gave a figure for every held run, and rejection read 42.0 to 46.2 dB at the four corners.
+
+## The squarer's node x came back only at I_div after a start (fixed)
+
+- Seen: `signoff sim signoff/vieref.toml held --corner ss_cold --samples 40` of commit 9e966b8 gave no figure for all 40 samples at 125 C: the ramp's output still moved by 7.7% from 20 to 25 us. In sample 1 it rose to 9.8 uA at 16 us and fell to 9.18 uA only by 22 us, with the core settled at 12.7 us.
+- Cause, from a scratch run of sample 1 with the correction's nodes saved: the follower lags the core by about 3 us after the ramp, so while I_div is zero MQC lifts x, its source and MQD's gate, to within a few tenths of a volt of n2. MQD then asks for more than the output limit, od falls to 0 V, and x comes back only at I_div, 0.42 uA, through about 8 pF of MQD's ten 12/8 gates: 0.2 V took 4 us. od then has to climb back through MO1 and MO2's 16/8 gates.
+- Fix (commit 983fc46): squarer units of 6/4 (the same W/L, so the same inversion level, at a quarter of the gate), MO1 and MO2 at 8/4, and the follower's capacitor at 30 x 30 um (1.8 pF). Sample 1 then settled in 17.4 us instead of 21.4 us (scratch runs). The smaller capacitor left the follower 48.5 degrees at ff, -40 C, so its pair became 8/4 (its 16/8 gates put 1 pF on vr) and its load 2/8 (the 4/16 mirror's pole): 71 to 77 degrees at the four corners in `curv_loop`. The transient bench's settling over the 80 samples at ss_cold then read at most 18.1 us.
+
+## The start-up released too slowly in cold samples (fixed)
+
+- Seen: in the same run, samples at ss, -40 C (sample 2 among them) gave no figure because the ramp's core current still moved by 1.4 to 2.1% from 20 to 25 us.
+- Cause, from a scratch run of sample 2 with every node saved: pdg was still at 1.0 V at 16 us and 0.6 V at 25 us, so the start-up's pull-down and vb sink still acted and the tie to the replica opened only at 21 us. MNL pulls pdg down at twice MNT's current against the hold-up chain, a few tens of nA into about 0.2 pF, and at ss, -40 C the comparator sits close to its trip.
+- Fix (commit 983fc46): MNL at 2/2 (four times MNT) and the hold-up MWL at 1.2/20 (twice its old current), so pdg falls twice as fast and the trip point stays where it was. Sample 2's held start then gave a figure (scratch run), and so did all 80 held starts at ss_cold in `signoff sim` of commit 983fc46.
+
+## Doubling the start-up's release alone lowered its trip (fixed)
+
+- Seen: with MNL doubled and the hold-up left at 0.6/20, `signoff sim` held samples 4 and 25 at ss, 125 C with the core at 1.78 uA to the end of the 40 us run, 79% under the ramp's operating point.
+- Cause: pdg trips where MNL's pull equals the hold-up. Doubling MNL alone moved the trip below the va of that low state at 125 C, so the start-up released the core there.
+- Fix (commit 983fc46): the hold-up doubled as well; both samples then started at once, and sample 2 at -40 C still gave a figure (scratch runs). The turn-off margin read 67.3 mV at ss_cold (scratch run), against 50 mV.
+
+## The main loop lost its margin at ff, 125 C (fixed)
+
+- Seen: `signoff sim` of the design with vcn read the core loop's phase margin at 53.5 degrees at ff_hot, against 55; before vcn and the follower's smaller pair it read 56.3, and on main 59.5.
+- Cause: only partly found. Cutting the correction's output out of nb left the margin unchanged, so the correction's own path is not in it. Shrinking the vcn chain on pg to 0.5 um wide gave back 1.5 degrees and the old pair and load 0.8; the rest came with the re-centred core and the input chains on pg.
+- Fix (commit 983fc46): the OTA's zero resistor from six units of L = 21 to six of L = 32 (about 35 to 53 kohm), which moves the zero below the crossover. `signoff sim` of commit 983fc46 read 58.7 (ff_hot) to 70.1 degrees (ss_cold), and scratch AC runs read rejection at 100 kHz within 0.3 dB of before.
+
+## Three DC analyses ran out of iterations (fixed)
+
+- Seen: in `signoff sim` runs, the compliance sweeps at ss_cold, 1.98 V and 1.62 V and the drift sweep at ss_cold, 1.62 V stopped with "Transient op failed, timestep too small"; the start-up bench's operating point at ff_hot and ff_cold ran for 8 minutes in gmin stepping and was stopped; its threshold sweep at ss_cold failed at one point.
+- Cause: a DC point that does not converge within ngspice's default 50 (op) or 100 (sweep) iterations falls back to optran, whose transient starts from a dead supply and fails on the pnps. The start-up bench used plain iteration, and once ended 10% off its settled transient.
+- Fix (commit 983fc46): `.options itl1=500 itl2=500` in the drift, line, compliance and start-up benches, and the start-up bench finds its operating point with optran and the 1e12 ohm shunt, as the others do. The failing points then converged (scratch runs).
+
+## One drift sweep jumped to a state 1.2% low (not seen since)
+
+- Seen: a scratch run of the drift bench at ss, 1.62 V on the design with vcn but before the start-up and zero-resistor changes, with the iteration limits raised, read 178 ppm/C: from -35 C on, the sweep ran 1.2% under a transient-settled operating point at the same temperature. Its nodes differed from that point by at most 4 mV, apart from three floating nodes in the start-up's and the OTA's off NMOS stacks (0 V against -0.19 to -0.27 V).
+- Cause: not found.
+- Status: the committed design's drift sweeps, at every corner and supply and in 40 samples, did not show it. The drift bench's check against the settled transient reads only the first temperature, so a jump later in a sweep would read as a large drift, not as a pass.
+
+## A dead-zone start's operating point hung for 30 minutes (fixed)
+
+- Seen: `signoff sim signoff/vieref.toml held deadzone transient drift --corner ss_cold --samples 40` of commit 983fc46 gave no figure for samples 3 and 30 of the dead-zone start at -40 C: ngspice had not finished after 30 minutes.
+- Cause: the bench's first operating point failed gmin and source stepping, and ngspice fell back to a transient operating point with its default settings, which did not finish.
+- Fix: `.options itl1=500 itl2=500` in the dead-zone, held and `curvstart` benches. Both samples then started in 5.4 us (scratch runs, 70 and 81 s each).
+
