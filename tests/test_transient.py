@@ -476,12 +476,25 @@ def test_deadzone_on_a_coarse_step(tmp_path):
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])
-def test_restart_without_a_started_ramp_gives_no_figure(tmp_path, bench):
+def test_restart_without_a_started_ramp_takes_the_run_length(tmp_path, bench):
+    # the start itself sits at 10 uA, but the ramp's output 3 ends at 2 nA: no operating point
     restart_files(tmp_path, bench, [np.full_like(FINE, 10e-6)] * 4, reference=[10e-6, 10e-6, 2e-9, 10e-6])
     result = run_post(bench, tmp_path)
-    assert result.returncode == 1
-    assert result.stdout == ""
-    assert "below 5 uA" in result.stderr
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["startup_us"] == pytest.approx(25)
+    assert values["core_startup_us"] == pytest.approx(25)
+    assert "the ramp did not start" in result.stderr and "below 5 uA" in result.stderr
+    assert "peak_ratio" not in values
+
+
+@pytest.mark.parametrize("bench", ["held", "deadzone"])
+def test_restart_with_a_started_ramp_keeps_its_own_time(tmp_path, bench):
+    # the same start against a ramp that did start reads 0 us, so the run length above comes
+    # from the ramp alone
+    restart_files(tmp_path, bench, [np.full_like(FINE, 10e-6)] * 4, reference=[10e-6] * 4)
+    values = figures(run_post(bench, tmp_path).stdout)
+    assert values["startup_us"] == pytest.approx(0)
 
 
 @pytest.mark.parametrize("bench", ["held", "deadzone"])

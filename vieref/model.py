@@ -709,6 +709,8 @@ def correction_spread(blocks, design, kit, celsius, draw, vth_m1, resistor_unit)
     stack = _at(blocks, "m3", celsius) * (vth_m1 - vth("xmp"))
     current = (current_mp * stack - value("subtract") * subtract) / current_in
 
+    # Left out: the output limit's copies (MLO1, MLO2), which sit in the mirror's sources well short
+    # of the limit, and the cascodes and vcn, whose offsets do not reach the currents.
     mirror = value("gmid_mirror") * (vth("xmo1") - vth("xmo2"))
     return 2 * current - divisor + square + mirror
 

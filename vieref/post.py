@@ -90,13 +90,19 @@ def restart(folder, name, peak=False):
     The start-up time is the later of the outputs' and the core's own current's, so an output
     that the correction holds up does not pass for a started core. With peak, also the outputs'
     peak from the start over the operating point that the ramp reaches, which a start that never
-    settles has too.
+    settles has too. A ramp that does not start leaves no operating point to start to: the start
+    is then given the run's length, which fails any shorter limit, the offset is taken against
+    what the ramp reached, and the peak ratio is left out, so that its row finds no figure.
     """
     ramp = read_raw(folder / "ramp.raw")
     ramp_time = np.real(ramp.scale)
     ramp_currents = _currents(ramp)
     ramp_core = np.real(ramp[CORE])
-    measure.startup_time(ramp_time, ramp_currents)
+    try:
+        measure.startup_time(ramp_time, ramp_currents)
+        ramp_note = None
+    except NoFigure as error:
+        ramp_note = f"the ramp did not start ({error}), so the start is given the run's length"
     window = measure.final_window(ramp_time)
     reference = [measure.window_mean(ramp_time, current, *window) for current in ramp_currents]
     core_reference = measure.window_mean(ramp_time, ramp_core, *window)
@@ -105,16 +111,22 @@ def restart(folder, name, peak=False):
     time = np.real(plot.scale)
     currents = _currents(plot)
     core = np.real(plot[CORE])
-    seconds, notes = measure.restart_time(time, currents, reference)
-    core_seconds, core_notes = measure.restart_time(time, [core], [core_reference])
-    notes += [note.replace("output 1", "the core") for note in core_notes]
+    if ramp_note:
+        seconds = core_seconds = time[-1] - measure.RAMP_START
+        notes = [ramp_note]
+    else:
+        seconds, notes = measure.restart_time(time, currents, reference)
+        core_seconds, core_notes = measure.restart_time(time, [core], [core_reference])
+        notes += [note.replace("output 1", "the core") for note in core_notes]
     finals = np.array([measure.window_mean(time, current, *measure.final_window(time)) for current in currents])
     figures = {"startup_us": max(seconds, core_seconds) * 1e6, "core_startup_us": core_seconds * 1e6,
                "iout_min_ua": finals.min() * 1e6,
                "offset_pct": np.max(np.abs(finals / np.array(reference) - 1)) * 100}
 
     failures = []
-    if peak:
+    if peak and ramp_note:
+        notes.append("no peak ratio, for want of an operating point to take it over")
+    elif peak:
         try:
             ratio = measure.peak_over_reference(time, currents, reference)
             figures["peak_ratio"] = ratio.value
@@ -246,7 +258,9 @@ def main(arguments=None):
     """python3 -m vieref.post BENCH [FOLDER], with FOLDER defaulting to $SIGNOFF_DIR.
 
     Only `name = value` lines go to stdout. A figure that a guard withholds is left
-    out, its reason goes to stderr, and the exit code is 1.
+    out, its reason goes to stderr, and the exit code is 1. The one exception is a start whose
+    ramp did not start (restart): its failing start-up time is printed with exit code 0, and only
+    its peak ratio is left out.
     """
     arguments = sys.argv[1:] if arguments is None else arguments
     if not 1 <= len(arguments) <= 2 or arguments[0] not in BENCHES:

@@ -198,11 +198,12 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: in that sample pdg fades slowly (0.73 V at 20 us, against 0.04 V at the nominal ss_cold). The tie's level shifter, an nfet 0.42/1 on pdg, held the tie until pdg fell near 0.7 V, at 21.5 us, and the outputs crept by -1.5% while tied and stepped when released.
 - Fix: the level shifter is two nfet 0.42/4 in series, so the tie opens earlier in pdg's fade. A single 0.42/4 (commit 9e45760) settled the ramp of sample 29 in 19.4 us, but in `signoff run` of that commit the dead-zone starts of samples 29 and 33 still moved by 3.3% at 25 us: they overshoot to 12.2 uA and decay while tied. A single 0.42/8 (commit 3c2eb22, CI run in a clean clone) left the same two samples moving by 4.5%. Scratch reruns of the sign-off decks with two 0.42/4 in series gave: sample 29 settled after the ramp in 13.5 us, dead-zone starts of samples 29 and 33 within 1% after 15.4 and 18.2 us, and ramp peaks of 1.15 (tt), 1.70 (ss_cold), 1.62 (ff_cold) and 1.52 (ff_hot). Four in series settled the samples in 13 us but opened the tie too early at ff: 3.51 at ff_cold and 2.35 at ff_hot. With two in series, `signoff sim` of 34 samples at ss_cold (commit 6f72df4) gave every transient and dead-zone figure: settling at most 14.9 us, dead-zone start at most 15.8 us, ramp peak at most 1.77.
 
-## The start-up tie's replica drags first at ff, -40 C with res high (open)
+## The start-up tie's replica drags first at ff, -40 C with res high (met since commit e108086)
 
 - Seen: at the crossing ff, 1.98 V, -40 C with res and cap high, the transient bench on commit fae1c3f peaks at 2.27 times the settled output (19.5 uA at 7.1 us, 8.63 uA settled), unchanged at a 0.5 ns step. tt at -40 C reads 1.76 and fs at -40 C 1.73.
 - Cause: as nb rises, the replica's sink copy pulls k from 0.68 to 0.27 V, and the tie pulls first from 0.77 to 0.38 V with it while MP2, which needs about 1.1 V of VSG when cold, still carries 0.25 uA. The sink's cascode bias lags, so MSK is off too, and the fall of first drags pg from 0.76 to 0.54 V through the Miller capacitor.
 - Status: open, listed in signoff/pending. Keeping k near its final level before nb arrives, or slowing the tie while MP2 is below threshold, are the next steps; each must be shown again against the dead-zone start.
+- Later: `signoff sim sweeps/vieref_sweeps.toml transient --corner ff_res_high_cold` of commit e108086 read a peak of 1.64 times the settled output (14.2 uA, 8.65 uA settled), under the 2.0 row. That commit changed, among others, the OTA's zero resistor and the start-up's release and hold-up; which of them moved the peak was not analysed. The row left signoff/pending.
 
 ## The dead-zone peak hid the planted start-up fault
 
