@@ -91,7 +91,7 @@ signoff sim printed no row as missed.
 
 Each block's shortest bench runs once at the crossings that the specification's ranges allow: slow and hot, fast and hot at the low supply, typical and cold, resistors and capacitors against the transistors, and the skewed processes sf and fs. The crossing corners are defined in sweeps/vieref_sweeps.toml, outside the sign-off configuration, so CI does not run them.
 
-Run: `make crossings` on commit 9e45760, started 2026-12-26 01:52 UTC, took 47.7 min on 3 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_dist".
+Run: `make crossings` on commit e108086, started 2026-12-26 10:44 UTC, took 108.8 min on 2 cores. signoff reported for every point: "Schematic of vieref_ota, vieref_startup, vieref_curv, vieref_dist".
 
 | Block | Benches |
 |---|---|
@@ -99,19 +99,20 @@ Run: `make crossings` on commit 9e45760, started 2026-12-26 01:52 UTC, took 47.7
 | OTA | ota_block, loop, psrr, step |
 | start-up | startup_block, held, deadzone, dip |
 | distribution | compliance |
+| correction | curv_loop, curvstart |
 
-| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | phase_margin_deg | unity_mhz | psrr_100k_db | step_pct | margin_mv | held.startup_us | deadzone.startup_us | deadzone.peak_ratio | dip.peak_ratio | low_peak_ratio | low_min_ratio | deviation_pct | deviation_wide_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | ss | high | 1.62 | 125 | 63.79 met | 116.8 met | 82.44 met | 59.41 met | 0.4434 | 44.19 met | 0.07448 met | 181.8 met | 0 met | 14.45 met | 1.102 met | 1.011 met | 1.017 | 0.8178 | 0.08777 met | 0.08777 met |
-| ff_hot_low_supply | ff | low | 1.62 | 125 | 66.08 met | 116.2 met | 55.15 met | 59.81 met | 0.6019 | 47.31 met | 0.04877 met | 161.7 met | 0 met | 5.798 met | 1.111 met | 1.006 met | 1.015 | 0.8035 | 0.09793 met | 0.09793 met |
-| tt_cold | tt | typical | 1.8 | -40 | 64.15 met | 119.1 met | 58.79 met | 64.76 met | 0.8055 | 46.76 met | 0.05337 met | 72.89 met | 0 met | 4.72 met | 1.493 met | 1.299 met | 5.532 | 0.7273 | 0.09436 met | 0.1152 met |
-| ff_res_high_cold | ff | high | 1.98 | -40 | 63.15 met | 118 met | 50.58 met | 66.61 met | 0.6413 | 45.55 met | 0.05869 met | 69.82 met | 0 met | 4.125 met | 1.656 met | 1.616 met | 7.738 | 0.8657 | 0.1196 met | 0.1477 met |
-| ff_res_high_hot | ff | high | 1.98 | 125 | 63.15 met | 116 met | 61.18 met | 60.97 met | 0.4166 | 44.94 met | 0.06574 met | 141.5 met | 0 met | 5.165 met | 1.177 met | 1.013 met | 1.011 | 0.8657 | 0.1083 met | 0.1083 met |
-| ss_res_low_cold | ss | low | 1.62 | -40 | 65.58 met | 119.9 met | 67.62 met | 63.2 met | 1.014 | 46.56 met | 0.0497 met | 70.3 met | 0 met | 4.521 met | 1.32 met | 1.117 met | 3.546 | 0.4739 | 0.07443 met | 0.08845 met |
-| sf_cold | sf | typical | 1.62 | -40 | 64.73 met | 117.8 met | 45.76 met | 63.43 met | 0.8517 | 44.63 met | 0.06078 met | 59.58 met | 0 met | 2.939 met | 1.489 met | 1.297 met | 3.609 | 0.5059 | 0.1001 met | 0.1221 met |
-| sf_hot | sf | typical | 1.62 | 125 | 64.73 met | 116.9 met | 58.64 met | 58 met | 0.544 | 45.59 met | 0.06355 met | 188.7 met | 0 met | 10.18 met | 1.125 met | 1.012 met | 1.02 | 0.7279 | 0.09639 met | 0.09639 met |
-| fs_cold | fs | typical | 1.62 | -40 | 64.33 met | 118.7 met | 65.46 met | 66.97 met | 0.7043 | 45.94 met | 0.05348 met | 78.15 met | 0 met | 5.313 met | 1.324 met | 1.071 met | 6.289 | 0.8313 | 0.08931 met | 0.1091 met |
-| fs_hot | fs | typical | 1.62 | 125 | 64.33 met | 115.5 met | 78.13 met | 61.49 met | 0.4718 | 45.66 met | 0.05894 met | 95.57 met | 0 met | 7.255 met | 1.144 met | 1.007 met | 1.015 | 0.8851 | 0.0893 met | 0.0893 met |
+| Crossing | Process | Res, cap | Supply (V) | Temp (C) | drift_ppm | gain_min_db | margin_min_mv | loop.phase_margin_deg | loop.unity_mhz | psrr_100k_db | step_pct | margin_mv | held.startup_us | deadzone.startup_us | deadzone.peak_ratio | dip.peak_ratio | low_peak_ratio | low_min_ratio | deviation_pct | deviation_wide_pct | curv_loop.phase_margin_deg | curv_loop.unity_mhz | curvstart.startup_us |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | ss | high | 1.62 | 125 | 22.15 met | 116.8 met | 82.44 met | 60.56 met | 0.3983 | **39.05 missed** | 0.1118 met | 177 met | 0 met | 15.53 met | 1.042 met | 1.016 met | 1.016 | 0.815 | 0.1095 met | 0.1095 met | 77.86 met | 0.8709 | 1.985 met |
+| ff_hot_low_supply | ff | low | 1.62 | 125 | 10.81 met | 116.2 met | 55.15 met | 58.92 met | 0.554 | 42.31 met | 0.07679 met | 149.3 met | 0 met | 6.438 met | 1.068 met | 1.015 met | 1.015 | 0.8052 | 0.1205 met | 0.1205 met | 75.45 met | 1.379 | 1.87 met |
+| tt_cold | tt | typical | 1.8 | -40 | 15.44 met | 119.1 met | 58.79 met | 68.14 met | 0.8307 | 44.39 met | 0.05745 met | 75.36 met | 0 met | 4.792 met | 1.43 met | 1.602 met | 5.326 | 0.7563 | 0.09894 met | 0.1207 met | 73.27 met | 1.924 | 0 met |
+| ff_res_high_cold | ff | high | 1.98 | -40 | 21.37 met | 118 met | 50.58 met | 70.13 met | 0.667 | 43.17 met | 0.06307 met | 70.33 met | 0 met | 4.288 met | 1.543 met | 1.889 met | 7.559 | 0.8654 | 0.1256 met | 0.1549 met | 74.27 met | 1.574 | 0 met |
+| ff_res_high_hot | ff | high | 1.98 | 125 | 21.37 met | 116 met | 61.18 met | 61.26 met | 0.3818 | **39.75 missed** | 0.1039 met | 129.3 met | 0 met | 5.734 met | 1.069 met | 1.022 met | 1.013 | 0.8775 | 0.1383 met | 0.1383 met | 76.61 met | 0.9384 | 2.928 met |
+| ss_res_low_cold | ss | low | 1.62 | -40 | 24.35 met | 119.9 met | 67.62 met | 66.11 met | 1.05 | **38.72 missed** | 0.08267 met | 74.59 met | 0 met | 4.666 met | 1.295 met | 1.431 met | 3.408 | 0.5446 | 0.07782 met | 0.09247 met | 77.08 met | 1.931 | 0 met |
+| sf_cold | sf | typical | 1.62 | -40 | **35.99 missed** | 117.8 met | 45.76 met | 67.04 met | 0.8774 | **29.87 missed** | 0.2291 met | **47.7 missed** | 0 met | 3.109 met | 1.542 met | 1.682 met | 3.604 | 0.5957 | 0.1057 met | 0.1287 met | 80.33 met | 1.383 | 0 met |
+| sf_hot | sf | typical | 1.62 | 125 | **35.99 missed** | 116.9 met | 58.64 met | 58.35 met | 0.4869 | 40.58 met | 0.09583 met | 174 met | 0 met | 10.74 met | 1.108 met | 1.014 met | 1.013 | 0.7332 | 0.1232 met | 0.1232 met | 76.35 met | 1.144 | 1.622 met |
+| fs_cold | fs | typical | 1.62 | -40 | **83.73 missed** | 118.7 met | 65.46 met | 69.49 met | 0.7485 | **39.12 missed** | 0.08328 met | 87.31 met | 0 met | 5.553 met | 1.269 met | 1.38 met | 6.253 | 0.8382 | 0.09324 met | 0.1138 met | 77.25 met | 1.751 | 0 met |
+| fs_hot | fs | typical | 1.62 | 125 | **83.73 missed** | 115.5 met | 78.13 met | 61.95 met | 0.421 | 40.76 met | 0.0913 met | 92.66 met | 0 met | 8.064 met | 1.097 met | 1.018 met | 1.022 | 0.8675 | 0.1068 met | 0.1068 met | 77.11 met | 1.005 | 0 met |
 
 - Each figure is taken from the point's spec/values.csv and marked met or missed as signoff sim printed the row lines of that figure. signoff sim applies the point's supply and temperature to every row, so a row that the configuration holds at one supply or temperature is marked at every point.
 - signoff sim prints every row at the corner that it is given. Rows that the configuration binds to other corners are left out of the marks at the points of those corners: drift_typical (tt).
@@ -122,10 +123,13 @@ Run: `make crossings` on commit 9e45760, started 2026-12-26 01:52 UTC, took 47.7
 |---|---|---|---|
 | compliance.deviation_pct | compliance | at most 1 % | specification |
 | compliance.deviation_wide_pct | compliance_wide | at most 1 % | project row |
+| curv_loop.phase_margin_deg | curv_phase_margin | at least 55 deg | project row |
+| curvstart.startup_us | startup_curv | at most 20 us | project row |
 | deadzone.peak_ratio | deadzone_peak | at most 2 | project row |
 | deadzone.startup_us | startup_deadzone | at most 20 us | project row |
 | dip.peak_ratio | dip_peak | at most 2 | project row |
 | drift.drift_ppm | drift | at most 200 ppm/C | specification |
+| drift.drift_ppm | drift_project | at most 25 ppm/C | project row |
 | held.startup_us | startup_held | at most 20 us | project row |
 | loop.phase_margin_deg | phase_margin | at least 55 deg | specification |
 | ota_block.gain_min_db | ota_gain | at least 70 dB | project row |
@@ -137,5 +141,19 @@ Run: `make crossings` on commit 9e45760, started 2026-12-26 01:52 UTC, took 47.7
 
 ### Misses
 
-signoff sim printed no row as missed.
+- ss (high), 1.62 V, 125 C: stretch row supply_rejection missed: 39.0461 dB (at least 40) at ss_hot temp=125.0 vdd=1.62 (specification)
+- ss (high), 1.62 V, 125 C: row supply_rejection_project missed: 39.0461 dB (at least 40) at ss_hot temp=125.0 vdd=1.62 (project row)
+- ff (high), 1.98 V, 125 C: stretch row supply_rejection missed: 39.7471 dB (at least 40) at ff_res_high_hot temp=125.0 vdd=1.98 (specification)
+- ff (high), 1.98 V, 125 C: row supply_rejection_project missed: 39.7471 dB (at least 40) at ff_res_high_hot temp=125.0 vdd=1.98 (project row)
+- ss (low), 1.62 V, -40 C: stretch row supply_rejection missed: 38.7151 dB (at least 40) at ss_res_low_cold temp=-40.0 vdd=1.62 (specification)
+- ss (low), 1.62 V, -40 C: row supply_rejection_project missed: 38.7151 dB (at least 40) at ss_res_low_cold temp=-40.0 vdd=1.62 (project row)
+- sf (typical), 1.62 V, -40 C: row drift_project missed: 35.9882 ppm/C (at most 25) at sf_cold temp=-40.0 vdd=1.62 (project row)
+- sf (typical), 1.62 V, -40 C: stretch row supply_rejection missed: 29.869 dB (at least 40) at sf_cold temp=-40.0 vdd=1.62 (specification)
+- sf (typical), 1.62 V, -40 C: row supply_rejection_project missed: 29.869 dB (at least 40) at sf_cold temp=-40.0 vdd=1.62 (project row)
+- sf (typical), 1.62 V, -40 C: row startup_margin missed: 47.7011 mV (at least 50) at sf_cold temp=-40.0 vdd=1.62 (project row)
+- sf (typical), 1.62 V, 125 C: row drift_project missed: 35.9882 ppm/C (at most 25) at sf_hot temp=125.0 vdd=1.62 (project row)
+- fs (typical), 1.62 V, -40 C: row drift_project missed: 83.7287 ppm/C (at most 25) at fs_cold temp=-40.0 vdd=1.62 (project row)
+- fs (typical), 1.62 V, -40 C: stretch row supply_rejection missed: 39.1176 dB (at least 40) at fs_cold temp=-40.0 vdd=1.62 (specification)
+- fs (typical), 1.62 V, -40 C: row supply_rejection_project missed: 39.1176 dB (at least 40) at fs_cold temp=-40.0 vdd=1.62 (project row)
+- fs (typical), 1.62 V, 125 C: row drift_project missed: 83.7287 ppm/C (at most 25) at fs_hot temp=125.0 vdd=1.62 (project row)
 <!-- section crossings: end -->

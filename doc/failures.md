@@ -335,3 +335,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: the bench's first operating point failed gmin and source stepping, and ngspice fell back to a transient operating point with its default settings, which did not finish.
 - Fix: `.options itl1=500 itl2=500` in the dead-zone, held and `curvstart` benches. Both samples then started in 5.4 us (scratch runs, 70 and 81 s each).
 
+## The correction misses at the skewed and crossed corners (open)
+
+- Seen: `make crossings` on commit e108086 (doc/corners.md) read drift with the correction at 83.7 ppm/C at fs and 36.0 ppm/C at sf (1.62 V), against the 25 ppm/C project row; supply rejection at 100 kHz at 29.9 dB at sf, 1.62 V, -40 C and 38.7 to 39.7 dB at four other crossings, against 40 dB; and the start-up's turn-off margin at 47.7 mV at sf, -40 C, against 50 mV. Before the correction (crossings of commit 9e45760) rejection read 44.2 to 47.3 dB and the margin 59.6 mV there.
+- Cause: not analysed. The squarer is NMOS and its input chain and divisor copies PMOS, so a skewed process moves the correction's share of the output; the rejection and the margin were not taken apart.
+- Status: open, listed in signoff/pending. No attempt has been made on any of them yet.
+
