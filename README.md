@@ -190,69 +190,82 @@ reference's own function, and the model's transistor comparison, runs the whole 
 
 ## Results
 
-The table comes from the CI run of commit 6f72df4 in a clean clone (`.ci/run`, with `signoff run`
-on both configurations), except the dead-zone mismatch row, noted below. Corners are tt; ss_cold
-(ss, 1.62 V, -40 C, res and cap high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff,
-1.98 V, -40 C, res and cap low). Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C.
-Status is the word signoff printed for the row. In the Source column, "extracted core" means the
-core from its layout and the other three cells from their schematics; "OTA schematic" means the
-OTA's own bench; "model" means the model bench, whose transistor half is the extracted core.
-signoff's own notes call every figure of signoff/vieref.toml "schematic", although the core in
-each of its runs is the extraction; the Source column follows the netlists.
+The table comes from the CI run of commit 5468855 in a clean clone (`.ci/run`, with `signoff run`
+on both configurations). In it signoff/vieref.toml ended SIGNOFF PASS. signoff/vieref_core.toml
+ended SIGNOFF FAIL on its drift row, because that configuration still integrated with the
+trapezoidal rule (doc/failures.md); commit 369aba8 gives it gear, and `signoff sim
+signoff/vieref_core.toml drift --corner tt,ss_cold` then read 14.3 to 23.2 ppm/C. Corners are tt; ss_cold (ss, 1.62 V,
+-40 C, res and cap high); ff_hot (ff, 1.98 V, 125 C, res and cap low); ff_cold (ff, 1.98 V,
+-40 C, res and cap low). Mismatch rows use 40 samples at ss, 1.62 V, -40 C and 125 C (the drift
+row at 1.62 V only). Status is the word signoff printed for the row. In the Source column,
+"extracted core" means the core from its layout and the other four cells from their schematics;
+"OTA schematic" means the OTA's own bench; "model" means the model bench, whose transistor half
+is the extracted core. signoff's own notes call every figure of signoff/vieref.toml "schematic",
+although the core in each of its runs is the extraction; the Source column follows the netlists.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Output at typical (four sinks) | 9.7 to 10.3 uA | 9.986 uA | tt | extracted core | met |
-| Output at every corner | 5 to 20 uA | 8.76 to 11.50 uA | ss_cold, ff_hot | extracted core | met |
-| Drift, -40 to 125 C, 1.62 to 1.98 V | at most 200 ppm/C | 66.2 ppm/C | ff_hot, 1.8 V | extracted core | met |
-| Drift at typical (stretch) | at most 80 ppm/C | 64.2 ppm/C | tt | extracted core | met |
-| Line sensitivity | at most 1 %/V | 0.122 %/V | ff_hot | extracted core | met |
-| Supply current at typical | at most 60 uA | 45.7 uA | tt | extracted core | met |
-| Mismatch, sigma over mean of each sink | at most 3.2% | 2.42% | ss_cold, -40 C | extracted core | met |
-| Start-up after a 10 us ramp | at most 20 us | 10.8 us | ss_cold | extracted core | met |
-| Start-up in every mismatch sample | at most 20 us | 11.2 us | ss_cold, -40 C, sample 15 | extracted core | met |
-| Loop phase margin | at least 55 deg | 59.5 deg | ff_hot | extracted core | met |
-| Sink compliance, 0.4 to 1.4 V at 1.62 V | at most 1% | 0.098% | ff_hot at 1.62 V | extracted core | met |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 44.0 dB | ss_cold | extracted core | met |
-| Model I(T) against transistors, -40 to 125 C | at most 1.5% | 0.026% | ss_cold | model | met |
-| Supply rejection at 100 kHz (project row) | at least 40 dB | 44.0 dB | ss_cold | extracted core | met |
-| 50 mV supply step in 1 us, up and down (project row) | at most 1% | 0.069% | ss_cold | extracted core | met |
-| Settling within 1% after the ramp (project row) | at most 20 us | 12.7 us | ss_cold | extracted core | met |
-| Same, every mismatch sample (project row) | at most 20 us | 15.7 us | ss_cold, -40 C, sample 37 | extracted core | met |
-| Peak over the settled value from the start of the ramp (project row) | at most 2.0 | 1.70 | ss_cold | extracted core | met |
-| Same, every mismatch sample (project row) | at most 2.0 | 1.83 | ss_cold, -40 C, sample 37 | extracted core | met |
-| Peak over the settled value from the dead-zone start (project row) | at most 2.0 | 1.53 | ff_cold | extracted core | met |
-| Peak after a dip to 1.0 V, from the returning 1.6 V (project row) | at most 2.0 | 1.26 | ss_cold | extracted core | met |
-| Start-up from a held supply (project row) | at most 20 us | 0 us | every corner | extracted core | met |
-| Same, every mismatch sample (project row) | at most 20 us | 0 us | ss_cold, -40 and 125 C | extracted core | met |
-| Start-up from the dead-zone level (project row) | at most 20 us | 6.8 us | tt | extracted core | met |
-| Same, every mismatch sample (project row) | at most 20 us | 15.8 us | ss_cold, 125 C, sample 24 | extracted core | met (see below) |
-| Sink compliance, 0.4 to 1.7 V at 1.98 V (project row) | at most 1% | 0.114% | ss_cold at 1.98 V | extracted core | met |
-| OTA DC gain, input 0.40 to 0.90 V (project row) | at least 70 dB | 116.2 dB | ff_hot at 1.62 V | OTA schematic | met |
-| OTA saturation margin (project row) | at least 25 mV | 44.5 mV | ff_cold at 1.62 V | OTA schematic | met |
-| Start-up turn-off margin (project row) | at least 50 mV | 63.1 mV | ss_cold | extracted core | met |
-| Model's output at typical (project row) | 9.7 to 10.3 uA | 9.988 uA | tt | model | met |
+| Output at typical (four sinks) | 9.7 to 10.3 uA | 9.939 uA | tt | extracted core | met |
+| Output at every corner | 5 to 20 uA | 8.82 to 11.52 uA | ss_cold | extracted core | met |
+| Drift, -40 to 125 C, 1.62 to 1.98 V | at most 200 ppm/C | 23.24 ppm/C | ss_cold, 1.8 V | extracted core | met |
+| Drift at typical (stretch) | at most 80 ppm/C | 15.44 ppm/C | tt | extracted core | met |
+| Drift with the correction, every corner at 1.62, 1.8 and 1.98 V (project row) | at most 25 ppm/C | 23.24 ppm/C | ss_cold, 1.8 V | extracted core | met |
+| Drift in every mismatch sample, ss, 1.62 V (project row) | at most 200 ppm/C | 116.5 ppm/C | ss_cold, 1.62 V, sample 25 | extracted core | met |
+| Line sensitivity | at most 1 %/V | 0.05997 %/V | ff_cold | extracted core | met |
+| Supply current at typical | at most 60 uA | 52.56 uA | tt | extracted core | met |
+| Mismatch, sigma over mean of each sink | at most 3.2% | 2.9% | ss_cold, -40 C, 1.62 V | extracted core | met |
+| Start-up after a 10 us ramp | at most 20 us | 12.58 us | ss_cold | extracted core | met |
+| Start-up in every mismatch sample | at most 20 us | 13.97 us | ss_cold, 125 C, 1.62 V, sample 10 | extracted core | met |
+| Loop phase margin | at least 55 deg | 58.71 deg | ff_hot | extracted core | met |
+| Correction follower's phase margin (project row) | at least 55 deg | 71.32 deg | ff_cold | extracted core | met |
+| Sink compliance, 0.4 to 1.4 V at 1.62 V | at most 1% | 0.1205 % | ff_hot, 1.62 V | extracted core | met |
+| Model I(T) against transistors, -40 to 125 C | at most 1.5% | 0.01679 % | ff_hot | model | met |
+| Supply rejection at 100 kHz (project row) | at least 40 dB | 42.01 dB | ss_cold | extracted core | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 42.01 dB | ss_cold | extracted core | met |
+| 50 mV supply step in 1 us, up and down (project row) | at most 1% | 0.08886 % | ss_cold | extracted core | met |
+| Settling within 1% after the ramp (project row) | at most 20 us | 16.04 us | ss_cold | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 18.1 us | ss_cold, 125 C, 1.62 V, sample 14 | extracted core | met |
+| Peak over the settled value from the start of the ramp (project row) | at most 2.0 | 1.325 | ff_hot | extracted core | met |
+| Same, every mismatch sample (project row) | at most 2.0 | 1.4 | ss_cold, -40 C, 1.62 V, sample 40 | extracted core | met |
+| Peak over the settled value from the dead-zone start (project row) | at most 2.0 | 1.46 | ff_cold | extracted core | met |
+| Peak after a dip to 1.0 V, from the returning 1.6 V (project row) | at most 2.0 | 1.633 | ss_cold | extracted core | met |
+| Start-up from a held supply (project row) | at most 20 us | 0 us | tt | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 0 us | ss_cold, -40 C, 1.62 V, sample 1 | extracted core | met |
+| Start-up from the dead-zone level (project row) | at most 20 us | 7.004 us | tt | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 16.47 us | ss_cold, 125 C, 1.62 V, sample 3 | extracted core | met |
+| Correction's start from o2 at vss and at vdd, supply held (project row) | at most 20 us | 2.196 us | ff_hot | extracted core | met |
+| Same, every mismatch sample (project row) | at most 20 us | 2.68 us | ss_cold, 125 C, 1.62 V, sample 25 | extracted core | met |
+| Sink compliance, 0.4 to 1.7 V at 1.98 V (project row) | at most 1% | 0.12 % | ff_hot, 1.98 V | extracted core | met |
+| OTA DC gain, input 0.40 to 0.90 V (project row) | at least 70 dB | 116.2 dB | ff_hot, 1.62 V | OTA schematic | met |
+| OTA saturation margin (project row) | at least 25 mV | 44.5 mV | ff_cold, 1.62 V | OTA schematic | met |
+| Start-up turn-off margin (project row) | at least 50 mV | 67.52 mV | ss_cold | extracted core | met |
+| Model's output at typical (project row) | 9.7 to 10.3 uA | 9.94 uA | tt | model | met |
 
-In that CI run the dead-zone start of sample 37 at ss_cold, -40 C had not settled when the 25 us
-run ended (its outputs still moved by 1.0% over the last 5 us, 0.3% from the ramp's operating
-point), so the row read 25 us and signoff ended SIGNOFF FAIL. The held and dead-zone runs now last
-40 us and read the final values over their last 5 us; the start-up time is still the last 90%
-crossing of the ramp's operating point. With that change, `signoff sim signoff/vieref.toml deadzone
-held --corner ss_cold --samples 40` gave every one of the 80 dead-zone starts within 15.8 us
-(sample 24, 125 C) and every held start at 0 us. A whole `.ci/run` was not repeated on that change.
+The four faults of signoff/vieref.toml were caught in that run: startup_sink_on_va fails
+startup_deadzone (40 us at every corner; at three of them the faulty circuit does not start from
+the ramp either), m3_three_units
+and r1_unit_shorted fail the model's output row, and curv_divisor_wrong_copy fails drift_project
+(389.7 to 411.2 ppm/C).
 
-The three faults of signoff/vieref.toml were caught in that run (startup_sink_on_va fails
-startup_deadzone, m3_three_units and r1_unit_shorted fail the model's output row).
+Over the mismatch samples the drift spreads from 14.7 to 116.5 ppm/C: the correction is sized for
+the core's nominal linear terms, and mismatch moves those (see "Curvature correction").
 
-The committed doc/datasheet.md still renders the run of commit 9569c18, before this circuit; `.ci/run`
-writes it anew from each sign-off run, and it was not regenerated here. At the crossings (doc/corners.md,
-commit 9e45760, whose tie level shifter was a single nfet 0.42/4) every row that the crossing
-benches feed was met, compliance at fs, 1.62 V, -40 C included (0.089% on its own operating
-point). A review run found the power-up peak at ff, 1.98 V, -40 C with res high at 2.27, which is
-listed in signoff/pending. The mismatch count of `make mc SEED=1` (doc/mismatch.md, commit
-6f72df4) is 40 of 40 inside +/-8% at both temperatures. `make corners` was not re-recorded on this
-circuit: the corner section of doc/corners.md is still that of commit a73c059, with the old OTA
-hold and without the peak benches.
+Records made on this circuit:
+- `make crossings` on commit e108086 (doc/corners.md): every row that the crossing benches feed
+  was met except those now in signoff/pending: drift with the correction at fs (83.7 ppm/C) and
+  sf (36.0), supply rejection at five crossings (29.9 dB at sf, -40 C; 38.7 to 39.7 at four more),
+  and the start-up's turn-off margin at sf, -40 C (47.7 mV). These are not mended.
+- The power-up peak at ff, 1.98 V, -40 C with res high, which an earlier review run read at 2.27,
+  reads 1.64 in `signoff sim sweeps/vieref_sweeps.toml transient --corner ff_res_high_cold` on
+  commit e108086.
+- `make mc SEED=1` on commit 5468855 (doc/mismatch.md): 40 of 40 samples inside +/-8% at both
+  temperatures, the worst 7.98% from the mean (seed 10010, -40 C).
+- `make corners` was started on commit 5468855 and stopped after 5 of its 18 points to leave the
+  machine to the CI run, so the corner section of doc/corners.md is still that of commit a73c059,
+  before the correction. It was not re-recorded.
+
+doc/datasheet.md renders the sign-off run of signoff/vieref.toml in the CI run of commit 5468855
+and the model run made afterwards in the same clone (`make model`, then `make datasheet`).
 
 ## Use
 

@@ -18,14 +18,30 @@ carries
 
 The resistors are res_high_po, whose own temperature coefficient is part of the cancellation. Because
 I = N(T) / R1(T), the numerator N = VT ln 8 + (R1/R2) VBE must rise at the resistors' rate, not stay flat.
-R2/R1 is 14.0 (56 half units in each R2 against 4 in R1), centred with the drift bench on the whole reference.
-What remains is the curvature of VBE and the resistors' second-order coefficient.
+Every resistor unit is res_high_po_1p41, 1.41 x 27.4 um. R2a and R2b have 40 units each against 4 in R1, so
+R2/R1 is 10.0. This is below the ratio that cancels the linear terms alone, because the curvature correction
+adds a positive slope of its own.
 
 A PMOS copy M3, twice the size of M1, feeds a wide-swing cascode distribution, which mirrors 10 uA into each
-sink. The OTA takes its bias from the distribution's gate line nb, so it comes up with the core. The start-up
+sink. The curvature correction (vieref_curv) adds a PTAT-squared current to nb, the distribution's reference,
+ahead of its cascode, so every sink carries the copy of M3 and the correction alike:
+
+    I_curv = (4 x 10) / (3 x 2) I_IN^2 / I_div
+
+An NMOS-input amplifier drives a source follower that forces va across Rd, 80 of the core's own resistor units,
+and PMOS copies of its current, I_D = va / Rd, sit on a diode to vdd. The divisor I_div is half of I_D, so it follows the core's VBE/R2 term over corners as well as
+temperature. I_IN is the core's PTAT part, taken from four core units in series on pg less a quarter of I_D, so
+it is zero while the core is off. The squarer is a loop of nfet_01v8 units in weak inversion, and divisor copies
+in the sources of its output mirror hold I_curv under 2 I_D. The correction is about 2.4% of the output at
+-40 C, 4.8% at 27 C and 10% at 125 C.
+
+The OTA takes its bias from nbo, a diode fed by one more copy of M3 in the distribution, so it comes up with
+the core. It does not use nb, because the correction flows there. The start-up
 compares va with the VBE of its own weakly biased pnps. While va is below it, the start-up pulls pg down and
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
-dead zone. Meanwhile its hold output turns the OTA's second stage off, which would pull pg up against it.
+dead zone. Meanwhile its output pdg ties the OTA's first-stage output through roughly 100 kohm to a replica of
+the second stage, biased like its sink, so the second stage can neither hold pg up against the pull-down nor
+let its sink outgrow it when nb surges.
 
 The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
 followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop
@@ -34,15 +50,16 @@ VSG of M1, M2 and M3.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| vieref | the four cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
-| vieref_core | M1, M2, Q1, Q2 (eight units), R1, R2a, R2b | vdd vss pg va vb |
-| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg | vdd vss inp inn out nb hold |
-| vieref_startup | VBE comparison, pg pull-down, vb sink, OTA hold | vdd vss pg va vb hold |
-| vieref_dist | M3, cascode bias, four cascoded sinks | vdd vss pg nb iout1 iout2 iout3 iout4 |
+| vieref | the five cells below (spice/vieref.spice) | vdd vss iout1 iout2 iout3 iout4 |
+| vieref_core | M1, M2, Q1, Q2 (eight units), R1 (4 units), R2a and R2b (40 units each) | vdd vss pg va vb |
+| vieref_ota | two-stage Miller OTA (folded cascode, PMOS second stage), inp = vb, inn = va, out = pg, nb = nbo | vdd vss inp inn out nb pdg |
+| vieref_startup | VBE comparison, pg pull-down, vb sink | vdd vss pg va vb pdg |
+| vieref_curv | VBE/R follower and divisor Rd, PTAT input, weak-inversion squarer, output limit, I_curv into nb | vdd vss pg va nb nbo vr vrs |
+| vieref_dist | M3, cascode bias, four cascoded sinks, the OTA's bias diode nbo | vdd vss pg nb nbo iout1 iout2 iout3 iout4 |
 
 The core is drawn (below). The nine active pnps form a 3 x 3 common centroid with Q1 in the centre, ringed by
-dummies. The resistor units of R2a and R2b are interleaved, with R1 in the middle, and M1 and M2 are placed
-M1 M2 M2 M1 between dummies.
+dummies. The 84 resistor units lie in two rows, R2a and R2b interleaved unit by unit, with R1 in the middle,
+and M1 and M2 are placed M1 M2 M2 M1 between dummies.
 
 ![Core layout](vieref_core.png)
 
@@ -64,7 +81,7 @@ R2/R1 is chosen so that the terms linear in temperature cancel, and the curvatur
 |---|---|---|
 | The PTAT and VBE terms are summed as currents in one core, each pnp branch shunted by its own R2 | a bandgap-sized voltage cannot sit in series at 1.8 V when the corner is slow and cold, and the stack is now only VBE plus one PMOS saturation voltage | specification |
 | Substrate pnp_05v5 devices in a 1:8 common-centroid array with dummies | the kit's bipolar, matched by layout | specification |
-| The cancellation includes the temperature coefficient of res_high_po | the current is a voltage over a resistor, so the resistors' own drift enters, and R2/R1 comes out near 14 | specification |
+| The cancellation includes the temperature coefficient of res_high_po | the current is a voltage over a resistor, so the resistors' own drift enters, and R2/R1 comes out near 14 without a curvature correction | specification |
 | A start-up circuit | the core has a zero-current state | specification |
 | A two-stage Miller OTA forces va and vb equal, with an lvt input pair at L of 0.35 um or more | its input range must cover VBE from cold to hot | specification |
 | A PMOS copy feeds a wide-swing cascode distribution with four NMOS sinks | four outputs with 1% compliance down to 0.4 V | specification |
@@ -75,6 +92,10 @@ R2/R1 is chosen so that the terms linear in temperature cancel, and the curvatur
 | A wider input pair (400 um2 a side) | the pair lost saturation at sf, 1.62 V, -40 C | review R11, O1 |
 | A folded-cascode first stage and a PMOS second stage referenced to vdd, with the pair's well on its tail and M1, M2 and M3 left without cascodes | with an NMOS output stage pg followed vss above the loop bandwidth, and supply rejection at 100 kHz was near 0 dB | review R5, P1, F1 to F8 |
 | The start-up holds the OTA's second stage off while it pulls pg down | without bias the second stage pulled pg up against the start-up | review F4 |
+| A PTAT-squared correction current into nb (vieref_curv), after "Chapter 2. Current Sources", sections 6.4 and 6.5 | the linear correction left a dome of about 64 ppm/C from the resistors' tc2 and the curvature of VBE | review P3, P4 |
+| The correction's divisor is a VBE/R current through 80 of the core's own units, and its squarer nfet_01v8 units in weak inversion, cascoded | a flat divisor would have made the correction 28% of the output; with a divisor of narrower units and an lvt PMOS squarer its share moved from 2.7% to 5.1% between ss and ff, it gave 16% of the output at fs, 125 C with no input, and it moved 72 %/V with the supply | review P3, C1, C2, C3 |
+| R2a and R2b re-centred from 56 half units to 40 units (R2/R1 = 10.0), every unit stretched to 1.41 x 27.4 um | the correction adds a positive slope, and the longer units keep the output at 10 uA at tt | review P3, C7 |
+| The OTA takes its bias from its own diode nbo in the distribution | the correction flows in nb | review of the correction |
 
 The findings are recorded with their failing cases in doc/design_review.rst.
 
@@ -109,51 +130,61 @@ We sign off at the corners below. Some rows also run at other supplies or temper
 
 ## Results
 
-The figures come from two runs:
+The figures come from three runs:
 
-- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit 9569c18, started 2026-12-25 21:34 UTC, took 8.3 min, verdict SIGNOFF PASS, in build/signoff/vieref.
+- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit 5468855, started 2026-12-26 11:41 UTC, took 66.2 min, verdict SIGNOFF PASS, in build/signoff/vieref.
 - model: the report of `make model`, build/model/ss_cold/report.json.
+- correction cut: benches/datasheet/curv_cut.sp on the cells of build/signoff/vieref/spec/drift/tt, in build/datasheet/curv_cut.
 
 The table is signoff's own (spec/table.md of the sign-off run), with each row's worst figure over the corners, supplies, temperatures and samples where it holds, and its status as signoff wrote it. The Source column is added from the netlists of the bench's runs (cells.spice). signoff calls a figure "on the schematic" when any cell of its bench is simulated from its schematic, also where the core is its layout extraction.
 
 | Row | Limit | Worst | Where | Source | Status (signoff) |
 |---|---|---|---|---|---|
-| Lowest of the four sink currents at typical | at least 9.7 | 9.9862 uA | tt | extracted core | met on the schematic |
-| Highest of the four sink currents at typical | at most 10.3 | 9.9862 uA | tt | extracted core | met on the schematic |
-| Lowest sink current: the reference runs at every corner | at least 5 | 8.7591 uA | ss_cold | extracted core | met on the schematic |
-| Highest sink current: the reference runs at every corner | at most 20 | 11.498 uA | ff_hot | extracted core | met on the schematic |
-| Output drift, box method over -40 to 125 C, at each supply from 1.62 to 1.98 V | at most 200 | 66.162 ppm/C | ff_hot vdd=1.8 | extracted core | met on the schematic |
-| Output drift at typical, box method over -40 to 125 C | at most 80 | 64.13 ppm/C | tt | extracted core | met on the schematic (stretch) |
-| Largest output change over a 1.62 to 1.98 V supply, per volt, relative to the value at 1.8 V | at most 1 | 0.12076 %/V | ff_hot | extracted core | met on the schematic |
-| Supply current at typical, excluding the four delivered outputs | at most 60 | 37.365 uA | tt | extracted core | met on the schematic |
-| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change | at least 40 | 44.693 dB | ss_cold | extracted core | met on the schematic (stretch) |
-| Sink 1 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.022947 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 2 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.023889 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 3 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.021798 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| Sink 4 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.023305 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
-| From the start of a 10 us supply ramp until every output stays above 90% of its final value | at most 20 | 8.8662 us | ss_cold | extracted core | met on the schematic |
-| Start-up time in every one of the 40 mismatch samples | at most 20 | 9.5954 us | ss_cold temp=125 vdd=1.62 sample 28 | extracted core | met on the schematic |
-| Phase margin of the OTA loop through the core, with every load on the gate line | at least 55 | 59.651 deg | ff_hot | extracted core | met on the schematic |
-| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.4 V, at a 1.62 V supply | at most 1 | 0.097928 % | ff_hot vdd=1.62 | extracted core | met on the schematic |
-| Largest difference between the model's I(T) and the transistor I(T) over -40 to 125 C | at most 1.5 | 0.026096 % | ss_cold | model against extracted core | met on the schematic |
-| Lowest DC gain of the OTA over an input common mode of 0.40 to 0.90 V | at least 70 | 116.1 dB | ff_hot vdd=1.62 | schematic | met on the schematic |
-| Least VDS over Vdsat of any OTA device over an input common mode of 0.40 to 0.90 V | at least 25 | 45.141 mV | ff_cold vdd=1.62 | schematic | met on the schematic |
+| Lowest of the four sink currents at typical | at least 9.7 | 9.9395 uA | tt | extracted core | met on the schematic |
+| Highest of the four sink currents at typical | at most 10.3 | 9.9395 uA | tt | extracted core | met on the schematic |
+| Lowest sink current: the reference runs at every corner | at least 5 | 8.8198 uA | ss_cold | extracted core | met on the schematic |
+| Highest sink current: the reference runs at every corner | at most 20 | 11.518 uA | ff_cold | extracted core | met on the schematic |
+| Output drift, box method over -40 to 125 C, at each supply from 1.62 to 1.98 V | at most 200 | 23.242 ppm/C | ss_cold vdd=1.8 | extracted core | met on the schematic |
+| Output drift at typical, box method over -40 to 125 C | at most 80 | 15.444 ppm/C | tt | extracted core | met on the schematic (stretch) |
+| Largest output change over a 1.62 to 1.98 V supply, per volt, relative to the value at 1.8 V | at most 1 | 0.059974 %/V | ff_cold | extracted core | met on the schematic |
+| Supply current at typical, excluding the four delivered outputs | at most 60 | 52.563 uA | tt | extracted core | met on the schematic |
+| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change | at least 40 | 42.009 dB | ss_cold | extracted core | met on the schematic (stretch) |
+| Sink 1 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.028352 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 2 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.028073 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 3 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.029038 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| Sink 4 sigma over mean, 40 samples, slow corner, 1.62 V, -40 and 125 C | at most 0.032 | 0.027851 | ss_cold temp=-40 vdd=1.62, sigma/mean of 40 samples | extracted core | met on the schematic |
+| From the start of a 10 us supply ramp until every output stays above 90% of its final value | at most 20 | 12.585 us | ss_cold | extracted core | met on the schematic |
+| Start-up time in every one of the 40 mismatch samples | at most 20 | 13.967 us | ss_cold temp=125 vdd=1.62 sample 10 | extracted core | met on the schematic |
+| Phase margin of the OTA loop through the core, with every load on the gate line | at least 55 | 58.715 deg | ff_hot | extracted core | met on the schematic |
+| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.4 V, at a 1.62 V supply | at most 1 | 0.12052 % | ff_hot vdd=1.62 | extracted core | met on the schematic |
+| Largest difference between the model's I(T) and the transistor I(T) over -40 to 125 C | at most 1.5 | 0.016794 % | ff_hot | model against extracted core | met on the schematic |
+| Lowest DC gain of the OTA over an input common mode of 0.40 to 0.90 V | at least 70 | 116.24 dB | ff_hot vdd=1.62 | schematic | met on the schematic |
+| Least VDS over Vdsat of any OTA device over an input common mode of 0.40 to 0.90 V | at least 25 | 44.496 mV | ff_cold vdd=1.62 | schematic | met on the schematic |
 | Start-up with the supply held at vdd from t = 0, to 90% of the current that the 10 us ramp reaches | at most 20 | 0 us | tt | extracted core | met on the schematic |
 | Start-up from a held supply in every one of the 40 mismatch samples | at most 20 | 0 us | ss_cold temp=-40 vdd=1.62 sample 1 | extracted core | met on the schematic |
-| Start-up with the supply held, from pg where va sits at the VBE of a unit pnp at 5 nA and the OTA output stage off | at most 20 | 7.0518 us | ff_hot | extracted core | met on the schematic |
-| Start-up from the dead-zone level in every one of the 40 mismatch samples | at most 20 | 14.441 us | ss_cold temp=125 vdd=1.62 sample 34 | extracted core | met on the schematic |
-| Time from the start of the 10 us ramp until every output stays within 1% of its final value | at most 20 | 13.048 us | ss_cold | extracted core | met on the schematic |
-| Settling after the 10 us ramp in every one of the 40 mismatch samples | at most 20 | 16.111 us | ss_cold temp=-40 vdd=1.62 sample 37 | extracted core | met on the schematic |
-| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.7 V, at a 1.98 V supply | at most 1 | 0.1137 % | ss_cold vdd=1.98 | extracted core | met on the schematic |
-| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change, binding at every corner | at least 40 | 44.693 dB | ss_cold | extracted core | met on the schematic |
-| Largest output change from its settled value after a 50 mV supply step up and back down, each in 1 us | at most 1 | 0.068512 % | ss_cold | extracted core | met on the schematic |
-| Turn-off margin of va in operation over the start-up's threshold | at least 50 | 63.098 mV | ss_cold | extracted core | met on the schematic |
-| The model's output current at typical, from the core's equation and the design's unit counts | at least 9.7, at most 10.3 | 9.9875 uA | tt | model against extracted core | met on the schematic |
+| Start-up with the supply held, from pg where va sits at the VBE of a unit pnp at 5 nA and the OTA output stage off | at most 20 | 7.004 us | tt | extracted core | met on the schematic |
+| Start-up from the dead-zone level in every one of the 40 mismatch samples | at most 20 | 16.471 us | ss_cold temp=125 vdd=1.62 sample 3 | extracted core | met on the schematic |
+| Start-up of the curvature correction with the supply held and the follower's output at vss, then at vdd, to 90% of the current that the 10 us ramp reaches | at most 20 | 2.1955 us | ff_hot | extracted core | met on the schematic |
+| Start-up of the curvature correction from both of its starved states in every one of the 40 mismatch samples | at most 20 | 2.6796 us | ss_cold temp=125 vdd=1.62 sample 25 | extracted core | met on the schematic |
+| Time from the start of the 10 us ramp until every output stays within 1% of its final value | at most 20 | 16.042 us | ss_cold | extracted core | met on the schematic |
+| Settling after the 10 us ramp in every one of the 40 mismatch samples | at most 20 | 18.097 us | ss_cold temp=125 vdd=1.62 sample 14 | extracted core | met on the schematic |
+| Highest output over its own settled value, from the start of the 10 us ramp | at most 2 | 1.3248 | ff_hot | extracted core | met on the schematic |
+| Peak over the settled value after the ramp in every one of the 40 mismatch samples | at most 2 | 1.3996 | ss_cold temp=-40 vdd=1.62 sample 40 | extracted core | met on the schematic |
+| Highest output over its own settled value, from the dead-zone start | at most 2 | 1.4597 | ff_cold | extracted core | met on the schematic |
+| Highest output over its settled value before a dip of the supply to 1.0 V for 10 us, from the returning supply's 1.6 V crossing on | at most 2 | 1.6326 | ss_cold | extracted core | met on the schematic |
+| Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.7 V, at a 1.98 V supply | at most 1 | 0.12003 % | ff_hot vdd=1.98 | extracted core | met on the schematic |
+| Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change, binding at every corner | at least 40 | 42.009 dB | ss_cold | extracted core | met on the schematic |
+| Largest output change from its settled value after a 50 mV supply step up and back down, each in 1 us | at most 1 | 0.088861 % | ss_cold | extracted core | met on the schematic |
+| Turn-off margin of va in operation over the start-up's threshold | at least 50 | 67.523 mV | ss_cold | extracted core | met on the schematic |
+| The model's output current at typical, from the core's equation and the design's unit counts | at least 9.7, at most 10.3 | 9.9405 uA | tt | model against extracted core | met on the schematic |
+| Output drift with the curvature correction, box method over -40 to 125 C, at each supply from 1.62 to 1.98 V | at most 25 | 23.242 ppm/C | ss_cold vdd=1.8 | extracted core | met on the schematic |
+| Output drift, box method over -40 to 125 C, in every one of the 40 mismatch samples | at most 200 | 116.52 ppm/C | ss_cold vdd=1.62 sample 25 | extracted core | met on the schematic |
+| Phase margin of the correction's VBE/R follower loop, broken between vr and its sense pin | at least 55 | 71.324 deg | ff_cold | extracted core | met on the schematic |
 
 Sources:
 
-- extracted core: vieref_core from the layout extraction; vieref_dist, vieref_ota, vieref_startup from the schematic (transient, drift, line, psrr, loop, compliance, held, deadzone, step, startup_block).
-- model against extracted core: vieref_core from the layout extraction; vieref_dist, vieref_ota, vieref_startup from the schematic (model).
+- extracted core: vieref_core from the layout extraction; vieref_curv, vieref_dist, vieref_ota, vieref_startup from the schematic (transient, drift, line, psrr, loop, compliance, held, deadzone, curvstart, dip, step, startup_block, curv_loop).
+- model against extracted core: vieref_core from the layout extraction; vieref_curv, vieref_dist, vieref_ota, vieref_startup from the schematic (model).
 - schematic: vieref_ota from the schematic (ota_block).
 
 ### Items that did not pass
@@ -163,60 +194,84 @@ No item of the run failed.
 signoff noted on the specification table:
 
 - output_typical_min: the absolute value is bound at the typical corner only; its spread across corners is reported
-- vieref_ota, vieref_startup, vieref_dist: simulated from the SPICE netlist, with no layout extracted
+- vieref_ota, vieref_startup, vieref_curv, vieref_dist: simulated from the SPICE netlist, with no layout extracted
 - output_typical_max: the absolute value is bound at the typical corner only; its spread across corners is reported
-- stretch row drift_typical, met on the schematic: 64.1303 ppm/C (at most 80) at tt
+- stretch row drift_typical, met on the schematic: 15.4442 ppm/C (at most 80) at tt
 - line_sensitivity: the bench sweeps the supply over the whole 1.62 to 1.98 V range at each corner
 - supply_current: the specification bounds the supply current at the typical corner only
-- stretch row supply_rejection, met on the schematic: 44.6925 dB (at least 40) at ss_cold; 4 values from 44.693 to 49.618
+- stretch row supply_rejection, met on the schematic: 42.0093 dB (at least 40) at ss_cold; 4 values from 42.009 to 46.446
 - vieref_ota: simulated from the SPICE netlist, with no layout extracted
 - startup_held_mismatch is 0 in every sample
-- vieref_startup, vieref_ota, vieref_dist: simulated from the SPICE netlist, with no layout extracted
+- vieref_startup, vieref_ota, vieref_curv, vieref_dist: simulated from the SPICE netlist, with no layout extracted
 - model_output_typical: the absolute value is bound at the typical corner only, as for the transistors
-- bench deadzone: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- drift_mismatch: mismatch moves the core's linear terms, which the correction does not follow, so each sample is held to the specification's drift limit and the worst sample is printed
+- bench drift: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench line: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench psrr: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench compliance: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench curvstart: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench startup_block: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
+- bench curv_loop: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - the project's own commands, whose figures are taken as printed: model
 
 ### Model against transistors
 
-The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit 9569c18, started 2026-12-25 21:43 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
+The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit 5468855, started 2026-12-26 12:57 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
 
 | Figure | Model | Transistors |
 |---|---|---|
-| Sigma over mean at ss_cold, -40 C, worst output | 2.95% | 2.39% |
-| Sigma over mean at ss_cold, 125 C, worst output | 2.16% | 1.84% |
-| Line sensitivity at ss_cold | 0.114 %/V | 0.114 %/V |
+| Sigma over mean at ss_cold, -40 C, worst output | 2.73% | 2.90% |
+| Sigma over mean at ss_cold, 125 C, worst output | 2.01% | 2.42% |
+| Line sensitivity at ss_cold | 0.0545 %/V | 0.0516 %/V |
 
 The model's sigma over mean is made of these parts:
 
-- -40 C: ota_offset 2.15%, pmos_sources 1.66%, sinks 0.84%, output_copy 0.71%, resistors 0.11%, pnps 0.05%.
-- 125 C: ota_offset 1.63%, pmos_sources 1.16%, sinks 0.58%, output_copy 0.50%, resistors 0.15%, pnps 0.08%.
+- -40 C: ota_offset 1.84%, pmos_sources 1.60%, sinks 0.85%, output_copy 0.69%, correction 0.45%, resistors 0.09%, pnps 0.04%.
+- 125 C: ota_offset 1.37%, pmos_sources 1.03%, correction 0.69%, sinks 0.59%, output_copy 0.46%, resistors 0.11%, pnps 0.07%.
 
 The specification counts samples: at least 38 of 40 must keep all four outputs within +/-8% of the sample mean. The yield below is computed on the model, not on the transistors. The count in the sign-off run's own samples is in the mismatch plot.
 
 | Temperature (C) | Model samples | Inside +/-8% | Draws of 40 with 38 or more inside |
 |---|---|---|---|
-| -40 | 10,000 | 98.98% | 247 of 250 |
-| 125 | 10,000 | 99.97% | 250 of 250 |
+| -40 | 10,000 | 99.40% | 249 of 250 |
+| 125 | 10,000 | 99.99% | 250 of 250 |
 
 Output current noise is an estimate from .noise on the whole reference, made by the model run. ngspice has no periodic noise analysis.
 
 | Band or frequency | Output current noise (estimate) |
 |---|---|
-| 1 kHz | 3.77e-11 A/rtHz |
-| 100 kHz | 1.2e-11 A/rtHz |
-| 1 MHz | 1.03e-11 A/rtHz |
-| 10 Hz to 10 MHz | 1.93e-08 A rms |
+| 1 kHz | 3.85e-11 A/rtHz |
+| 100 kHz | 1.26e-11 A/rtHz |
+| 1 MHz | 9.22e-12 A/rtHz |
+| 10 Hz to 10 MHz | 1.99e-08 A rms |
+
+### Correction cut
+
+The correction cut run holds the whole reference twice at tt, 1.8 V: once as built, and once as a copy of the top level in which the correction's nb pin goes into its own nfet_01v8 diode (W/L 16/4) to vss, so the correction still runs but no longer reaches the distribution. Both copies have the drift bench's supply and loads, and every temperature's operating point is found by the supply ramp of the drift bench (optran). The run is `ngspice -b benches/datasheet/curv_cut.sp` in build/datasheet/curv_cut, on the corner header and the cells (vieref_core from the layout extraction; vieref_ota, vieref_startup, vieref_curv, vieref_dist from the schematic) of build/signoff/vieref/spec/drift/tt. At -40 C its DC points lie within 0.0001% of a settled transient.
+
+| Reference | Box drift, -40 to 125 C | Worst output |
+|---|---|---|
+| With the correction | 15.6 ppm/C | iout1 |
+| Correction cut | 501.7 ppm/C | iout2 |
+
+Note that the cut copy does not show the dome that the linear correction alone left, because R2/R1 was re-centred for the correction's positive slope. Its drift therefore holds that slope as well as the curvature.
 
 ## Plots
 
-Every plot is drawn from the sign-off run's own files at tt, ss_cold, ff_hot, ff_cold. The figures in the titles are taken from its values.csv.
+The temperature plot is drawn from the correction cut run, with the box drifts above. Every other plot is drawn from the sign-off run's own files at tt, ss_cold, ff_hot, ff_cold, and the figures in its titles are taken from the run's values.csv.
 
 ### Output against temperature
 
-The model bench's transistor I(T) (extracted core) as points, and the model as dashed lines.
+The correction cut run (extracted core). Each curve is the output that drifts most in its reference, against its own value at 27 C (dotted line). The dashed curve is the copy with the correction cut, and the right-hand panel shows the corrected curve alone at its own scale.
 
 ![Output against temperature](datasheet_temperature.png)
+
+### Model against temperature
+
+The model bench's transistor I(T) (extracted core) as points, and the model as dashed lines.
+
+![Model against temperature](datasheet_model.png)
 
 ### Line sensitivity
 
@@ -226,7 +281,7 @@ The line bench's outputs (extracted core) as points, and the model's line curve 
 
 ### Start-up
 
-The transient bench (extracted core). The supply ramps from 0 V over the first 10 us, and the dotted line marks the start-up time, the last crossing of 90% of the final current.
+The transient bench (extracted core). The supply ramps from 0 V over the first 10 us, and the dotted line marks the start-up time, the last crossing of 90% of the final current. Each title gives the highest output from the start of the ramp, in uA and over its own settled value.
 
 ![Start-up](datasheet_startup.png)
 

@@ -341,3 +341,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 - Cause: not analysed. The squarer is NMOS and its input chain and divisor copies PMOS, so a skewed process moves the correction's share of the output; the rejection and the margin were not taken apart.
 - Status: open, listed in signoff/pending. No attempt has been made on any of them yet.
 
+## The core's own sign-off found false drift points (fixed)
+
+- Seen: in the CI run of commit 5468855, `signoff run signoff/vieref_core.toml` gave no drift figure at 4 of 12 points (tt at 1.62 V, ss_cold and both ff corners at 1.98 V: the DC point at -40 C 0.69 to 1.08% off the settled transient), and read 106 to 138 ppm/C at the other eight, where the whole reference's sign-off of the same netlists read 10 to 23 ppm/C.
+- Cause: signoff/vieref_core.toml integrated every transient with the trapezoidal rule, which signoff/vieref.toml had given up for gear, and the drift bench takes each temperature's operating point from a transient (optran). Why the trapezoidal points land off was not analysed further.
+- Fix (commit 369aba8): `method=gear` in signoff/vieref_core.toml. `signoff sim signoff/vieref_core.toml drift --corner tt,ss_cold` then read 14.3 to 23.2 ppm/C, the whole reference's figures.
+
