@@ -366,6 +366,12 @@ Open after design
      - minor
      - taken up as V2 below
      - ``make crossings`` (doc/corners.md)
+   * - D3
+     - 10 ns supply edges into a 1.0 V dip: peak above 2.0 after the returning 1.6 V crossing,
+       pg resting near ground
+     - minor
+     - none; outside the supply range, the dip row states 1 us edges
+     - ``dip_peak``
 
 Review of the supply-rejection landing and of the start-up repair plan
 ----------------------------------------------------------------------

@@ -584,7 +584,8 @@ compares va with the VBE of its own weakly biased pnps. While va is below it, th
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
 dead zone. Meanwhile its output pdg ties the OTA's first-stage output through roughly 100 kohm to a replica of
 the second stage, biased like its sink, so the second stage can neither hold pg up against the pull-down nor
-let its sink outgrow it when nb surges.
+let its sink outgrow it when nb surges. With supply edges faster than those of the dip row in the results,
+the row fails: with 10 ns edges the peak after the 1.6 V crossing is above 2.0.
 
 The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
 followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop

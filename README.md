@@ -108,9 +108,10 @@ so the sink never turns on ahead of MP2. The replica leg draws about 7.5 uA in o
 
 Three rows bound the outputs' peak over their settled value at 2.0: from the start of the 10 us
 ramp (`transient`, also in the 40 mismatch samples), from the dead-zone start (`deadzone`), and
-after a dip of the supply to 1.0 V for 10 us, from the moment the returning supply passes 1.6 V
-(`dip`; below that the loop has no headroom, and the outputs there are printed but not bound).
-These benches run at a 1 ns step: halving it moved the peak by 0.2% at most.
+after a dip of the supply to 1.0 V for 10 us, with 1 us edges, from the moment the returning supply
+passes 1.6 V (`dip`; below that the loop has no headroom, and the outputs there are printed but not
+bound). With faster edges the row fails: with 10 ns edges the peak after the 1.6 V crossing is
+above 2.0. These benches run at a 1 ns step: halving it moved the peak by 0.2% at most.
 
 ## Supply rejection
 
@@ -228,7 +229,7 @@ although the core in each of its runs is the extraction; the Source column follo
 | Peak over the settled value from the start of the ramp (project row) | at most 2.0 | 1.325 | ff_hot | extracted core | met |
 | Same, every mismatch sample (project row) | at most 2.0 | 1.4 | ss_cold, -40 C, 1.62 V, sample 40 | extracted core | met |
 | Peak over the settled value from the dead-zone start (project row) | at most 2.0 | 1.46 | ff_cold | extracted core | met |
-| Peak after a dip to 1.0 V, from the returning 1.6 V (project row) | at most 2.0 | 1.633 | ss_cold | extracted core | met |
+| Peak after a dip to 1.0 V with 1 us edges, from the returning 1.6 V (project row) | at most 2.0 | 1.633 | ss_cold | extracted core | met |
 | Start-up from a held supply (project row) | at most 20 us | 0 us | tt | extracted core | met |
 | Same, every mismatch sample (project row) | at most 20 us | 0 us | ss_cold, -40 C, 1.62 V, sample 1 | extracted core | met |
 | Start-up from the dead-zone level (project row) | at most 20 us | 7.004 us | tt | extracted core | met |
