@@ -265,7 +265,7 @@ Records made on this circuit:
   machine to the CI run, so the corner section of doc/corners.md is still that of commit a73c059,
   before the correction. It was not re-recorded.
 
-doc/datasheet.md renders the sign-off run of signoff/vieref.toml in the CI run of commit 5468855
+doc/datasheet.md renders the sign-off run of signoff/vieref.toml in the CI run of commit 7abb664
 and the model run made afterwards in the same clone (`make model`, then `make datasheet`).
 
 ## Use

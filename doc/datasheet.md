@@ -41,7 +41,8 @@ compares va with the VBE of its own weakly biased pnps. While va is below it, th
 sinks current from vb, so that the OTA itself lowers pg and the core leaves its zero-current state and its
 dead zone. Meanwhile its output pdg ties the OTA's first-stage output through roughly 100 kohm to a replica of
 the second stage, biased like its sink, so the second stage can neither hold pg up against the pull-down nor
-let its sink outgrow it when nb surges.
+let its sink outgrow it when nb surges. With supply edges faster than those of the dip row in the results,
+the row fails: with 10 ns edges the peak after the 1.6 V crossing is above 2.0.
 
 The OTA is a folded cascode (the lvt pair folding into NMOS cascodes under a low-voltage PMOS cascode mirror)
 followed by a PMOS common-source stage with its source on vdd and a 2 pF Miller capacitor. Above the loop
@@ -132,7 +133,7 @@ We sign off at the corners below. Some rows also run at other supplies or temper
 
 The figures come from three runs:
 
-- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit 5468855, started 2026-12-26 11:41 UTC, took 66.2 min, verdict SIGNOFF PASS, in build/signoff/vieref.
+- sign-off: `signoff run signoff/vieref.toml` (signoff 1.6c), whose hashed inputs match commit 7abb664, started 2026-12-26 20:51 UTC, took 55.0 min, verdict SIGNOFF PASS, in build/signoff/vieref.
 - model: the report of `make model`, build/model/ss_cold/report.json.
 - correction cut: benches/datasheet/curv_cut.sp on the cells of build/signoff/vieref/spec/drift/tt, in build/datasheet/curv_cut.
 
@@ -171,7 +172,7 @@ The table is signoff's own (spec/table.md of the sign-off run), with each row's 
 | Highest output over its own settled value, from the start of the 10 us ramp | at most 2 | 1.3248 | ff_hot | extracted core | met on the schematic |
 | Peak over the settled value after the ramp in every one of the 40 mismatch samples | at most 2 | 1.3996 | ss_cold temp=-40 vdd=1.62 sample 40 | extracted core | met on the schematic |
 | Highest output over its own settled value, from the dead-zone start | at most 2 | 1.4597 | ff_cold | extracted core | met on the schematic |
-| Highest output over its settled value before a dip of the supply to 1.0 V for 10 us, from the returning supply's 1.6 V crossing on | at most 2 | 1.6326 | ss_cold | extracted core | met on the schematic |
+| Highest output over its settled value before a dip of the supply to 1.0 V for 10 us with 1 us edges, from the returning supply's 1.6 V crossing on | at most 2 | 1.6326 | ss_cold | extracted core | met on the schematic |
 | Largest change of a sink from its value at 0.9 V, over outputs from 0.4 to 1.7 V, at a 1.98 V supply | at most 1 | 0.12003 % | ff_hot vdd=1.98 | extracted core | met on the schematic |
 | Supply rejection at 100 kHz, as 20 log10 of 1 V over the relative output change, binding at every corner | at least 40 | 42.009 dB | ss_cold | extracted core | met on the schematic |
 | Largest output change from its settled value after a 50 mV supply step up and back down, each in 1 us | at most 1 | 0.088861 % | ss_cold | extracted core | met on the schematic |
@@ -217,7 +218,7 @@ signoff noted on the specification table:
 
 ### Model against transistors
 
-The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit 5468855, started 2026-12-26 12:57 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
+The model runs at ss_cold (`python3 -m vieref.model --corner ss` on commit 7abb664, started 2026-12-26 21:48 UTC, in build/model/ss_cold/sim/spec/model/ss_cold, read from build/model/ss_cold/report.json). Its figures are reported, not bound. The transistor figures are the sign-off run's own, from its values.csv.
 
 | Figure | Model | Transistors |
 |---|---|---|
